@@ -1,0 +1,69 @@
+# ==============================================================================
+# Makefile  build, extract and sign off the uvtau library
+# ==============================================================================
+
+PYTHON312 ?= $(HOME)/.pyenv/versions/3.12.1/bin/python
+ifeq ($(wildcard $(PYTHON312)),)
+PYTHON312 := /root/.pyenv/versions/3.12.1/bin/python
+endif
+
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CELLS   := DLYE_X1 ITAIL_PD
+GDS     := $(CELLS:%=build/gds/%.gds)
+PEX     := $(CELLS:%=build/pex/%.spice)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export UV_CACHE_DIR := $(CURDIR)/build/uv-cache
+export UV_NATIVE_TLS := 1
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+export TMPDIR := /tmp
+
+.PHONY: all venv gds lef pex views test pytest signoff clean
+
+all: gds pex
+
+# ---- environment -------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	test -x $(PYTHON) || $(PYTHON312) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir uv
+	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) -r requirements.txt
+	$(VENV)/bin/uv pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+# ---- layout and abstracts ----------------------------------------------------
+
+gds lef: build/.layout
+
+build/.layout: $(VENV)/.installed $(wildcard uvtau/*.py uvtau/cells/*.py)
+	$(PYTHON) -m uvtau.build $(CELLS)
+	touch $@
+
+views: build/.layout
+	cp build/lef/*.lef lef/
+
+# ---- extraction --------------------------------------------------------------
+
+pex: $(PEX)
+
+build/pex/%.spice: build/.layout cells/%.cdl uvtau/pex.py
+	$(PYTHON) -m uvtau.pex $*
+
+# ---- tests and sign-off ------------------------------------------------------
+
+test: pytest signoff
+
+pytest: all
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "time pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: all
+	@start=$$(date +%s); signoff run signoff/uvtau.toml; status=$$?; \
+	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any cell was drawn. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. A row whose test is not built yet says so, and the item it guards stands in signoff/pending until it is.
+
+.. list-table:: Findings R1 to R9
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - EFOUT followers driven straight from DLYP4 run at Vce 1.74 to 2.13 V, reverse their base current and heat by about 50 K.
+     - high
+     - EFOUT is an ECL buffer (npn pair on rppd loads, then followers), each follower split into two Nx = 2 devices placed apart.
+     - Bench headroom_efout (row headroom_efout). Not built yet, because EFOUT is not drawn; pending row uvtau:spec:headroom_efout.
+   * - R2
+     - A single DLYP4 PMOS load sized for code 15 saturates at code 0, so a 1 % replica error moves the swing by 4 to 8 %.
+     - high
+     - The load is split into a base of 4 unit segments and binary segments switched with the tail DAC bits, each in triode with Vsg of at least 1.9 V.
+     - Bench dlyp4_replica (row dlyp4_replica_offset). Not built yet; pending row uvtau:spec:dlyp4_replica_offset.
+   * - R3
+     - A RING4 code step from 15 to 0 leaves VBP at its old value and the ring stops, and a step from 0 to 15 saturates the switches.
+     - high
+     - The segmented load of R2, so tail and load change together and VBP does not move.
+     - Bench ring4_step (row ring4_code_step). Not built yet; pending row uvtau:spec:ring4_code_step.
+   * - R4
+     - Every ECL switch passes Vce = 1.6 V on each edge, about 1.72 V at the input crossing, which a DC bench hides.
+     - high
+     - Settled states keep Vce at or below 1.6 V, and transitions are bounded at 2.0 V with base current above -1 % of Ic.
+     - Bench headroom_dlye_x1, transient on three chained stages (row headroom_dlye_x1). Not built yet; pending row uvtau:spec:headroom_dlye_x1.
+   * - R5
+     - A DLYC_VL output high at VDD forward-biases the next conducting collector junction by 0.40 V.
+     - medium
+     - DLYC_VL outputs are stated CML levels with a 0.30 V swing, and the conducting-npn rule is Vbc at or below 0.4 V.
+     - Bench headroom_dlyc_vl (row headroom_dlyc_vl). Not built yet, because DLYC_VL is not drawn; pending row uvtau:spec:headroom_dlyc_vl.
+   * - R6
+     - EFOUT draws 8.3 mA into one collector, so a rail segment carries 2.5 times its rating, and OUT and OUTN carry 3.4 mA on thin wires.
+     - high
+     - A row cell draws at most 2 mA from each rail per 10 um of width, Metal4 straps at most 10 um apart, EFOUT brings its own Metal4 supply pins, OUT and OUTN routed 2 um wide.
+     - The rail share is fixed in uvtau/template.py and tested by tests/test_template.py::test_rail_share_sets_least_width, and DLYE_X1 (3.0 mA) is wider than 15 um. The current benches em_ring4 and em_uvblk are not built yet; pending rows uvtau:spec:em_ring4 and uvtau:spec:em_uvblk.
+   * - R7
+     - At VDD = 3.6 V the VBN clamp, each DAC switch and a PMOS load at power-up see 3.6 V across the gate.
+     - high
+     - The supply range is 3.0 to 3.3 V, every hv MOS is drawn at or above the rated length (0.6 um NMOS, 0.5 um PMOS), and no gate may see more than 3.3 V.
+     - The device layer refuses shorter hv MOS (tests/test_build.py::test_hv_mos_below_the_rated_length_is_refused), and signoff's lvs compares every drawn length with the schematic. Bench headroom_itail_pd with PD high and a power-up ramp is not built yet; pending row uvtau:spec:headroom_itail_pd.
+   * - R8
+     - The first plan swept to -55 C, outside the HBT model's -40 to 125 C, and a DLYP4 switch at code 15 heats 22 K above 125 C.
+     - medium
+     - The guaranteed range is -40 to 125 C, junction rise is bounded at 20 K, and lifetime at 125 C is not claimed.
+     - The headroom benches at -40, 27 and 125 C, printing each npn's thermal node. Not built yet; pending rows uvtau:spec:headroom_*.
+   * - R9
+     - A 7 x 7 grid with 16 codes at two corners needs 18 minutes for DLYP4 alone against 15 minutes for all characterisation.
+     - medium
+     - 5 x 5 grids, every point of one cell and corner in one ngspice process, and CI printing the wall time of each step.
+     - .ci/run prints the wall time of each step. Characterisation is not built yet, so its share is not measured.

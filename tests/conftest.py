@@ -1,0 +1,16 @@
+# ==============================================================================
+# conftest.py  shared fixtures of the uvtau tests
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+
+@pytest.fixture
+def root():
+    return ROOT

@@ -1,0 +1,13 @@
+# ==============================================================================
+# __init__.py  registry of the uvtau cells
+# ==============================================================================
+
+import importlib
+
+NAMES = ["DLYE_X1", "ITAIL_PD"]
+
+
+def load(name):
+    if name not in NAMES:
+        raise KeyError(f"no uvtau cell named {name}")
+    return importlib.import_module(f"uvtau.cells.{name.lower()}")

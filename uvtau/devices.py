@@ -1,0 +1,116 @@
+# ==============================================================================
+# devices.py  kit PCells as static gdsfactory components
+# ==============================================================================
+
+import os
+import sys
+
+import gdsfactory as gf
+import klayout.db as kdb
+
+import ihp
+
+KIT = "ihp-sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+TEXT_LAYER = (63, 0)
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(kit=KIT):
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    root = os.path.join(pdk_root, kit)
+    if not pdk_root or not os.path.isdir(root):
+        raise KitError(f"process kit {kit!r} not found under PDK_ROOT={pdk_root!r}")
+    return root
+
+
+def load_pcell_library(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"process kit {kit!r} is not supported; uvtau is drawn for {KIT}")
+    library = kdb.Library.library_by_name(PCELL_LIBRARY)
+    if library is not None:
+        return library
+    python_dir = os.path.join(kit_root(kit), "libs.tech", "klayout", "python")
+    if not os.path.isdir(os.path.join(python_dir, "sg13g2_pycell_lib")):
+        raise KitError(f"{python_dir} holds no sg13g2_pycell_lib")
+    if python_dir not in sys.path:
+        sys.path.insert(0, python_dir)
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = kdb.Library.library_by_name(PCELL_LIBRARY)
+    if library is None:
+        raise KitError(f"the kit's PCell library {PCELL_LIBRARY} did not register")
+    return library
+
+
+def activate():
+    ihp.PDK.activate()
+    load_pcell_library()
+
+
+def static_pcell(pcell, params):
+    """Flat static copy of one kit PCell, in a layout of its own."""
+    load_pcell_library()
+    layout = kdb.Layout()
+    layout.technology_name = "sg13g2"
+    proxy = layout.create_cell(pcell, PCELL_LIBRARY, params)
+    if proxy is None:
+        raise KitError(f"{PCELL_LIBRARY} has no PCell {pcell}")
+    cell = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
+    cell.flatten(True)
+    return layout, cell
+
+
+def _component(name, pcell, params):
+    # kfactory cannot hold a library proxy cell, so the shapes are copied.
+    layout, cell = static_pcell(pcell, params)
+    # Pin shapes and texts of the PCell are dropped so that only the cell's
+    # own labels name nets.
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 2 or (info.layer, info.datatype) == TEXT_LAYER:
+            cell.shapes(index).clear()
+    component = gf.Component(name)
+    component.kdb_cell.copy_shapes(cell)
+    return component
+
+
+# ---- devices -----------------------------------------------------------------
+
+@gf.cell
+def npn13g2(nx: int = 1) -> gf.Component:
+    return _component(f"npn13G2_nx{nx}", "npn13G2", {"Nx": nx})
+
+
+@gf.cell
+def nmos_hv(w: float, l: float, ng: int = 1) -> gf.Component:
+    if l < 0.6:
+        raise ValueError(f"sg13_hv_nmos at l={l} um is below the 0.6 um rated for a 3.3 V gate")
+    params = {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}
+    return _component(f"nmosHV_w{w}_l{l}_ng{ng}", "nmosHV", params)
+
+
+@gf.cell
+def pmos_hv(w: float, l: float, ng: int = 1) -> gf.Component:
+    if l < 0.5:
+        raise ValueError(f"sg13_hv_pmos at l={l} um is below the 0.5 um rated for a 3.3 V gate")
+    params = {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}
+    return _component(f"pmosHV_w{w}_l{l}_ng{ng}", "pmosHV", params)
+
+
+@gf.cell
+def rppd(w: float, l: float) -> gf.Component:
+    params = {"w": f"{w}u", "l": f"{l}u", "Calculate": "R"}
+    return _component(f"rppd_w{w}_l{l}", "rppd", params)
+
+
+@gf.cell
+def ptap1(w: float = 0.78, l: float = 0.78) -> gf.Component:
+    return _component(f"ptap1_w{w}_l{l}", "ptap1", {"w": f"{w}u", "l": f"{l}u"})
+
+
+@gf.cell
+def ntap1(w: float = 1.0, l: float = 1.0) -> gf.Component:
+    return _component(f"ntap1_w{w}_l{l}", "ntap1", {"w": f"{w}u", "l": f"{l}u"})
