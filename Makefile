@@ -20,7 +20,7 @@ export UV_NATIVE_TLS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR := /tmp
 
-.PHONY: all venv gds lef pex views test pytest signoff clean
+.PHONY: all venv gds lef pex views test pytest signoff review clean
 
 all: gds pex
 
@@ -64,6 +64,9 @@ pytest: all
 signoff: all
 	@start=$$(date +%s); signoff run signoff/uvtau.toml; status=$$?; \
 	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+review:
+	bash benches/review/run.sh
 
 clean:
 	rm -rf build

@@ -57,3 +57,33 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - medium
      - 5 x 5 grids, every point of one cell and corner in one ngspice process, and CI printing the wall time of each step.
      - .ci/run prints the wall time of each step. Characterisation is not built yet, so its share is not measured.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was run on the shortest deck that shows it, where the part exists, and the figures below come from ``make review`` (benches/review/run.sh) on schematic decks with the kit's models. Cases whose cell is not drawn yet are written here as rules for that cell, and each stands in signoff/pending as a project row until its cell and test exist.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - finding
+     - rule and state
+   * - 1
+     - RBIAS regulates the swing to its reference drop, 5 x 80 uA across 1 kohm of rppd, and a fixed IREF makes that drop follow the rppd corner.
+     - Holds. 400 uA in 1 kohm of rppd drops 0.388 V at tt, 27 C and 0.429 V at res wcs, 125 C, 10.7 % apart, against the 5 % rows on the absolute 0.40 V swing.
+     - RBIAS must take its reference from a current that tracks rppd (a fixed voltage across an rppd resistor matched to RBIAS's own), and every bench feeds IREF that way. RBIAS is not drawn yet; row review:rbias_reference_tracks_rppd.
+   * - 2
+     - A DLYP4 code step moves up to 120 load gates from VDD to VBP, and the charge kicks VBP while RBIAS is only asked to settle in 200 ns.
+     - Not simulated; DLYP4 and RBIAS are not drawn yet.
+     - RBIAS states the largest number of DLYP4 cells it biases, and with that load VBP recovers within 5 ns of a code step from 0 to 15, with its phase margin checked at the same load. Row review:rbias_code_step_load.
+   * - 3
+     - A CML output (high at VDD) driving an ECL input puts the conducting switch at Vbc = 0.40 V, with no margin to the 0.4 V rule.
+     - Holds. The DLYE_X1 pair driven at VDD and VDD - 0.30 V shows Vbc = 0.399 V at tt, 3.3 V, 27 C and 0.439 V at ss, 3.0 V, 125 C.
+     - The inputs of DLYE_X1, and of every ECL stage, are driven only by an emitter-follower output; a DLYC_VL output reaches an ECL input only through a follower level shift, and each headroom bench runs with every permitted driver. DLYC_VL is not drawn yet; row review:cml_drives_ecl.
+   * - 4
+     - No row checks EFOUT's swing into 50 ohm or TERM50's resistance, so a clipping output or a wrong termination passes every row.
+     - Not simulated; EFOUT and TERM50 are not drawn yet.
+     - EFOUT's swing bench drives the extracted TERM50 and fails below a stated loaded swing at any corner, and TERM50 has a stated resistance tolerance checked from its extracted netlist. Row review:efout_term50_loaded.

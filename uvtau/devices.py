@@ -13,6 +13,8 @@ import ihp
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
 TEXT_LAYER = (63, 0)
+EMITTER_PIN_LAYER = (10, 2)
+TRANS_LAYER = (26, 0)
 
 
 class KitError(RuntimeError):
@@ -63,14 +65,15 @@ def static_pcell(pcell, params):
     return layout, cell
 
 
-def _component(name, pcell, params):
+def _component(name, pcell, params, marks=()):
     # kfactory cannot hold a library proxy cell, so the shapes are copied.
     layout, cell = static_pcell(pcell, params)
     # Pin shapes and texts of the PCell are dropped so that only the cell's
-    # own labels name nets.
+    # own labels name nets; marks lists those that the kit's decks need.
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.datatype == 2 or (info.layer, info.datatype) == TEXT_LAYER:
+        layer = (info.layer, info.datatype)
+        if (info.datatype == 2 or layer == TEXT_LAYER) and layer not in marks:
             cell.shapes(index).clear()
     component = gf.Component(name)
     component.kdb_cell.copy_shapes(cell)
@@ -81,7 +84,10 @@ def _component(name, pcell, params):
 
 @gf.cell
 def npn13g2(nx: int = 1) -> gf.Component:
-    return _component(f"npn13G2_nx{nx}", "npn13G2", {"Nx": nx})
+    # The kit's DRC deck finds an npn13G2 by its device text and by an
+    # emitter pin on Metal2 named E, so both are kept. Neither Magic nor
+    # the kit's LVS deck reads 63/0 texts as net names.
+    return _component(f"npn13G2_nx{nx}", "npn13G2", {"Nx": nx}, marks=(TEXT_LAYER, EMITTER_PIN_LAYER))
 
 
 @gf.cell

@@ -93,6 +93,29 @@ def row_frame(component, width, ntap_x=(), ptap_x=(), bias_pins=("VBN", "VBP")):
         rect(component, L.METAL1, x + 0.08, T.NTAP_Y + 0.5, x + T.NTAP_SIZE - 0.08, T.VDD_Y)
 
 
+def place_npns(component, centres, y, nx=1):
+    """npn13G2 devices, with the npn band's pSD opened inside each ring.
+
+    The kit's LVS deck finds no npn13G2 under pSD, so the window that the
+    band covers inside each device's ring (its TRANS layer) is cut out.
+    """
+    from uvtau import devices
+
+    npn = devices.npn13g2(nx)
+    layout = component.kcl.layout
+    window = kdb.Region(npn.kdb_cell.begin_shapes_rec(layout.layer(*devices.TRANS_LAYER)))
+    psd = component.kdb_cell.shapes(layout.layer(*L.PSD))
+    holes = kdb.Region()
+    for x in centres:
+        ref = component << npn
+        ref.dmove((T.on_grid(x), T.on_grid(y)))
+        shift = kdb.DVector(T.on_grid(x), T.on_grid(y)).to_itype(layout.dbu)
+        holes += window.moved(shift)
+    kept = kdb.Region(psd) - holes
+    psd.clear()
+    psd.insert(kept)
+
+
 def tap_positions(width, size, pitch=T.TAP_PITCH, keep=1.0):
     """Tap x positions spread across the cell, no further apart than pitch."""
     span = width - 2 * keep - size

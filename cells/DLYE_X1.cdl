@@ -1,0 +1,24 @@
+* ==============================================================================
+* DLYE_X1.cdl  ECL delay stage with emitter followers
+* ==============================================================================
+
+.SUBCKT DLYE_X1 A AN Y YN VBN VBP VDD VSS
+
+* ---- switching pair ----------------------------------------------------------
+QSW1 CN A  EP VSS npn13G2 le=900e-9 we=70.0n m=1
+QSW2 CP AN EP VSS npn13G2 le=900e-9 we=70.0n m=1
+
+* ---- loads -------------------------------------------------------------------
+RL1  VDD CN VSS rppd w=2u l=2.825u b=0 m=1
+RL2  VDD CP VSS rppd w=2u l=2.825u b=0 m=1
+
+* ---- emitter followers -------------------------------------------------------
+QF1  VDD CP Y  VSS npn13G2 le=900e-9 we=70.0n m=1
+QF2  VDD CN YN VSS npn13G2 le=900e-9 we=70.0n m=1
+
+* ---- tails -------------------------------------------------------------------
+MT1  EP  VBN VSS VSS sg13_hv_nmos w=40u l=0.8u ng=10 m=1
+MT2  Y   VBN VSS VSS sg13_hv_nmos w=40u l=0.8u ng=10 m=1
+MT3  YN  VBN VSS VSS sg13_hv_nmos w=40u l=0.8u ng=10 m=1
+
+.ENDS DLYE_X1

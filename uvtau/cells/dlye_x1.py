@@ -1,0 +1,263 @@
+# ==============================================================================
+# dlye_x1.py  ECL delay stage with emitter followers
+# ==============================================================================
+
+import gdsfactory as gf
+import klayout.db as kdb
+
+from uvtau import devices, draw
+from uvtau import layers as L
+from uvtau import template as T
+
+NAME = "DLYE_X1"
+ROW = True
+PINS = [
+    ("A",   "INPUT",  "SIGNAL"),
+    ("AN",  "INPUT",  "SIGNAL"),
+    ("Y",   "OUTPUT", "SIGNAL"),
+    ("YN",  "OUTPUT", "SIGNAL"),
+    ("VBN", "INPUT",  "SIGNAL"),
+    ("VBP", "INPUT",  "SIGNAL"),
+    ("VDD", "INOUT",  "POWER"),
+    ("VSS", "INOUT",  "GROUND"),
+]
+
+WIDTH = 38.40
+
+# ---- tails -------------------------------------------------------------------
+TAIL_WIDTH     = 40.0
+TAIL_LENGTH    = 0.8
+TAIL_FINGERS   = 10
+TAILS          = 3
+FINGER_PITCH   = 1.18
+FINGER_HEIGHT  = 4.0
+END_DIFFUSION  = 0.30
+ACTIV_X        = 1.35
+ACTIV_Y        = 2.45
+GATE_STRAP     = (1.95, 2.27)
+GATE_CONTACT_Y = 2.10
+GATE_PAD       = 0.40
+DRAIN_BUS      = (6.60, 7.40)
+BUS_OVERHANG   = 0.40
+# The PCell's 0.16 um strips are widened so that each carries the 0.2 mA
+# of its two fingers within 1 mA/um of Metal1.
+STRIP_WIDTH    = 0.30
+
+# ---- npn13G2 Nx=1, offsets from the emitter centre ---------------------------
+NPN_Y            = 15.30
+NPN_EMITTER_M2   = (-0.925, -0.785, 0.925, 0.77)
+NPN_BASE_M1      = (-0.975, -1.26, 0.975, -1.02)
+NPN_COLLECTOR_M1 = (-0.925, 1.01, 0.925, 1.25)
+FOLLOWER_X       = 6.72
+SWITCH_X         = 14.88
+RISER_WIDTH      = 0.80
+
+# ---- rppd loads, laid on their side ------------------------------------------
+LOAD_W       = 2.0
+LOAD_L       = 2.825
+LOAD_X       = 11.00
+LOAD_Y       = 19.90
+HEAD         = (0.13, 0.43)
+HEAD_INSET   = 0.02
+SUPPLY_STRAP = 1.40
+
+# ---- cross links and pins ----------------------------------------------------
+LINK_WIDTH       = 0.28
+LINK_N_Y         = 17.50
+LINK_P_Y         = 18.30
+LINK_DROP_X      = 33.12
+STACK_HALF       = 0.20
+PAD_HALF         = 0.21
+PIN_WIDTH        = 0.30
+PIN_GAP          = 0.30
+INPUT_PIN_X      = 12.96
+INPUT_PIN_BOTTOM = 12.60
+
+
+def mirror(x):
+    return round(WIDTH - x, 6)
+
+
+def strip_x(index):
+    return ACTIV_X + END_DIFFUSION / 2 + index * FINGER_PITCH
+
+
+def gate_x(index):
+    return strip_x(index) + FINGER_PITCH / 2
+
+
+# ---- tails -------------------------------------------------------------------
+
+def draw_tails(component):
+    tail = devices.nmos_hv(TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS)
+    step = TAIL_FINGERS * FINGER_PITCH
+    for index in range(TAILS):
+        ref = component << tail
+        ref.dmove((ACTIV_X + index * step, ACTIV_Y))
+
+    # gate strap to VBN
+    fingers = TAILS * TAIL_FINGERS
+    poly_left = gate_x(0) - TAIL_LENGTH / 2
+    poly_right = gate_x(fingers - 1) + TAIL_LENGTH / 2
+    draw.rect(component, L.GATPOLY, poly_left, GATE_STRAP[0], poly_right, GATE_STRAP[1])
+    half = GATE_PAD / 2
+    for index in range(fingers):
+        x = gate_x(index)
+        cut = L.CONT_SIZE / 2 + L.CONT_METAL_ENCLOSURE
+        draw.contacts(component, x - cut, GATE_CONTACT_Y - cut, x + cut, GATE_CONTACT_Y + cut)
+        draw.via_stack(component, x - half, GATE_CONTACT_Y - half, x + half, GATE_CONTACT_Y + half, 1, 3)
+
+    # sources down to VSS
+    strip = STRIP_WIDTH / 2
+    top = ACTIV_Y + FINGER_HEIGHT
+    for index in range(0, fingers + 1, 2):
+        x = strip_x(index)
+        draw.rect(component, L.METAL1, x - strip, T.VSS_Y, x + strip, top)
+
+    # drains up to one Metal2 bus per tail
+    for tail_index in range(TAILS):
+        first = tail_index * TAIL_FINGERS + 1
+        drains = [strip_x(first + 2 * k) for k in range(TAIL_FINGERS // 2)]
+        for x in drains:
+            draw.rect(component, L.METAL1, x - strip, ACTIV_Y, x + strip, DRAIN_BUS[1])
+            draw.cut_array(component, L.VIA1, x - strip, DRAIN_BUS[0], x + strip, DRAIN_BUS[1],
+                           L.VIA_SIZE, L.VIA_SPACE, L.VIA_ENCLOSURE)
+        draw.rect(component, L.METAL2, drains[0] - BUS_OVERHANG, DRAIN_BUS[0],
+                  drains[-1] + BUS_OVERHANG, DRAIN_BUS[1])
+
+
+# ---- npn pair and followers --------------------------------------------------
+
+def offset(x, y, box):
+    return (x + box[0], y + box[1], x + box[2], y + box[3])
+
+
+def draw_riser(component, x, pin_name=None):
+    """Emitter Metal2 down to the tail bus below it."""
+    half = RISER_WIDTH / 2
+    bottom = NPN_Y + NPN_EMITTER_M2[1]
+    draw.rect(component, L.METAL2, x - half, DRAIN_BUS[0], x + half, bottom + 0.10)
+    if pin_name:
+        draw.pin(component, pin_name, 2, x - half, DRAIN_BUS[1], x + half, bottom - PIN_GAP)
+
+
+def draw_supply_column(component, x):
+    """Follower collector strip straight up to the VDD rail."""
+    x0, y0, x1, _ = offset(x, NPN_Y, NPN_COLLECTOR_M1)
+    draw.rect(component, L.METAL1, x0, y0, x1, T.HEIGHT)
+
+
+def draw_input_pin(component, name, npn_x, pin_x):
+    """Base strip extended sideways to a Metal2 pin on the track grid."""
+    x0, y0, x1, y1 = offset(npn_x, NPN_Y, NPN_BASE_M1)
+    half = PIN_WIDTH / 2
+    pad_y0 = (y0 + y1) / 2 - PAD_HALF
+    pad_y1 = (y0 + y1) / 2 + PAD_HALF
+    if pin_x < npn_x:
+        draw.rect(component, L.METAL1, pin_x - half, y0, x0 + 0.01, y1)
+    else:
+        draw.rect(component, L.METAL1, x1 - 0.01, y0, pin_x + half, y1)
+    draw.via_stack(component, pin_x - half, pad_y0, pin_x + half, pad_y1, 1, 2)
+    draw.pin(component, name, 2, pin_x - half, INPUT_PIN_BOTTOM, pin_x + half, pad_y1)
+
+
+# ---- loads -------------------------------------------------------------------
+
+def draw_load(component, left):
+    """One rppd on its side with its collector head over the switch.
+
+    Returns the x span of the supply head and of the collector head.
+    """
+    load = devices.rppd(LOAD_W, LOAD_L)
+    ref = component << load
+    if left:
+        ref.dcplx_trans = kdb.DCplxTrans(1, 270, False, LOAD_X, LOAD_Y + LOAD_W)
+        supply = (LOAD_X - HEAD[1], LOAD_X - HEAD[0])
+        collector = (LOAD_X + LOAD_L + HEAD[0], LOAD_X + LOAD_L + HEAD[1])
+    else:
+        ref.dcplx_trans = kdb.DCplxTrans(1, 90, False, mirror(LOAD_X), LOAD_Y)
+        supply = (mirror(LOAD_X) + HEAD[0], mirror(LOAD_X) + HEAD[1])
+        collector = (mirror(LOAD_X + LOAD_L) - HEAD[1], mirror(LOAD_X + LOAD_L) - HEAD[0])
+    return supply, collector
+
+
+def draw_loads(component):
+    head_y0 = LOAD_Y + HEAD_INSET
+    head_y1 = LOAD_Y + LOAD_W - HEAD_INSET
+    for left, switch_x in ((True, SWITCH_X), (False, mirror(SWITCH_X))):
+        supply, collector = draw_load(component, left)
+
+        # supply head to VDD
+        if left:
+            draw.rect(component, L.METAL1, supply[1] - SUPPLY_STRAP, head_y0, supply[1], T.HEIGHT)
+        else:
+            draw.rect(component, L.METAL1, supply[0], head_y0, supply[0] + SUPPLY_STRAP, T.HEIGHT)
+
+        # collector head down over the whole collector strip
+        x0, y0, x1, _ = offset(switch_x, NPN_Y, NPN_COLLECTOR_M1)
+        if not (x0 - 1e-6 <= collector[0] and collector[1] <= x1 + 1e-6):
+            raise ValueError("load head does not sit over its switch collector")
+        draw.rect(component, L.METAL1, x0, y0, x1, head_y1)
+
+
+# ---- cross links -------------------------------------------------------------
+
+def draw_link(component, from_x, link_y, drop_x, base_x):
+    """Switch collector to the base of the opposite follower."""
+    half = LINK_WIDTH / 2
+    wide = 1.5 * STACK_HALF
+    narrow = PIN_WIDTH / 2
+    y0 = link_y - STACK_HALF
+    y1 = link_y + STACK_HALF
+    draw.via_stack(component, from_x - wide, y0, from_x + wide, y1, 1, 3)
+    draw.rect(component, L.METAL3, min(from_x, drop_x) - wide, link_y - half,
+              max(from_x, drop_x) + wide, link_y + half)
+    draw.via_stack(component, drop_x - narrow, y0, drop_x + narrow, y1, 2, 3)
+
+    # drop on Metal2 beside the follower emitter, then along the base strip
+    base_x0, base_y0, base_x1, base_y1 = offset(base_x, NPN_Y, NPN_BASE_M1)
+    pad_y0 = (base_y0 + base_y1) / 2 - PAD_HALF
+    draw.rect(component, L.METAL2, drop_x - narrow, pad_y0, drop_x + narrow, y1)
+    draw.via_stack(component, drop_x - narrow, pad_y0, drop_x + narrow, pad_y0 + 2 * PAD_HALF, 1, 2)
+    if drop_x > base_x:
+        draw.rect(component, L.METAL1, base_x1 - 0.01, base_y0, drop_x + narrow, base_y1)
+    else:
+        draw.rect(component, L.METAL1, drop_x - narrow, base_y0, base_x0 + 0.01, base_y1)
+
+
+# ---- cell --------------------------------------------------------------------
+
+def build():
+    component = gf.Component(NAME)
+    draw.row_frame(
+        component, WIDTH,
+        ntap_x=draw.tap_positions(WIDTH, T.NTAP_SIZE),
+        ptap_x=draw.tap_positions(WIDTH, T.PTAP_SIZE),
+    )
+
+    follower_left = FOLLOWER_X
+    follower_right = mirror(FOLLOWER_X)
+    switch_left = SWITCH_X
+    switch_right = mirror(SWITCH_X)
+    centres = [follower_left, switch_left, switch_right, follower_right]
+    draw.place_npns(component, centres, NPN_Y)
+
+    draw_tails(component)
+
+    # emitters to tails
+    draw_riser(component, follower_left, "Y")
+    draw_riser(component, switch_left)
+    draw_riser(component, switch_right)
+    draw_riser(component, follower_right, "YN")
+
+    draw_supply_column(component, follower_left)
+    draw_supply_column(component, follower_right)
+    draw_loads(component)
+
+    # CN to the YN follower, CP to the Y follower
+    draw_link(component, switch_left, LINK_N_Y, LINK_DROP_X, follower_right)
+    draw_link(component, switch_right, LINK_P_Y, mirror(LINK_DROP_X), follower_left)
+
+    draw_input_pin(component, "A", switch_left, INPUT_PIN_X)
+    draw_input_pin(component, "AN", switch_right, mirror(INPUT_PIN_X))
+    return component

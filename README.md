@@ -50,7 +50,13 @@ The cells of the first release are listed below. The rest of the plan stands in 
 | DLYE_X1 | ECL delay stage, rppd loads, emitter-follower outputs |
 | ITAIL_PD | hv NMOS tail mirror reference with power-down |
 
-## 5 Repository
+The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3). IREF of ITAIL_PD must come from a source that clamps at VDD, such as a PMOS mirror, because with PD high the IREF path is open.
+
+## 5 Sign-off and faults
+
+signoff/uvtau.toml includes the locked specification signoff/uvtau.limits.toml and names each cell's layout, schematic, LEF and klayout-pex netlist. The faults of the specification are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy of the project. The fault built so far removes the only contact of a follower base in DLYE_X1, which LVS of the cell must catch. The other faults stand in signoff/pending until the part they test exists. `make review` reruns the decks of the second design review.
+
+## 6 Repository
 
 | folder | contents |
 |---|---|
@@ -58,5 +64,6 @@ The cells of the first release are listed below. The rest of the plan stands in 
 | cells/ | hand-written CDL |
 | lef/ | committed LEF abstracts and the site |
 | signoff/ | signoff configuration, the locked specification and the pending list |
-| tests/ | pytest |
+| tests/ | pytest, and tests/faults/ for the planted faults |
+| benches/ | ngspice decks |
 | doc/ | design review table |
