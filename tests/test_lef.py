@@ -121,3 +121,21 @@ def test_committed_lef_matches_its_layout(root):
         gds = os.path.join(root, "build", "gds", f"{name}.gds")
         committed = os.path.join(root, "lef", f"{name}.lef")
         assert lef.uncovered_metal(gds, committed) == {}
+
+
+def test_inner_net_label_is_left_out(tmp_path):
+    gds = make_cell(tmp_path / "case.gds")
+    layout = kdb.Layout()
+    layout.read(gds)
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(*L.METAL1_TEXT)).insert(kdb.DText("EP", 2.0, 14.25))
+    layout.write(gds)
+    out = tmp_path / "case.lef"
+    lef.write_cell_lef(gds, PINS, str(out))
+    assert "EP" not in out.read_text()
+
+
+def test_pin_shape_of_no_port_fails(tmp_path):
+    gds = make_cell(tmp_path / "case.gds")
+    with pytest.raises(lef.LefError, match="pin shape labelled 'A' on Metal2 is no port"):
+        lef.write_cell_lef(gds, [("VSS", "INOUT", "GROUND")], str(tmp_path / "case.lef"))

@@ -55,6 +55,11 @@ def pin(component, name, metal, x0, y0, x1, y1):
     component.add_label(name, position=(x, y), layer=L.TEXTS[metal])
 
 
+def net_label(component, name, metal, x, y):
+    """Name an inner net on its metal, with no pin shape, so extraction keeps the schematic's name."""
+    component.add_label(name, position=(T.on_grid(x), T.on_grid(y)), layer=L.TEXTS[metal])
+
+
 # ---- row frame ---------------------------------------------------------------
 
 def row_frame(component, width, ntap_x=(), ptap_x=(), bias_pins=("VBN", "VBP")):

@@ -69,7 +69,8 @@ def abstract(gds_path, pins):
     """Size, pins and obstructions of a flat row cell.
 
     pins is a list of (name, direction, use). Every port must carry a label
-    on a metal text layer inside a shape on that metal's pin layer.
+    on a metal text layer inside a shape on that metal's pin layer; a label
+    on no pin shape names an inner net and is left out.
     """
     layout, cell = read_top(gds_path)
     dbu = layout.dbu
@@ -94,10 +95,14 @@ def abstract(gds_path, pins):
         drawn = _region(layout, cell, L.METALS[level])
         pin_shapes = _region(layout, cell, L.PINS[level])
         for name, position in _labels(layout, cell, L.TEXTS[level]):
-            if name not in declared:
-                raise LefError(f"{gds_path}: label {name!r} on {LEF_LAYERS[level]} is no port of {cell.name}")
             probe = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
             shapes = pin_shapes.interacting(probe)
+            if name not in declared:
+                # A label with no pin shape names an inner net.
+                if not shapes.is_empty():
+                    raise LefError(f"{gds_path}: pin shape labelled {name!r} on {LEF_LAYERS[level]}"
+                                   f" is no port of {cell.name}")
+                continue
             if shapes.is_empty():
                 raise LefError(f"{gds_path}: label {name} at {position.x * dbu:g},{position.y * dbu:g}"
                                f" lies on no {LEF_LAYERS[level]} pin shape")

@@ -260,4 +260,10 @@ def build():
 
     draw_input_pin(component, "A", switch_left, INPUT_PIN_X)
     draw_input_pin(component, "AN", switch_right, mirror(INPUT_PIN_X))
+
+    # inner nets named as in the schematic
+    for name, x in (("CN", switch_left), ("CP", switch_right)):
+        x0, y0, x1, y1 = offset(x, NPN_Y, NPN_COLLECTOR_M1)
+        draw.net_label(component, name, 1, (x0 + x1) / 2, (y0 + y1) / 2)
+    draw.net_label(component, "EP", 2, switch_left, NPN_Y + NPN_EMITTER_M2[1] - 1.0)
     return component

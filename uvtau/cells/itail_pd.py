@@ -192,6 +192,7 @@ def build():
     # ---- PDB -----------------------------------------------------------------
     inverter_drain = strip(inverter_n_x, INVERTER_N[1], 0)
     draw.rect(component, L.METAL1, inverter_drain[0], small_top, inverter_drain[1], PMOS_Y)
+    draw.net_label(component, "PDB", 1, centre(inverter_drain), (small_top + PMOS_Y) / 2)
     draw.rect(component, L.METAL1, inverter_drain[0], pdb_pad[1], pdb_pad[0], pdb_pad[3])
 
     # ---- VDD -----------------------------------------------------------------
