@@ -45,3 +45,26 @@ def test_pin_tracks_keep_the_margin():
     assert xs[0] == pytest.approx(T.PIN_MARGIN)
     assert xs[-1] == pytest.approx(4.8 - T.PIN_MARGIN)
     assert all(abs(x / T.PIN_PITCH - round(x / T.PIN_PITCH)) < 1e-9 for x in xs)
+
+
+def test_committed_cells_sit_on_the_site(root):
+    import glob
+    import os
+    import re
+    sizes = {}
+    for path in glob.glob(os.path.join(root, "lef", "*.lef")):
+        match = re.search(r"MACRO (\S+).*?SIZE (\S+) BY (\S+) ;", open(path).read(), re.S)
+        if match:
+            sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    assert set(sizes) >= {"DLYE_X1", "ITAIL_PD"}
+    for name, (width, height) in sizes.items():
+        assert height == pytest.approx(T.HEIGHT), name
+        assert width / T.SITE_WIDTH == pytest.approx(round(width / T.SITE_WIDTH)), name
+
+
+def test_dlye_x1_is_wide_enough_for_its_rail_current(root):
+    import re
+    text = open(f"{root}/lef/DLYE_X1.lef").read()
+    width = float(re.search(r"SIZE (\S+) BY", text).group(1))
+    # 1.0 mA in the pair tail and in each follower tail
+    assert width >= T.min_width_for_current(3.0e-3)

@@ -4,7 +4,6 @@
 
 import math
 
-import gdsfactory as gf
 import klayout.db as kdb
 
 from uvtau import layers as L
@@ -121,7 +120,7 @@ def place_npns(component, centres, y, nx=1):
     psd.insert(kept)
 
 
-def tap_positions(width, size, pitch=T.TAP_PITCH, keep=1.0):
+def tap_positions(width, size, pitch=T.TAP_PITCH, keep=T.TAP_EDGE):
     """Tap x positions spread across the cell, no further apart than pitch."""
     span = width - 2 * keep - size
     count = max(1, math.ceil(span / pitch) + 1)

@@ -43,13 +43,15 @@ PTAP_SIZE = 0.78
 NTAP_Y = 24.45
 NTAP_SIZE = 1.00
 TAP_PITCH = 9.60
+# An ntap1 draws nBuLay 0.24 um beyond its active, so taps 1.00 um from the
+# edge keep the nBuLay of abutted cells 1.52 um apart (NBL.b 1.5 um).
+TAP_EDGE = 1.00
 
 # ---- current per rail --------------------------------------------------------
 RAIL_CURRENT_PER_10UM = 2.0e-3
 
-# ---- kit rules used for placement --------------------------------------------
+# ---- manufacturing grid ------------------------------------------------------
 GRID = 0.005
-EDGE_KEEP = 0.50
 
 
 def on_grid(value, grid=GRID):
