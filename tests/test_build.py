@@ -57,3 +57,15 @@ def test_hv_mos_below_the_rated_length_is_refused():
         devices.nmos_hv(w=4.0, l=0.595)
     with pytest.raises(ValueError, match="0.5 um rated"):
         devices.pmos_hv(w=2.0, l=0.495)
+
+
+def test_fault_patches_apply_and_say_what_they_are(root):
+    import glob
+    patches = sorted(glob.glob(os.path.join(root, "tests", "faults", "*.patch")))
+    assert patches
+    for path in patches:
+        with open(path) as handle:
+            assert handle.readline().startswith("Deliberate test bug"), path
+        result = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", path], cwd=root,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, f"{path}: {result.stdout}{result.stderr}"
