@@ -41,7 +41,7 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - EFOUT draws 8.3 mA into one collector, so a rail segment carries 2.5 times its rating, and OUT and OUTN carry 3.4 mA on thin wires.
      - high
      - A row cell draws at most 2 mA from each rail per 10 um of width, Metal4 straps at most 10 um apart, EFOUT brings its own Metal4 supply pins, OUT and OUTN routed 2 um wide.
-     - The rail share is fixed in uvtau/template.py and tested by tests/test_template.py::test_rail_share_sets_least_width, and DLYE_X1 (3.0 mA) is wider than 15 um. The current benches em_ring4 and em_uvblk are not built yet; pending rows uvtau:spec:em_ring4 and uvtau:spec:em_uvblk.
+     - The rail share is fixed in uvtau/template.py and tested by tests/test_template.py::test_rail_share_sets_least_width, and tests/test_template.py::test_dlye_x1_is_wide_enough_for_its_rail_current holds DLYE_X1 (3.0 mA) to at least 15 um. The current benches em_ring4 and em_uvblk are not built yet; pending rows uvtau:spec:em_ring4 and uvtau:spec:em_uvblk.
    * - R7
      - At VDD = 3.6 V the VBN clamp, each DAC switch and a PMOS load at power-up see 3.6 V across the gate.
      - high
