@@ -69,3 +69,23 @@ def test_fault_patches_apply_and_say_what_they_are(root):
         result = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", path], cwd=root,
                                 capture_output=True, text=True)
         assert result.returncode == 0, f"{path}: {result.stdout}{result.stderr}"
+
+
+@pytest.mark.parametrize("length, fingers", [(0.8, 3), (0.6, 1)])
+def test_mos_geometry_matches_the_kit_pcell(length, fingers):
+    import klayout.db as kdb
+    from uvtau import devices, layers
+    layout, cell = devices.static_pcell("nmosHV", {"w": f"{2 * fingers}u", "l": f"{length}u",
+                                                   "ng": str(fingers)})
+    dbu = layout.dbu
+
+    def spans(layer):
+        region = kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+        return sorted((round(b.left * dbu, 3), round(b.right * dbu, 3)) for b in (p.bbox() for p in region.each()))
+
+    strips = spans(layers.METAL1)
+    assert strips == [tuple(round(v, 3) for v in devices.mos_strip(length, i)) for i in range(fingers + 1)]
+    gates = spans(layers.GATPOLY)
+    assert gates == [tuple(round(v, 3) for v in devices.mos_gate(length, i)) for i in range(fingers)]
+    active = spans(layers.ACTIV)
+    assert active == [(0.0, round(devices.mos_active_width(length, fingers), 3))]

@@ -80,6 +80,34 @@ def _component(name, pcell, params, marks=()):
     return component
 
 
+# ---- MOS PCell geometry ------------------------------------------------------
+# nmosHV and pmosHV put each contact column 0.16 um wide, 0.07 um inside the
+# active and 0.11 um from each gate, with the active's lower left at the origin.
+MOS_STRIP_INSET = 0.07
+MOS_STRIP_WIDTH = 0.16
+MOS_GATE_TO_STRIP = 0.11
+
+
+def mos_pitch(length):
+    return length + 2 * MOS_GATE_TO_STRIP + MOS_STRIP_WIDTH
+
+
+def mos_active_width(length, fingers):
+    return fingers * mos_pitch(length) + MOS_STRIP_WIDTH + 2 * MOS_STRIP_INSET
+
+
+def mos_strip(length, index):
+    """Left and right edge of contact column index, from the active's left edge."""
+    left = index * mos_pitch(length) + MOS_STRIP_INSET
+    return left, left + MOS_STRIP_WIDTH
+
+
+def mos_gate(length, index):
+    """Left and right edge of gate index, from the active's left edge."""
+    left = mos_strip(length, index)[1] + MOS_GATE_TO_STRIP
+    return left, left + length
+
+
 # ---- devices -----------------------------------------------------------------
 
 @gf.cell

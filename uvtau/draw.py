@@ -37,12 +37,17 @@ def contacts(component, x0, y0, x1, y1):
     cut_array(component, L.CONT, x0, y0, x1, y1, L.CONT_SIZE, L.CONT_SPACE, L.CONT_METAL_ENCLOSURE)
 
 
+def vias(component, level, x0, y0, x1, y1):
+    """Via array from metal level to level + 1 in a box."""
+    cut_array(component, L.VIAS[level], x0, y0, x1, y1, L.VIA_SIZE, L.VIA_SPACE, L.VIA_ENCLOSURE)
+
+
 def via_stack(component, x0, y0, x1, y1, bottom, top):
     """Metal pads from bottom to top metal over the box, with via arrays between."""
     for level in range(bottom, top + 1):
         rect(component, L.METALS[level], x0, y0, x1, y1)
     for level in range(bottom, top):
-        cut_array(component, L.VIAS[level], x0, y0, x1, y1, L.VIA_SIZE, L.VIA_SPACE, L.VIA_ENCLOSURE)
+        vias(component, level, x0, y0, x1, y1)
 
 
 def pin(component, name, metal, x0, y0, x1, y1):

@@ -29,9 +29,7 @@ TAIL_WIDTH     = 40.0
 TAIL_LENGTH    = 0.8
 TAIL_FINGERS   = 10
 TAILS          = 3
-FINGER_PITCH   = 1.18
 FINGER_HEIGHT  = 4.0
-END_DIFFUSION  = 0.30
 ACTIV_X        = 1.35
 ACTIV_Y        = 2.45
 GATE_STRAP     = (1.95, 2.27)
@@ -79,18 +77,20 @@ def mirror(x):
 
 
 def strip_x(index):
-    return ACTIV_X + END_DIFFUSION / 2 + index * FINGER_PITCH
+    left, right = devices.mos_strip(TAIL_LENGTH, index)
+    return ACTIV_X + (left + right) / 2
 
 
 def gate_x(index):
-    return strip_x(index) + FINGER_PITCH / 2
+    left, right = devices.mos_gate(TAIL_LENGTH, index)
+    return ACTIV_X + (left + right) / 2
 
 
 # ---- tails -------------------------------------------------------------------
 
 def draw_tails(component):
     tail = devices.nmos_hv(TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS)
-    step = TAIL_FINGERS * FINGER_PITCH
+    step = TAIL_FINGERS * devices.mos_pitch(TAIL_LENGTH)
     for index in range(TAILS):
         ref = component << tail
         ref.dmove((ACTIV_X + index * step, ACTIV_Y))
@@ -120,8 +120,7 @@ def draw_tails(component):
         drains = [strip_x(first + 2 * k) for k in range(TAIL_FINGERS // 2)]
         for x in drains:
             draw.rect(component, L.METAL1, x - strip, ACTIV_Y, x + strip, DRAIN_BUS[1])
-            draw.cut_array(component, L.VIA1, x - strip, DRAIN_BUS[0], x + strip, DRAIN_BUS[1],
-                           L.VIA_SIZE, L.VIA_SPACE, L.VIA_ENCLOSURE)
+            draw.vias(component, 1, x - strip, DRAIN_BUS[0], x + strip, DRAIN_BUS[1])
         draw.rect(component, L.METAL2, drains[0] - BUS_OVERHANG, DRAIN_BUS[0],
                   drains[-1] + BUS_OVERHANG, DRAIN_BUS[1])
 

@@ -28,14 +28,6 @@ CLAMP      = (1.0, 0.6, 1)
 INVERTER_N = (1.0, 0.6, 1)
 INVERTER_P = (1.5, 0.5, 1)
 
-# ---- kit PCell geometry ------------------------------------------------------
-# nmosHV and pmosHV put their contact columns 0.16 wide, 0.07 inside the
-# active and 0.11 from each gate, with the active's lower left at the origin.
-STRIP_INSET   = 0.07
-STRIP_WIDTH   = 0.16
-GATE_INSET    = 0.34
-GATE_TO_STRIP = 0.11
-
 # ---- gate contacts -----------------------------------------------------------
 CUT_OFFSET = 0.23      # cut edge from the active edge (Cnt.e 0.14)
 PAD_OFFSET = 0.18      # Metal1 pad from the active edge, clear of the strips
@@ -52,23 +44,14 @@ PIN_WIDTH  = 0.28
 NTAP_X     = (2.64, 6.16)
 
 
-def finger_pitch(length):
-    return length + 2 * GATE_TO_STRIP + STRIP_WIDTH
-
-
-def active_width(length, fingers):
-    return fingers * finger_pitch(length) + STRIP_WIDTH + 2 * STRIP_INSET
-
-
 def strip(x, length, index):
-    """Left and right edge of contact column index of a device at x."""
-    left = x + index * finger_pitch(length) + STRIP_INSET
-    return left, left + STRIP_WIDTH
+    left, right = devices.mos_strip(length, index)
+    return x + left, x + right
 
 
 def gate(x, length, index):
-    left = x + index * finger_pitch(length) + GATE_INSET
-    return left, left + length
+    left, right = devices.mos_gate(length, index)
+    return x + left, x + right
 
 
 def centre(span):
@@ -97,10 +80,6 @@ def gate_contact(component, poly_left, poly_right, cut_centres, edge, direction)
     return pad
 
 
-def via1(component, x0, y0, x1, y1):
-    draw.cut_array(component, L.VIA1, x0, y0, x1, y1, L.VIA_SIZE, L.VIA_SPACE, L.VIA_ENCLOSURE)
-
-
 def build():
     component = gf.Component(NAME)
 
@@ -108,12 +87,12 @@ def build():
     draw.row_frame(component, WIDTH, ntap_x=NTAP_X, ptap_x=ptap_x)
 
     # ---- placement -----------------------------------------------------------
-    inverter_p_x = PD_TRACK - (GATE_INSET + INVERTER_P[1] / 2)
+    inverter_p_x = PD_TRACK - centre(devices.mos_gate(INVERTER_P[1], 0))
     inverter_n_x = inverter_p_x
-    clamp_x = inverter_n_x + active_width(INVERTER_N[1], 1) + DEVICE_GAP
-    switch_x = IREF_TRACK - (STRIP_INSET + STRIP_WIDTH / 2)
-    reference_x = switch_x + active_width(SWITCH[1], SWITCH[2]) + DEVICE_GAP
-    if clamp_x + active_width(CLAMP[1], 1) + DEVICE_GAP > switch_x + 1e-6:
+    clamp_x = inverter_n_x + devices.mos_active_width(INVERTER_N[1], 1) + DEVICE_GAP
+    switch_x = IREF_TRACK - centre(devices.mos_strip(SWITCH[1], 0))
+    reference_x = switch_x + devices.mos_active_width(SWITCH[1], SWITCH[2]) + DEVICE_GAP
+    if clamp_x + devices.mos_active_width(CLAMP[1], 1) + DEVICE_GAP > switch_x + 1e-6:
         raise ValueError("ITAIL_PD: clamp and switch overlap")
 
     place(component, devices.nmos_hv(*INVERTER_N), inverter_n_x, NMOS_Y)
@@ -173,7 +152,7 @@ def build():
     drain_mid = centre(strip(switch_x, SWITCH[1], 0))
     half_width = L.VIA_SIZE / 2 + L.VIA_ENCLOSURE
     draw.rect(component, L.METAL1, drain_mid - half_width, NMOS_Y, drain_mid + half_width, switch_top)
-    via1(component, drain_mid - half_width, NMOS_Y + 0.10, drain_mid + half_width, switch_top - 0.10)
+    draw.vias(component, 1, drain_mid - half_width, NMOS_Y + 0.10, drain_mid + half_width, switch_top - 0.10)
     draw.pin(component, "IREF", 2, IREF_TRACK - PIN_WIDTH / 2, NMOS_Y + 0.05,
              IREF_TRACK + PIN_WIDTH / 2, switch_top - 0.05)
 
