@@ -20,9 +20,9 @@ export UV_NATIVE_TLS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR := /tmp
 
-.PHONY: all venv gds lef pex views test pytest signoff review clean
+.PHONY: all venv gds lef pex lib verilog views datasheets test pytest signoff review clean
 
-all: gds pex
+all: gds pex lib
 
 # ---- environment -------------------------------------------------------------
 
@@ -39,12 +39,17 @@ $(VENV)/.installed: requirements.txt
 
 gds lef: build/.layout
 
-build/.layout: $(VENV)/.installed $(wildcard uvtau/*.py uvtau/cells/*.py)
+LAYOUT_SOURCES := $(addprefix uvtau/,__init__.py build.py devices.py draw.py layers.py lef.py template.py) \
+                  $(wildcard uvtau/cells/*.py)
+
+build/.layout: $(VENV)/.installed $(LAYOUT_SOURCES)
 	$(PYTHON) -m uvtau.build $(CELLS)
 	touch $@
 
-views: build/.layout
+views: build/.layout build/.lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ---- extraction --------------------------------------------------------------
 
@@ -52,6 +57,17 @@ pex: $(PEX)
 
 build/pex/%.spice: build/.layout cells/%.cdl uvtau/pex.py
 	$(PYTHON) -m uvtau.pex $*
+
+# ---- characterisation --------------------------------------------------------
+
+lib verilog: build/.lib
+
+build/.lib: $(PEX) $(wildcard uvtau/characterize/*.py) signoff/uvtau.toml
+	$(PYTHON) -m uvtau.characterize
+	touch $@
+
+datasheets:
+	$(PYTHON) -m uvtau.characterize.datasheet
 
 # ---- tests and sign-off ------------------------------------------------------
 

@@ -1,0 +1,288 @@
+# ==============================================================================
+# liberty.py  write and read the uvtau Liberty files
+# ==============================================================================
+
+import os
+import re
+
+from uvtau.characterize.cells import CELLS, LOADS_PF, SLEWS_NS, THRESHOLDS
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+GENERATOR = "python -m uvtau.characterize"
+
+
+def file_name(corner):
+    volts = f"{float(corner['vdd']):.2f}".replace(".", "p")
+    temp = f"{corner['temp']:g}".replace("-", "m")
+    return f"uvtau_{corner['name']}_{volts}V_{temp}C.lib"
+
+
+def lef_area(root, cell):
+    path = os.path.join(root, "lef", f"{cell}.lef")
+    if not os.path.isfile(path):
+        raise LibertyError(f"{path}: no such LEF, so {cell} has no area")
+    with open(path) as handle:
+        match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", handle.read(), re.M)
+    if not match:
+        raise LibertyError(f"{path}: no SIZE statement")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# ---- writer ------------------------------------------------------------------
+
+def numbers(values, scale):
+    return ", ".join(f"{v * scale:.5f}" for v in values)
+
+
+def table(name, template, rows, scale, indent):
+    pad = " " * indent
+    body = f",\\\n{pad}  ".join(f'"{numbers(row, scale)}"' for row in rows)
+    return [f"{pad}{name} ({template}) {{", f"{pad}  values ({body});", f"{pad}}}"]
+
+
+def leakage_lines(result, when):
+    leak = result["leakage"]
+    lines = [f"    cell_leakage_power : {sum(leak.values()) / len(leak) * 1e9:.3f};"]
+    for state, power in sorted(leak.items()):
+        lines += ["    leakage_power () {", f'      when : "{when(state)}";',
+                  f"      value : {power * 1e9:.3f};", "    }"]
+    return lines
+
+
+def input_pin(name, farad, related=True):
+    lines = [f"    pin ({name}) {{", "      direction : input;",
+             f"      capacitance : {farad * 1e12:.5f};"]
+    if related:
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    return lines + ["    }"]
+
+
+def cell_text(root, cell, result):
+    spec = CELLS[cell]
+    lines = [f"  cell ({cell}) {{", f"    area : {lef_area(root, cell):.4f};"]
+    if spec["kind"] == "pair":
+        (true, complement), = spec["pairs"]
+
+        def when(state):
+            return f"{true} & !{complement}" if state.endswith("=1") else f"!{true} & {complement}"
+    else:
+        control, = spec["controls"]
+
+        def when(state):
+            return control if state.endswith("=1") else f"!{control}"
+    lines += leakage_lines(result, when)
+    lines += ["    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+              "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }"]
+    for name in sorted(result["capacitance"]):
+        lines += input_pin(name, result["capacitance"][name])
+    for name in sorted(result.get("bias", {})):
+        lines += input_pin(name, result["bias"][name], related=False)
+    for name in spec.get("outputs", []):
+        lines += [f"    pin ({name}) {{", "      direction : output;", "    }"]
+    for source, output in spec.get("arcs", []):
+        tables = result["tables"]
+        arc = (source, output)
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{spec["function"][output]}";',
+                  f"      max_capacitance : {LOADS_PF[-1]:.4f};",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  "      timing () {", f'        related_pin : "{source}";',
+                  "        timing_sense : positive_unate;"]
+        for group, kind, sense in (("cell_rise", "delay", "rise"),
+                                   ("rise_transition", "slew", "rise"),
+                                   ("cell_fall", "delay", "fall"),
+                                   ("fall_transition", "slew", "fall")):
+            lines += table(group, "delay_5x5", tables[(arc, kind, sense)], 1e9, 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{source}";']
+        for group, sense in (("rise_power", "rise"), ("fall_power", "fall")):
+            lines += table(group, "energy_5x5", tables[(arc, "energy", sense)], 1e12, 8)
+        lines += ["      }", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def text(root, corner, cells):
+    name = file_name(corner)[:-4]
+    vdd = float(corner["vdd"])
+    index_1 = ", ".join(f"{s:g}" for s in SLEWS_NS)
+    index_2 = ", ".join(f"{c:g}" for c in LOADS_PF)
+    pct = {k: f"{v * 100:g}" for k, v in THRESHOLDS.items()}
+    lines = [f"/* {name}.lib  uvtau cells at {corner['name']}, {vdd:g} V, {corner['temp']:g} C",
+             f"   Written by {GENERATOR} from ngspice runs on the klayout-pex netlists. */",
+             "", f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";",
+             "  current_unit : \"1mA\";", "  pulling_resistance_unit : \"1kohm\";",
+             "  leakage_power_unit : \"1nW\";", "  capacitive_load_unit (1,pf);",
+             f"  input_threshold_pct_rise : {pct['input']};",
+             f"  input_threshold_pct_fall : {pct['input']};",
+             f"  output_threshold_pct_rise : {pct['output']};",
+             f"  output_threshold_pct_fall : {pct['output']};",
+             f"  slew_lower_threshold_pct_rise : {pct['slew_low']};",
+             f"  slew_lower_threshold_pct_fall : {pct['slew_low']};",
+             f"  slew_upper_threshold_pct_rise : {pct['slew_high']};",
+             f"  slew_upper_threshold_pct_fall : {pct['slew_high']};",
+             "  slew_derate_from_library : 1;",
+             "  nom_process : 1;", f"  nom_voltage : {vdd:g};",
+             f"  nom_temperature : {corner['temp']:g};",
+             f"  operating_conditions ({corner['name']}) {{",
+             f"    process : 1;", f"    voltage : {vdd:g};",
+             f"    temperature : {corner['temp']:g};", "  }",
+             f"  default_operating_conditions : {corner['name']};",
+             f"  voltage_map (VDD, {vdd:g});", "  voltage_map (VSS, 0);",
+             "  lu_table_template (delay_5x5) {",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }",
+             "  power_lut_template (energy_5x5) {",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }"]
+    for cell in sorted(cells):
+        lines += cell_text(root, cell, cells[cell])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# ---- reader ------------------------------------------------------------------
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+def tokens(source):
+    position = 0
+    while position < len(source):
+        match = TOKEN.match(source, position)
+        if not match or match.end() == position:
+            rest = source[position:].strip()
+            if not rest:
+                return
+            raise LibertyError(f"unreadable text at {rest[:40]!r}")
+        position = match.end()
+        comment, string, mark, _, word = match.groups()
+        if comment or (string is None and mark is None and word is None):
+            continue
+        yield string if string is not None else (mark or word)
+
+
+class Group:
+    """One Liberty group: its kind, its name, attributes and subgroups."""
+
+    def __init__(self, kind, name):
+        self.kind, self.name = kind, name
+        self.attributes, self.groups = {}, []
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+    def one(self, kind, name=None):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            label = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"{self.kind} ({self.name}) holds {len(found)} groups {label}")
+        return found[0]
+
+    def value(self, key):
+        if key not in self.attributes:
+            raise LibertyError(f"{self.kind} ({self.name}) has no {key}")
+        return self.attributes[key]
+
+
+def unquote(word):
+    return word[1:-1] if word.startswith('"') else word
+
+
+def parse(source):
+    """The library group of a Liberty text."""
+    stream = list(tokens(source))
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(stream):
+            raise LibertyError("the file ends inside a group")
+        position += 1
+        return stream[position - 1]
+
+    def arguments():
+        args = []
+        word = take()
+        while word != ")":
+            if word != ",":
+                args.append(unquote(word))
+            word = take()
+        return args
+
+    def group(kind, args):
+        nonlocal position
+        node = Group(kind, ", ".join(args))
+        while True:
+            word = take()
+            if word == "}":
+                return node
+            mark = take()
+            if mark == ":":
+                value = take()
+                if take() != ";":
+                    raise LibertyError(f"{kind} ({node.name}): {word} lacks its ';'")
+                node.attributes[word] = unquote(value)
+            elif mark == "(":
+                args = arguments()
+                if position < len(stream) and stream[position] == "{":
+                    position += 1
+                    node.groups.append(group(word, args))
+                else:
+                    node.attributes[word] = args
+                    if position < len(stream) and stream[position] == ";":
+                        position += 1
+            else:
+                raise LibertyError(f"{kind} ({node.name}): unexpected {mark!r} after {word}")
+
+    if take() != "library" or take() != "(":
+        raise LibertyError("the text does not start with a library group")
+    args = arguments()
+    if take() != "{":
+        raise LibertyError("the library group does not open")
+    library = group("library", args)
+    if position != len(stream):
+        raise LibertyError("text follows the library group")
+    return library
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise LibertyError(f"{path}: no such Liberty file")
+    with open(path) as handle:
+        return parse(handle.read())
+
+
+def lookup(group):
+    """Index and value lists of one table group."""
+    def floats(items):
+        try:
+            return [[float(v) for v in item.split(",")] for item in items]
+        except ValueError:
+            raise LibertyError(f"{group.kind}: a value is no number") from None
+
+    rows = floats(group.value("values"))
+    return rows
+
+
+def arc_table(library, cell, output, related, group_kind):
+    """The 5 x 5 table of one arc, with the template's indices."""
+    pin = library.one("cell", cell).one("pin", output)
+    for timing in pin.find("timing"):
+        if timing.value("related_pin") == related:
+            found = timing.one(group_kind)
+            template = library.one("lu_table_template", found.name)
+            index_1 = [float(v) for v in template.value("index_1")[0].split(",")]
+            index_2 = [float(v) for v in template.value("index_2")[0].split(",")]
+            rows = lookup(found)
+            if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
+                raise LibertyError(f"{cell} {output} {group_kind}: table does not fit its template")
+            return index_1, index_2, rows
+    raise LibertyError(f"{cell} {output}: no timing from {related}")

@@ -1,0 +1,90 @@
+# ==============================================================================
+# measure.py  delay, slew, charge and energy from waveforms
+# ==============================================================================
+
+import numpy
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            table = numpy.loadtxt(handle, ndmin=2)
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such waveform file") from None
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    wanted = ["time"] + list(names)
+    if [h.lower() for h in header] != [w.lower() for w in wanted]:
+        raise MeasureError(f"{path}: columns {' '.join(header)}, expected {' '.join(wanted)}")
+    if table.shape[0] < 3 or table.shape[1] != len(wanted):
+        raise MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: holds values that are not finite")
+    return {name: table[:, index] for index, name in enumerate(wanted)}
+
+
+def crossing(time, value, level, rising, after=0.0):
+    """First time after `after` at which the value passes the level in one sense."""
+    above = value >= level if rising else value <= level
+    start = numpy.searchsorted(time, after, side="left")
+    for index in range(max(start, 1), len(time)):
+        if above[index] and not above[index - 1]:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = value[index - 1], value[index]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    sense = "rise" if rising else "fall"
+    raise MeasureError(f"no {sense} through {level:.4g} after {after:.4g} s")
+
+
+def settled(time, value, at):
+    """Value at a time, linearly interpolated."""
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at:.4g} s lies outside the run")
+    return float(numpy.interp(at, time, value))
+
+
+def edge(time, signal, output, input_levels, start, stop, thresholds):
+    """Delay and slew of one output edge against an input edge.
+
+    The input threshold lies between its stated levels, the output's between
+    its values before the edge and at the end of the run.
+    """
+    low, high = input_levels
+    before_in = settled(time, signal, start)
+    in_rising = before_in < (low + high) / 2
+    level_in = low + thresholds["input"] * (high - low)
+    t_in = crossing(time, signal, level_in, in_rising, start)
+
+    before = settled(time, output, start)
+    after = settled(time, output, stop)
+    swing = after - before
+    if abs(swing) < 1e-3:
+        raise MeasureError(f"the output moved by {swing * 1e3:.3g} mV only")
+    rising = swing > 0
+    t_out = crossing(time, output, before + thresholds["output"] * swing, rising, start)
+    t_low = crossing(time, output, before + thresholds["slew_low"] * swing, rising, start)
+    t_high = crossing(time, output, before + thresholds["slew_high"] * swing, rising, t_low)
+    return {"rising": rising, "delay": t_out - t_in, "slew": t_high - t_low,
+            "t_input": t_in, "swing": abs(swing)}
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of a waveform between two times."""
+    inside = (time > start) & (time < stop)
+    t = numpy.concatenate(([start], time[inside], [stop]))
+    v = numpy.interp(t, time, value)
+    return float(numpy.sum((v[1:] + v[:-1]) * numpy.diff(t)) / 2)
+
+
+def step_charge(time, current, switch, start, stop):
+    """Charge of a current above its settled values, which step at `switch`."""
+    before = settled(time, current, start)
+    after = settled(time, current, stop)
+    total = integral(time, current, start, stop)
+    return total - before * (switch - start) - after * (stop - switch)
