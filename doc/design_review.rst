@@ -31,7 +31,7 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - Every ECL switch passes Vce = 1.6 V on each edge, about 1.72 V at the input crossing, which a DC bench hides.
      - high
      - Settled states keep Vce at or below 1.6 V, and transitions are bounded at 2.0 V with base current above -1 % of Ic.
-     - Bench headroom_dlye_x1, transient on three chained stages (row headroom_dlye_x1). Not built yet; pending row uvtau:spec:headroom_dlye_x1.
+     - Bench headroom_dlye_x1 (row headroom_dlye_x1): DC at both input states and a transient on three chained stages fed by a fourth, at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. The signoff run of this release finds no breach, and its largest transient Vce is 1.98 V (spec/headroom_dlye_x1, ss at -40 C and 3.3 V). RING24 is not built yet.
    * - R5
      - A DLYC_VL output high at VDD forward-biases the next conducting collector junction by 0.40 V.
      - medium
@@ -46,17 +46,17 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - At VDD = 3.6 V the VBN clamp, each DAC switch and a PMOS load at power-up see 3.6 V across the gate.
      - high
      - The supply range is 3.0 to 3.3 V, every hv MOS is drawn at or above the rated length (0.6 um NMOS, 0.5 um PMOS), and no gate may see more than 3.3 V.
-     - The device layer refuses shorter hv MOS (tests/test_build.py::test_hv_mos_below_the_rated_length_is_refused), and signoff's lvs compares every drawn length with the schematic. Bench headroom_itail_pd with PD high and a power-up ramp is not built yet; pending row uvtau:spec:headroom_itail_pd.
+     - The device layer refuses shorter hv MOS (tests/test_build.py::test_hv_mos_below_the_rated_length_is_refused), and signoff's lvs compares every drawn length with the schematic. Bench headroom_itail_pd (row headroom_itail_pd) judges every hv MOS gate with PD low and high, on PD edges and through a power-up ramp with PD low and high, and headroom_dlye_x1 through its own power-up. It found ITAIL_PD's first NMOS switch at 3.38 to 3.43 V after each falling PD edge, and the switch is now an hv PMOS on PD.
    * - R8
      - The first plan swept to -55 C, outside the HBT model's -40 to 125 C, and a DLYP4 switch at code 15 heats 22 K above 125 C.
      - medium
      - The guaranteed range is -40 to 125 C, junction rise is bounded at 20 K, and lifetime at 125 C is not claimed.
-     - The headroom benches at -40, 27 and 125 C, printing each npn's thermal node. Not built yet; pending rows uvtau:spec:headroom_*.
+     - The headroom benches headroom_dlye_x1 and headroom_itail_pd at -40, 27 and 125 C, judging each npn's thermal node against 20 K. The benches of the cells not drawn yet stand in signoff/pending.
    * - R9
      - A 7 x 7 grid with 16 codes at two corners needs 18 minutes for DLYP4 alone against 15 minutes for all characterisation.
      - medium
      - 5 x 5 grids, every point of one cell and corner in one ngspice process, and CI printing the wall time of each step.
-     - .ci/run prints the wall time of each step. Characterisation is not built yet, so its share is not measured.
+     - .ci/run prints the wall time of each step, make lib among them, and the characteriser runs every grid point of one cell and corner in one ngspice process with one thread. DLYP4 is not characterised yet, so its share is not measured.
 
 Second review
 -------------

@@ -304,3 +304,33 @@ def test_run_that_writes_no_waveform_fails(root, tmp_path):
                                for c in ("DLYE_X1", "ITAIL_PD")])
     with pytest.raises(measure.MeasureError, match="no such waveform"):
         bench.collect_pair("DLYE_X1", corner, str(tmp_path), plan)
+
+
+# ---- in-ring operating point -------------------------------------------------
+
+# A generous Metal2 figure for the row wiring of one stage to the next.
+WIRE_FF_PER_UM = 0.2
+
+
+def pin_x(lef_text, name):
+    match = re.search(rf"PIN {name}\b.*?RECT (\S+) \S+ (\S+) ", lef_text, re.S)
+    return (float(match.group(1)) + float(match.group(2))) / 2
+
+
+@pytest.mark.parametrize("path", [TT_LIB, SS_LIB])
+def test_in_ring_operating_point_lies_inside_the_grid(root, path):
+    with open(os.path.join(root, "lef", "DLYE_X1.lef")) as handle:
+        lef_text = handle.read()
+    width = float(re.search(r"SIZE (\S+) BY", lef_text).group(1))
+    library = liberty.read(os.path.join(root, path))
+    cell = library.one("cell", "DLYE_X1")
+    input_pf = float(cell.one("pin", "A").value("capacitance"))
+    wire_um = max(width - pin_x(lef_text, "Y") + pin_x(lef_text, "A"),
+                  width - pin_x(lef_text, "YN") + pin_x(lef_text, "AN"))
+    load = input_pf + wire_um * WIRE_FF_PER_UM * 1e-3
+    slew = SLEWS_NS[0]
+    for _ in range(20):
+        found = liberty.cell_delay(library, "DLYE_X1", "Y", "A", slew, load)
+        slew = max(found["rise_transition"], found["fall_transition"])
+    assert LOADS_PF[0] < load < LOADS_PF[-1]
+    assert SLEWS_NS[0] < slew < SLEWS_NS[-1]

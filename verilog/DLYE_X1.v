@@ -14,8 +14,8 @@ module DLYE_X1 (A, AN, VBN, VBP, Y, YN);
   buf (YN, AN);
 
   specify
-    (A => Y) = (0.00232, 0.00876);
-    (AN => YN) = (0.00230, 0.00874);
+    (A => Y) = (0.00231, 0.00877);
+    (AN => YN) = (0.00229, 0.00875);
   endspecify
 
 endmodule

@@ -19,14 +19,15 @@ PINS = [
     ("VSS", "INOUT", "GROUND"),
 ]
 
-WIDTH = 8.16
+WIDTH = 20.64
 
 # ---- devices (w, l, ng) ------------------------------------------------------
-REFERENCE  = (4.0, 0.8, 1)
-SWITCH     = (8.0, 0.6, 1)
-CLAMP      = (1.0, 0.6, 1)
-INVERTER_N = (1.0, 0.6, 1)
-INVERTER_P = (1.5, 0.5, 1)
+# The IREF path switch is an hv PMOS on PD, so with PD high its gate sits at
+# the level of IREF and no gate is held at the full supply against a node
+# that a switching edge can kick past a rail.
+REFERENCE = (4.0, 0.8, 1)
+CLAMP     = (1.0, 0.6, 1)
+SWITCH    = (20.0, 0.5, 16)
 
 # ---- gate contacts -----------------------------------------------------------
 CUT_OFFSET = 0.23      # cut edge from the active edge (Cnt.e 0.14)
@@ -37,11 +38,21 @@ PAD_MARGIN = 0.07      # Metal1 pad beyond the cut, across the gate
 # ---- placement ---------------------------------------------------------------
 NMOS_Y     = 2.50
 PMOS_Y     = T.NWELL_BAND[0] + 0.62      # NW.c1 inside ThickGateOx
+PMOS_X     = 2.90
 DEVICE_GAP = 0.30
-PD_TRACK   = 1.44
-IREF_TRACK = 4.32
+PD_TRACK   = 2.40
+IREF_TRACK = 18.72
 PIN_WIDTH  = 0.28
-NTAP_X     = (2.64, 6.16)
+NTAP_X     = (1.00, 18.64)
+
+# ---- switch wiring -----------------------------------------------------------
+GATE_STRAP  = (22.82, 23.14)            # poly, 0.18 um below the active
+SOURCE_BUS  = (24.75, 25.05)            # Metal2, IREF
+DRAIN_BUS   = (21.70, 22.00)            # Metal2, VBN
+VBN_RISER_X = 17.80
+RISER_WIDTH = 0.30
+VIA_PAD     = L.VIA_SIZE / 2 + L.VIA_ENCLOSURE
+PD_PAD_HEIGHT = 0.34
 
 
 def strip(x, length, index):
@@ -80,6 +91,51 @@ def gate_contact(component, poly_left, poly_right, cut_centres, edge, direction)
     return pad
 
 
+def via1(component, x, y):
+    draw.rect(component, L.VIA1, x - L.VIA_SIZE / 2, y - L.VIA_SIZE / 2,
+              x + L.VIA_SIZE / 2, y + L.VIA_SIZE / 2)
+
+
+def draw_switch(component):
+    """The PMOS switch in the NWell band: sources up to IREF, drains down to VBN."""
+    length, fingers = SWITCH[1], SWITCH[2]
+    place(component, devices.pmos_hv(*SWITCH), PMOS_X, PMOS_Y)
+    top = PMOS_Y + SWITCH[0] / fingers
+
+    # gates: one poly strap, a contact and a via on each finger
+    first, last = gate(PMOS_X, length, 0), gate(PMOS_X, length, fingers - 1)
+    draw.rect(component, L.GATPOLY, first[0], GATE_STRAP[0], last[1], GATE_STRAP[1])
+    strap_mid = centre(GATE_STRAP)
+    half_cut = L.CONT_SIZE / 2
+    for index in range(fingers):
+        x = centre(gate(PMOS_X, length, index))
+        draw.rect(component, L.CONT, x - half_cut, strap_mid - half_cut, x + half_cut, strap_mid + half_cut)
+        draw.rect(component, L.METAL1, x - VIA_PAD, GATE_STRAP[0], x + VIA_PAD, GATE_STRAP[1])
+        via1(component, x, strap_mid)
+    draw.rect(component, L.METAL2, PD_TRACK - PIN_WIDTH / 2, strap_mid - VIA_PAD,
+              centre(last) + VIA_PAD, strap_mid + VIA_PAD)
+
+    # sources up to the IREF bus, drains down to the VBN bus
+    source_mid, drain_mid = centre(SOURCE_BUS), centre(DRAIN_BUS)
+    for index in range(fingers + 1):
+        x = centre(strip(PMOS_X, length, index))
+        if index % 2 == 0:
+            draw.rect(component, L.METAL1, x - 0.08, top - 0.10, x + 0.08, SOURCE_BUS[1])
+            draw.rect(component, L.METAL1, x - VIA_PAD, SOURCE_BUS[0], x + VIA_PAD, SOURCE_BUS[1])
+            via1(component, x, source_mid)
+        else:
+            draw.rect(component, L.METAL1, x - 0.08, DRAIN_BUS[0], x + 0.08, PMOS_Y + 0.10)
+            draw.rect(component, L.METAL1, x - VIA_PAD, DRAIN_BUS[0], x + VIA_PAD, DRAIN_BUS[1])
+            via1(component, x, drain_mid)
+    left_source = centre(strip(PMOS_X, length, 0))
+    left_drain = centre(strip(PMOS_X, length, 1))
+    draw.rect(component, L.METAL2, left_source - VIA_PAD, SOURCE_BUS[0],
+              IREF_TRACK + PIN_WIDTH / 2, SOURCE_BUS[1])
+    draw.rect(component, L.METAL2, left_drain - VIA_PAD, DRAIN_BUS[0],
+              VBN_RISER_X + RISER_WIDTH / 2, DRAIN_BUS[1])
+    return strap_mid
+
+
 def build():
     component = gf.Component(NAME)
 
@@ -87,95 +143,59 @@ def build():
     draw.row_frame(component, WIDTH, ntap_x=NTAP_X, ptap_x=ptap_x)
 
     # ---- placement -----------------------------------------------------------
-    inverter_p_x = PD_TRACK - centre(devices.mos_gate(INVERTER_P[1], 0))
-    inverter_n_x = inverter_p_x
-    clamp_x = inverter_n_x + devices.mos_active_width(INVERTER_N[1], 1) + DEVICE_GAP
-    switch_x = IREF_TRACK - centre(devices.mos_strip(SWITCH[1], 0))
-    reference_x = switch_x + devices.mos_active_width(SWITCH[1], SWITCH[2]) + DEVICE_GAP
-    if clamp_x + devices.mos_active_width(CLAMP[1], 1) + DEVICE_GAP > switch_x + 1e-6:
-        raise ValueError("ITAIL_PD: clamp and switch overlap")
-
-    place(component, devices.nmos_hv(*INVERTER_N), inverter_n_x, NMOS_Y)
+    clamp_x = PD_TRACK - centre(devices.mos_gate(CLAMP[1], 0))
+    reference_x = clamp_x + devices.mos_active_width(CLAMP[1], 1) + DEVICE_GAP
     place(component, devices.nmos_hv(*CLAMP), clamp_x, NMOS_Y)
-    place(component, devices.nmos_hv(*SWITCH), switch_x, NMOS_Y)
     place(component, devices.nmos_hv(*REFERENCE), reference_x, NMOS_Y)
-    place(component, devices.pmos_hv(*INVERTER_P), inverter_p_x, PMOS_Y)
+    if PMOS_X + devices.mos_active_width(SWITCH[1], SWITCH[2]) + DEVICE_GAP > VBN_RISER_X - RISER_WIDTH / 2:
+        raise ValueError("ITAIL_PD: the switch runs into the VBN riser")
 
     small_top = NMOS_Y + CLAMP[0]
     large_top = NMOS_Y + REFERENCE[0]
-    switch_top = NMOS_Y + SWITCH[0]
-    pmos_top = PMOS_Y + INVERTER_P[0]
     rail_vss = T.VSS_Y + T.RAIL_WIDTH / 2
-    rail_vdd = T.VDD_Y - T.RAIL_WIDTH / 2
     track_low = T.VBN_Y - T.BIAS_WIDTH / 2
     track_high = T.VBN_Y + T.BIAS_WIDTH / 2
 
     # ---- gate contacts -------------------------------------------------------
-    inverter_gate = gate(inverter_n_x, INVERTER_N[1], 0)
     clamp_gate = gate(clamp_x, CLAMP[1], 0)
-    pd_left = gate_contact(component, *inverter_gate, [centre(inverter_gate)], small_top, 1)
-    pd_right = gate_contact(component, *clamp_gate, [centre(clamp_gate)], small_top, 1)
-
-    switch_gate = gate(switch_x, SWITCH[1], 0)
-    pdb_pad = gate_contact(component, *switch_gate, [centre(switch_gate)], switch_top, 1)
-
+    pd_pad = gate_contact(component, *clamp_gate, [centre(clamp_gate)], small_top, 1)
     reference_gate = gate(reference_x, REFERENCE[1], 0)
     pitch = L.CONT_SIZE + L.CONT_SPACE
     diode_pad = gate_contact(component, *reference_gate,
                              [centre(reference_gate) - pitch / 2, centre(reference_gate) + pitch / 2],
                              large_top, 1)
 
-    pmos_gate = gate(inverter_p_x, INVERTER_P[1], 0)
-    pmos_pad = gate_contact(component, *pmos_gate, [centre(pmos_gate)], PMOS_Y, -1)
-    # One cut leaves the pad under M1.d, so the pad runs on past the poly.
-    draw.rect(component, L.METAL1, pmos_pad[0], pmos_pad[3] - 0.10, pmos_pad[2], pmos_pad[1])
-
     # ---- VSS -----------------------------------------------------------------
-    inverter_source = strip(inverter_n_x, INVERTER_N[1], 1)
     clamp_source = strip(clamp_x, CLAMP[1], 0)
-    draw.rect(component, L.METAL1, inverter_source[0], rail_vss - 0.5, clamp_source[1], small_top)
+    draw.rect(component, L.METAL1, clamp_source[0], rail_vss - 0.5, clamp_source[1], small_top)
     reference_source = strip(reference_x, REFERENCE[1], 1)
     draw.rect(component, L.METAL1, reference_source[0], rail_vss - 0.5,
               reference_source[1] + 0.14, large_top)
 
     # ---- VBN -----------------------------------------------------------------
     clamp_drain = strip(clamp_x, CLAMP[1], 1)
-    switch_source = strip(switch_x, SWITCH[1], 1)
     reference_drain = strip(reference_x, REFERENCE[1], 0)
     draw.rect(component, L.METAL1, clamp_drain[0], track_low, clamp_drain[1], NMOS_Y)
     draw.rect(component, L.METAL1, clamp_drain[0], track_low, reference_drain[1], track_high)
-    draw.rect(component, L.METAL1, switch_source[0], track_low, reference_drain[1], diode_pad[3])
-    draw.rect(component, L.METAL1, switch_source[0], diode_pad[1], diode_pad[2], diode_pad[3])
-    draw.via_stack(component, switch_source[0], track_low, reference_drain[1], track_high, 1, 3)
+    draw.rect(component, L.METAL1, reference_drain[0], track_low, reference_drain[1], diode_pad[3])
+    draw.rect(component, L.METAL1, reference_drain[0], diode_pad[1], diode_pad[2], diode_pad[3])
+    draw.via_stack(component, clamp_drain[0], track_low, reference_drain[1], track_high, 1, 3)
+    strap_mid = draw_switch(component)
+    draw.rect(component, L.METAL2, VBN_RISER_X - RISER_WIDTH / 2, track_low,
+              VBN_RISER_X + RISER_WIDTH / 2, DRAIN_BUS[1])
+    draw.via_stack(component, VBN_RISER_X - RISER_WIDTH / 2, track_low,
+                   VBN_RISER_X + RISER_WIDTH / 2, track_high, 2, 3)
 
     # ---- IREF ----------------------------------------------------------------
-    drain_mid = centre(strip(switch_x, SWITCH[1], 0))
-    half_width = L.VIA_SIZE / 2 + L.VIA_ENCLOSURE
-    draw.rect(component, L.METAL1, drain_mid - half_width, NMOS_Y, drain_mid + half_width, switch_top)
-    draw.vias(component, 1, drain_mid - half_width, NMOS_Y + 0.10, drain_mid + half_width, switch_top - 0.10)
-    draw.pin(component, "IREF", 2, IREF_TRACK - PIN_WIDTH / 2, NMOS_Y + 0.05,
-             IREF_TRACK + PIN_WIDTH / 2, switch_top - 0.05)
+    draw.pin(component, "IREF", 2, IREF_TRACK - PIN_WIDTH / 2, NMOS_Y,
+             IREF_TRACK + PIN_WIDTH / 2, SOURCE_BUS[1])
 
     # ---- PD ------------------------------------------------------------------
-    via_half = L.VIA_SIZE / 2
-    draw.rect(component, L.METAL1, PD_TRACK - via_half - 0.06, pd_left[1], pd_right[2], pd_left[3])
-    pd_low = centre((pd_left[1], pd_left[3]))
-    pd_high = centre((pmos_pad[1], pmos_pad[3]))
-    draw.rect(component, L.VIA1, PD_TRACK - via_half, pd_low - via_half,
-              PD_TRACK + via_half, pd_low + via_half)
-    draw.rect(component, L.VIA1, PD_TRACK - via_half, pd_high - via_half,
-              PD_TRACK + via_half, pd_high + via_half)
-    draw.pin(component, "PD", 2, PD_TRACK - PIN_WIDTH / 2, pd_low - via_half - L.VIA_ENCLOSURE,
-             PD_TRACK + PIN_WIDTH / 2, pd_high + via_half + L.VIA_ENCLOSURE)
-
-    # ---- PDB -----------------------------------------------------------------
-    inverter_drain = strip(inverter_n_x, INVERTER_N[1], 0)
-    draw.rect(component, L.METAL1, inverter_drain[0], small_top, inverter_drain[1], PMOS_Y)
-    draw.net_label(component, "PDB", 1, centre(inverter_drain), (small_top + PMOS_Y) / 2)
-    draw.rect(component, L.METAL1, inverter_drain[0], pdb_pad[1], pdb_pad[0], pdb_pad[3])
-
-    # ---- VDD -----------------------------------------------------------------
-    pmos_source = strip(inverter_p_x, INVERTER_P[1], 1)
-    draw.rect(component, L.METAL1, pmos_source[0], pmos_top, pmos_source[1], rail_vdd + 0.5)
+    # The one-cut pad is grown to the least Metal1 area (M1.d) around its via.
+    draw.rect(component, L.METAL1, pd_pad[0], pd_pad[1], pd_pad[2], pd_pad[1] + PD_PAD_HEIGHT)
+    pd_low = centre((pd_pad[1], pd_pad[1] + PD_PAD_HEIGHT))
+    via1(component, PD_TRACK, pd_low)
+    draw.pin(component, "PD", 2, PD_TRACK - PIN_WIDTH / 2, pd_low - VIA_PAD,
+             PD_TRACK + PIN_WIDTH / 2, strap_mid + VIA_PAD)
 
     return component

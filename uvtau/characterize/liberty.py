@@ -21,8 +21,11 @@ def file_name(corner):
     return f"uvtau_{corner['name']}_{volts}V_{temp}C.lib"
 
 
+LEF_DIR = "build/lef"
+
+
 def lef_area(root, cell):
-    path = os.path.join(root, "lef", f"{cell}.lef")
+    path = os.path.join(root, LEF_DIR, f"{cell}.lef")
     if not os.path.isfile(path):
         raise LibertyError(f"{path}: no such LEF, so {cell} has no area")
     with open(path) as handle:
@@ -286,3 +289,28 @@ def arc_table(library, cell, output, related, group_kind):
                 raise LibertyError(f"{cell} {output} {group_kind}: table does not fit its template")
             return index_1, index_2, rows
     raise LibertyError(f"{cell} {output}: no timing from {related}")
+
+
+def interpolate(index_1, index_2, rows, slew, load):
+    """Bilinear value of a table inside its grid; a point outside fails."""
+    def bracket(index, value, name):
+        if not index[0] <= value <= index[-1]:
+            raise LibertyError(f"{name} {value:g} lies outside the table ({index[0]:g} to {index[-1]:g})")
+        for k in range(len(index) - 1):
+            if value <= index[k + 1]:
+                return k, (value - index[k]) / (index[k + 1] - index[k])
+        return len(index) - 2, 1.0
+
+    i, u = bracket(index_1, slew, "slew")
+    j, v = bracket(index_2, load, "load")
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def cell_delay(library, cell, output, related, slew, load):
+    """Rise and fall delay and slew of one arc at one slew and load."""
+    found = {}
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        index_1, index_2, rows = arc_table(library, cell, output, related, kind)
+        found[kind] = interpolate(index_1, index_2, rows, slew, load)
+    return found

@@ -14,7 +14,10 @@ def read_wrdata(path, names):
     try:
         with open(path) as handle:
             header = handle.readline().split()
-            table = numpy.loadtxt(handle, ndmin=2)
+            body = handle.read()
+        if not body.strip():
+            raise MeasureError(f"{path}: holds no waveform")
+        table = numpy.loadtxt(body.splitlines(), ndmin=2)
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such waveform file") from None
     except ValueError as error:

@@ -1,0 +1,60 @@
+# ==============================================================================
+# test_datasheet.py  datasheets from Liberty and a signoff run
+# ==============================================================================
+
+import os
+import shutil
+
+import pytest
+
+from uvtau.characterize import datasheet
+
+CASE = "tests/cases/datasheet_run"
+
+
+def test_pages_carry_the_run_figures_and_name_their_generator(root, tmp_path):
+    out = tmp_path / "datasheet"
+    assert datasheet.main(["--root", root, "--run", CASE, "--out", str(out)]) == 0
+    page = (out / "DLYE_X1.md").read_text()
+    assert "Written by python -m uvtau.characterize.datasheet" in page
+    assert "| single-ended swing (V) | 0.401 | 0.383 |" in page
+    assert "| load resistance (ohm) | 400.1 | 441.5 |" in page
+    assert "sg13g2_dlygate4sd1_1" in page
+    assert "2.19e-05" in (out / "ITAIL_PD.md").read_text()
+
+
+def test_static_power_is_the_liberty_leakage(root, tmp_path):
+    from uvtau.characterize import liberty
+    out = tmp_path / "datasheet"
+    datasheet.main(["--root", root, "--run", CASE, "--out", str(out)])
+    library = liberty.read(os.path.join(root, "lib", "uvtau_tt_3p30V_27C.lib"))
+    watts = float(library.one("cell", "DLYE_X1").value("cell_leakage_power")) * 1e-9
+    assert f"| static power (mW) | {watts * 1e3:.2f} |" in (out / "DLYE_X1.md").read_text()
+
+
+def test_missing_bench_log_fails(root, tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(os.path.join(root, CASE), run)
+    os.remove(run / "spec" / "swing_dlye_x1" / "ss" / "post.log")
+    assert datasheet.main(["--root", root, "--run", str(run), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_missing_row_fails(root, tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(os.path.join(root, CASE), run)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nswing_dlye_x1,tt,1.3,%,layout\n")
+    assert datasheet.main(["--root", root, "--run", str(run), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_figure_printed_twice_fails(root, tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(os.path.join(root, CASE), run)
+    log = run / "spec" / "swing_dlye_x1" / "tt" / "post.log"
+    log.write_text(log.read_text() + "swing_v = 0.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 values of swing_v"):
+        datasheet.Run(str(run)).printed("swing_dlye_x1", "tt", "swing_v")
+
+
+def test_run_without_its_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="run signoff first"):
+        datasheet.Run(str(tmp_path))

@@ -36,34 +36,60 @@ The views of each cell are made as follows.
 | layout | uvtau/cells/CELL.py through `python -m uvtau.build`, into build/gds | rebuilt |
 | LEF | uvtau/lef.py from the layout, into build/lef | lef/, checked against the rebuilt one |
 | extracted netlist | klayout-pex 2.5D through `python -m uvtau.pex`, into build/pex | rebuilt |
+| Liberty | `python -m uvtau.characterize` on the extracted netlists, into build/lib | lib/, checked against the rebuilt one |
+| Verilog | written by the characteriser from the tt Liberty file, into build/verilog | verilog/, checked against the rebuilt one |
+| datasheet | `make datasheets`, from lib/ and the last signoff run | doc/datasheet/ |
 
-npn13G2 and every other device come from the kit's KLayout PCell library SG13_dev, converted to static cells, because the npn13G2 of ihp-gdsfactory 2.0.1 draws Metal1 and Metal2 off the manufacturing grid. Wiring, pins and assembly are drawn with gdsfactory on the kit's layer numbers. After a layout change, `make views` copies the rebuilt LEF files into lef/ for commit.
+npn13G2 and every other device come from the kit's KLayout PCell library SG13_dev, converted to static cells, because the npn13G2 of ihp-gdsfactory 2.0.1 draws Metal1 and Metal2 off the manufacturing grid. Wiring, pins and assembly are drawn with gdsfactory on the kit's layer numbers. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog files into lef/, lib/ and verilog/ for commit.
 
 klayout-pex writes its netlist with its own port order and a substrate node sub! tied to VSS through the ptap1 devices. uvtau/pex.py puts the schematic's ports on the .SUBCKT line and keeps sub! as an internal node, and signoff/uvtau.toml names that netlist as each cell's extracted netlist.
+
+### 3.1 Characterisation
+
+`make lib` runs one ngspice process, with one thread, for each cell and corner, in its own folder under build/char. The corners are read from signoff/uvtau.limits.toml, and the kit's model libraries for each corner are listed once, in uvtau/characterize/models.py. A netlist that uses a device whose library is not in that list is refused, with the library's name.
+
+Each cell is biased as a library user biases it, by the fixture given for it in signoff/uvtau.toml, which signoff's logic and arcs checks also use. IREF is 0.40 V across 4 kohm of the kit's rppd at the corner, copied from VDD by an hv PMOS mirror, and feeds an extracted ITAIL_PD that drives VBN. The ECL input levels are the `levels` of the same file, VDD - 0.85 V and VDD - 1.25 V. A single offset from VDD serves both corners, and 0.85 V lies between the follower's Vbe of 0.88 V at tt and 0.81 V at ss, 125 C. The inputs are straight ramps, the waveform that both the Liberty files and signoff assume.
+
+Each arc is characterised on 5 input slews (5 to 80 ps) by 5 loads (2 to 50 fF). One DLYE_X1 input with its row wiring, about 10 fF driven with a 10 ps edge, lies inside that grid. Delays are taken at 50 % of the input levels and of the output's own swing, and slews from 20 % to 80 %. Input capacitance is the charge over swing of the input source, with the base current stepped out. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the supply energy beyond static power in the 2 ns after the input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model).
 
 ## 4 Cells
 
 The cells of the first release are listed below. The rest of the plan stands in signoff/pending until drawn.
 
-| cell | function |
-|---|---|
-| DLYE_X1 | ECL delay stage, rppd loads, emitter-follower outputs |
-| ITAIL_PD | hv NMOS tail mirror reference with power-down |
+| cell | function | datasheet |
+|---|---|---|
+| DLYE_X1 | ECL delay stage, rppd loads, emitter-follower outputs | doc/datasheet/DLYE_X1.md |
+| ITAIL_PD | hv NMOS tail mirror reference with power-down | doc/datasheet/ITAIL_PD.md |
 
-The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3). IREF of ITAIL_PD must come from a source that clamps at VDD, such as a PMOS mirror, because with PD high the IREF path is open.
+The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3).
 
-## 5 Sign-off and faults
+ITAIL_PD opens its IREF path with an hv PMOS switch on PD and pulls VBN to VSS with an hv NMOS clamp. IREF must come from a source that clamps at VDD, such as a PMOS mirror, and that source must stay in saturation with IREF at 1.6 V, where the switch holds it. A first version switched IREF with an NMOS on the inverted PD. With PD high its gate sat at VSS against IREF at VDD, and the headroom bench found 3.38 to 3.43 V across that gate for 50 ps after each falling PD edge, so the switch became a PMOS on PD itself.
 
-signoff/uvtau.toml includes the locked specification signoff/uvtau.limits.toml and names each cell's layout, schematic, LEF and klayout-pex netlist. The faults of the specification are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy of the project. The fault built so far removes the only contact of a follower base in DLYE_X1, which LVS of the cell must catch. The other faults stand in signoff/pending until the part they test exists. `make review` reruns the decks of the second design review.
+## 5 Benches
 
-## 6 Repository
+The benches in benches/ are plain ngspice decks that signoff runs on the extracted netlists at both corners. Post scripts read the listing, operating points and transient that a deck writes, through uvtau/benchdata.py, and print the figures.
+
+| bench | figure | row of the specification |
+|---|---|---|
+| swing_dlye_x1 | single-ended swing against the tail current from the operating point times the load resistance from the rppd geometry and the corner's sheet and head resistance | swing_dlye_x1 |
+| headroom_dlye_x1 | breaches of the headroom rules on three chained stages, DC at both input states, edges and a power-up ramp | headroom_dlye_x1 |
+| headroom_itail_pd | the same for ITAIL_PD driving a DLYE_X1, with PD toggled and power-up with PD low and high | headroom_itail_pd |
+| pd_leak | supply current of a row of ITAIL_PD and DLYE_X1 with PD high | pd_row_current |
+
+The headroom rules are those of the plan (Section 2), held in one table in uvtau/headroom.py and judged at a resolution of 1 uV. The base-current rule is read as a static ratio. The transient base current of every npn swings to -16 % to -160 % of its collector current on each edge, as the base charge is pulled out, which is no avalanche. Each bench therefore sweeps a lone npn13G2 at the run's corner and temperature, and each conducting npn is judged by that sweep's base-to-collector current ratio at its own collector-base voltage.
+
+## 6 Sign-off and faults
+
+signoff/uvtau.toml includes the locked specification signoff/uvtau.limits.toml and names each cell's layout, schematic, LEF, klayout-pex netlist, Liberty files and Verilog model. The faults of the specification are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy of the project. One removes the only contact of a follower base in DLYE_X1, which LVS of the cell must catch. The other drops cornerHBT.lib from the characteriser's model list, after which characterisation must stop with an error that names the file. The other faults stand in signoff/pending until the part they test exists. `make review` reruns the decks of the second design review.
+
+## 7 Repository
 
 | folder | contents |
 |---|---|
-| uvtau/ | generator: template, devices, drawing, cells, LEF, extraction |
+| uvtau/ | generator: template, devices, drawing, cells, LEF, extraction, characterisation, bench readers and headroom rules |
 | cells/ | hand-written CDL |
-| lef/ | committed LEF abstracts and the site |
+| lef/, lib/, verilog/ | committed LEF abstracts and site, Liberty files and Verilog models |
 | signoff/ | signoff configuration, the locked specification and the pending list |
-| tests/ | pytest, and tests/faults/ for the planted faults |
-| benches/ | ngspice decks |
-| doc/ | design review table |
+| tests/ | pytest, tests/cases/ for own inputs, and tests/faults/ for the planted faults |
+| benches/ | ngspice benches and their post scripts |
+| doc/ | design review table and datasheets |
