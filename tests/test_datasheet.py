@@ -20,7 +20,7 @@ def test_pages_carry_the_run_figures_and_name_their_generator(root, tmp_path):
     assert "| single-ended swing (V) | 0.401 | 0.383 |" in page
     assert "| load resistance (ohm) | 400.1 | 441.5 |" in page
     assert "sg13g2_dlygate4sd1_1" in page
-    assert "2.19e-05" in (out / "ITAIL_PD.md").read_text()
+    assert "| tt | 0.0219 |" in (out / "ITAIL_PD.md").read_text()
 
 
 def test_static_power_is_the_liberty_leakage(root, tmp_path):

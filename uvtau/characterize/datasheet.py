@@ -17,6 +17,8 @@ from uvtau.characterize.cells import SPECIFY_POINT, SLEWS_NS, LOADS_PF
 GENERATOR = "python -m uvtau.characterize.datasheet"
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 KIT_CELL = "sg13g2_dlygate4sd1_1"
+KIT_SLEW_NS = 0.0186
+TOGGLE_HZ = 1e9
 
 
 class DatasheetError(RuntimeError):
@@ -67,6 +69,7 @@ class Run:
 
 
 def commit(root):
+    """The commit of the checkout that holds a run folder."""
     result = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=root,
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -129,7 +132,7 @@ def dlye_x1(context):
 
     lines += ["## 1 Ports", "", "The ports and their input capacitance at both corners are listed below.", ""]
     lines += port_table(libraries, cell, corners, (
-        ("A, AN", "input", f"ECL, {levels['A'][1]} V high, {levels['A'][0]} V low"),
+        ("A, AN", "input", f"ECL, {levels['A'][1].upper()} V high, {levels['A'][0].upper()} V low"),
         ("Y, YN", "output", "ECL, as the inputs"),
         ("VBN", "bias input", "from ITAIL_PD, Metal3 track"),
         ("VBP", "pass-through", "Metal3 track, not used"),
@@ -163,23 +166,33 @@ def dlye_x1(context):
 
     lines += ["## 4 Against the kit's delay gate", "",
               f"The kit's {KIT_CELL} is listed beside it at its own corners (1.20 V, 25 C and 1.08 V, "
-              f"125 C), at its least table slew of 18.6 ps and the same {load * 1e3:g} fF load.", ""]
+              f"125 C), at its least table slew of 18.6 ps and the same {load * 1e3:g} fF load. "
+              f"Power at {TOGGLE_HZ / 1e9:g} GHz is the static power plus the Liberty's rise and fall "
+              "energy per cycle, and for the kit's gate also the load's C V2, since its output swings "
+              "rail to rail.", ""]
     rows = []
     for corner in corners:
+        ours = libraries[corner]
         kit = context["kit"][corner]
-        ours = liberty.cell_delay(libraries[corner], cell, "Y", "A", slew, load)
-        theirs = liberty.cell_delay(kit, KIT_CELL, "X", "A", 0.0186, load)
-        kit_leak = float(kit.one("cell", KIT_CELL).value("cell_leakage_power"))
+        static = float(ours.one("cell", cell).value("cell_leakage_power")) * 1e-9
+        energy = liberty.switching_energy(ours, cell, "Y", "A", slew, load) * 1e-12
+        delay = liberty.cell_delay(ours, cell, "Y", "A", slew, load)
         rows.append([corner, cell, f"{context['area'][cell]:.1f}",
-                     f"{ps(ours['cell_rise'])} / {ps(ours['cell_fall'])}",
-                     f"{float(libraries[corner].one('cell', cell).value('cell_leakage_power')) * 1e-6:.2f}"])
+                     f"{ps(delay['cell_rise'])} / {ps(delay['cell_fall'])}",
+                     f"{(static + energy * TOGGLE_HZ) * 1e3:.2f}"])
+        kit_volts = float(kit.value("nom_voltage"))
+        kit_static = float(kit.one("cell", KIT_CELL).value("cell_leakage_power")) * 1e-12
+        kit_energy = liberty.switching_energy(kit, KIT_CELL, "X", "A", KIT_SLEW_NS, load) * 1e-12
+        kit_energy += load * 1e-12 * kit_volts ** 2
+        delay = liberty.cell_delay(kit, KIT_CELL, "X", "A", KIT_SLEW_NS, load)
         rows.append([corner, KIT_CELL, f"{float(kit.one('cell', KIT_CELL).value('area')):.1f}",
-                     f"{ps(theirs['cell_rise'])} / {ps(theirs['cell_fall'])}",
-                     f"{kit_leak * 1e-9:.2e}"])
-    lines += table(["corner", "cell", "area (um2)", "rise / fall delay (ps)", "static power (mW)"],
-                   rows) + [""]
+                     f"{ps(delay['cell_rise'])} / {ps(delay['cell_fall'])}",
+                     f"{(kit_static + kit_energy * TOGGLE_HZ) * 1e3:.3f}"])
+    lines += table(["corner", "cell", "area (um2)", "rise / fall delay (ps)",
+                    f"power at {TOGGLE_HZ / 1e9:g} GHz (mW)"], rows) + [""]
 
-    lines += ["## 5 Area", "",
+    lines += headroom(run, "headroom_dlye_x1", "## 5 Headroom")
+    lines += ["## 6 Area", "",
               f"The cell is {context['size'][cell][0]:.2f} um wide and {context['size'][cell][1]:.2f} um "
               f"high ({context['area'][cell]:.1f} um2) on the uvtau_hv site.", ""]
     return lines + sources(context, ["swing_dlye_x1", "headroom_dlye_x1"])
@@ -205,12 +218,34 @@ def itail_pd(context):
     lines += ["## 2 Power-down", "",
               "The supply current of a row of one ITAIL_PD and one DLYE_X1 with PD high comes from "
               "the pd_leak bench; the specification allows 10 uA.", ""]
-    rows = [[r["where"], r["value"], r["unit"]] for r in run.row("pd_row_current")]
-    lines += table(["where", "row supply current", "unit"], rows) + [""]
-    lines += ["## 3 Area", "",
+    rows = []
+    for row in run.row("pd_row_current"):
+        if row["unit"] != "uA":
+            raise DatasheetError(f"pd_row_current is in {row['unit']!r}, not uA")
+        rows.append([row["where"], f"{float(row['value']) * 1e3:.3g}"])
+    lines += table(["corner", "row supply current with PD high (nA)"], rows) + [""]
+    lines += ["The cell's own supply power, from the Liberty files, is listed below. The reference "
+              "current itself is drawn by the IREF source.", ""]
+    rows = []
+    for corner in corners:
+        group = libraries[corner].one("cell", cell)
+        states = {g.value("when"): float(g.value("value")) for g in group.find("leakage_power")}
+        rows.append([corner, f"{states['!PD']:.3g}", f"{states['PD']:.3g}"])
+    lines += table(["corner", "PD low (nW)", "PD high (nW)"], rows) + [""]
+    lines += headroom(run, "headroom_itail_pd")
+    lines += ["## 4 Area", "",
               f"The cell is {context['size'][cell][0]:.2f} um wide and {context['size'][cell][1]:.2f} um "
               f"high ({context['area'][cell]:.1f} um2).", ""]
     return lines + sources(context, ["pd_leak", "headroom_itail_pd"])
+
+
+def headroom(run, bench, title="## 3 Headroom"):
+    rows = run.row(bench)
+    worst = max(float(r["value"]) for r in rows)
+    return [title, "",
+            f"The {bench} bench judges the headroom rules of the plan at -40, 27 and 125 C and at "
+            f"3.0 and 3.3 V at both corners. Its largest count of breaches over those "
+            f"{len(rows)} points is {worst:g}.", ""]
 
 
 def sources(context, benches):
@@ -237,7 +272,7 @@ def main(argv=None):
         data = config.load(root)
         corners = [c["name"] for c in config.corners(data)]
         context = {"config": data, "corners": corners, "run": Run(os.path.join(root, args.run)),
-                   "commit": commit(root), "libraries": {}, "kit": {}, "lib_paths": [],
+                   "commit": commit(os.path.join(root, args.run)), "libraries": {}, "kit": {}, "lib_paths": [],
                    "vdd": {c["name"]: float(c["vdd"]) for c in config.corners(data)},
                    "area": {}, "size": {}}
         for corner in config.corners(data):

@@ -307,6 +307,23 @@ def interpolate(index_1, index_2, rows, slew, load):
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
 
+def switching_energy(library, cell, output, related, slew, load):
+    """Rise plus fall internal energy of one output at one slew and load, in the library's units."""
+    pin = library.one("cell", cell).one("pin", output)
+    for group in pin.find("internal_power"):
+        if group.value("related_pin") != related:
+            continue
+        total = 0.0
+        for kind in ("rise_power", "fall_power"):
+            table = group.one(kind)
+            template = library.one("power_lut_template", table.name)
+            index_1 = [float(v) for v in template.value("index_1")[0].split(",")]
+            index_2 = [float(v) for v in template.value("index_2")[0].split(",")]
+            total += interpolate(index_1, index_2, lookup(table), slew, load)
+        return total
+    raise LibertyError(f"{cell} {output}: no internal power from {related}")
+
+
 def cell_delay(library, cell, output, related, slew, load):
     """Rise and fall delay and slew of one arc at one slew and load."""
     found = {}
