@@ -158,7 +158,7 @@ def bias_deck(root, cell, corner, netlists):
                  f"{start + hold:.6g} {vdd:g} {start + hold + ramp:.6g} 0 1 0)")
     columns = [f"v({name})", f"i(v{name})", "i(vcell)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set num_threads=1",
-              f"tran 10e-12 {start + 2 * hold:.6g} 0 10e-12",
+              f"tran 10e-12 {start + 2 * hold + 20e-12:.6g} 0 10e-12",
               f"wrdata control.txt {' '.join(columns)}", "destroy all"]
     lines += ac_lines(cell) + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", {"columns": columns, "ramp": ramp, "hold": hold}
@@ -277,15 +277,14 @@ def collect_bias(cell, corner, folder, plan):
     time = wave["time"]
     start = START_NS * 1e-9
     ramp, hold = plan["ramp"], plan["hold"]
-    rise_end, fall_start = start + hold, start + hold
+    if time[-1] < start + 2 * hold:
+        raise BenchError(f"{cell} at {corner['name']}: the control run ended at {time[-1]:.4g} s")
     power = vdd * wave["ivcell"]
     static = {f"{control}=0": measure.settled(time, power, start),
               f"{control}=1": measure.settled(time, power, start + hold)}
     charges = []
-    for begin, end, sign in ((start, start + hold, 1), (fall_start, time[-1], -1)):
+    for begin, end, sign in ((start, start + hold, 1), (start + hold, start + 2 * hold, -1)):
         switch = begin + ramp / 2
         charge = -measure.step_charge(time, wave[f"iv{name}"], switch, begin, end)
         charges.append(charge / (sign * vdd))
-    if rise_end > time[-1]:
-        raise BenchError(f"{cell} at {corner['name']}: the control run ended early")
     return {"capacitance": {control: sum(charges) / len(charges)}, "leakage": static}
