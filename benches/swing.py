@@ -11,8 +11,9 @@ sys.path.insert(0, ROOT)
 
 from uvtau import benchdata  # noqa: E402
 from uvtau.benchdata import BenchDataError  # noqa: E402
+from uvtau.characterize import models as model_list  # noqa: E402
 
-MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
+MODELS = model_list.MODEL_DIR
 INPUT, INPUT_BAR = "a", "an"
 SUPPLY = "vdd"
 STATES = ("a_high", "a_low")

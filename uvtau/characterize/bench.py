@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 
+from uvtau import pex
 from uvtau.characterize import config, measure, models
 from uvtau.characterize.cells import (AC_HZ, CELLS, CONTROL_HOLD_NS, CONTROL_SLEW_NS,
                                       LOADS_PF, SETTLE_NS, SLEWS_NS, START_NS, THRESHOLDS)
@@ -21,15 +22,10 @@ OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
 
 
 def cdl_ports(root, cell):
-    path = os.path.join(root, "cells", f"{cell}.cdl")
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such schematic")
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) > 2 and words[0].upper() == ".SUBCKT" and words[1] == cell:
-                return words[2:]
-    raise BenchError(f"{path}: no .SUBCKT {cell}")
+    try:
+        return pex.subckt_ports(os.path.join(root, "cells", f"{cell}.cdl"), cell)
+    except pex.PexError as error:
+        raise BenchError(str(error)) from None
 
 
 def points():
@@ -49,10 +45,6 @@ def window(slew_ns):
 
 def pwl(start, ramp, first, last):
     return f"0 {first:.6g} {start:.6g} {first:.6g} {start + ramp:.6g} {last:.6g} 1 {last:.6g}"
-
-
-def node(port):
-    return f"{port.lower()}_cell" if port in ("VDD",) else port.lower()
 
 
 # ---- deck --------------------------------------------------------------------

@@ -283,11 +283,7 @@ def main(argv=None):
                                "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", KIT_LIBS[corner["name"]])
             context["kit"][corner["name"]] = liberty.read(kit)
         for cell in PAGES:
-            with open(os.path.join(root, "lef", f"{cell}.lef")) as handle:
-                match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", handle.read())
-            if not match:
-                raise DatasheetError(f"lef/{cell}.lef: no SIZE")
-            context["size"][cell] = (float(match.group(1)), float(match.group(2)))
+            context["size"][cell] = liberty.lef_size(os.path.join(root, "lef", f"{cell}.lef"))
             context["area"][cell] = context["size"][cell][0] * context["size"][cell][1]
         os.makedirs(os.path.join(root, args.out), exist_ok=True)
         for cell, page in PAGES.items():

@@ -24,15 +24,20 @@ def file_name(corner):
 LEF_DIR = "build/lef"
 
 
-def lef_area(root, cell):
-    path = os.path.join(root, LEF_DIR, f"{cell}.lef")
+def lef_size(path):
+    """Width and height of the macro in a cell LEF."""
     if not os.path.isfile(path):
-        raise LibertyError(f"{path}: no such LEF, so {cell} has no area")
+        raise LibertyError(f"{path}: no such LEF")
     with open(path) as handle:
         match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", handle.read(), re.M)
     if not match:
         raise LibertyError(f"{path}: no SIZE statement")
-    return float(match.group(1)) * float(match.group(2))
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_area(root, cell):
+    width, height = lef_size(os.path.join(root, LEF_DIR, f"{cell}.lef"))
+    return width * height
 
 
 # ---- writer ------------------------------------------------------------------
