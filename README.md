@@ -48,7 +48,7 @@ klayout-pex writes its netlist with its own port order and a substrate node sub!
 
 `make lib` runs one ngspice process, with one thread, for each cell and corner, in its own folder under build/char. The corners are read from signoff/uvtau.limits.toml, and the kit's model libraries for each corner are listed once, in uvtau/characterize/models.py. A netlist that uses a device whose library is not in that list is refused, with the library's name.
 
-Each cell is biased as a library user biases it, by the fixture given for it in signoff/uvtau.toml, which signoff's logic and arcs checks also use. IREF is 0.40 V across 4 kohm of the kit's rppd at the corner, copied from VDD by an hv PMOS mirror, and feeds an extracted ITAIL_PD that drives VBN. The ECL input levels are the `levels` of the same file, VDD - 0.85 V and VDD - 1.25 V. A single offset from VDD serves both corners, and 0.85 V lies between the follower's Vbe of 0.88 V at tt and 0.81 V at ss, 125 C. The inputs are straight ramps, the waveform that both the Liberty files and signoff assume.
+Each cell is biased as a library user biases it, by the fixture given for it in signoff/uvtau.toml, which signoff's logic and arcs checks also use. IREF is 0.40 V across 4 kohm of the kit's rppd at the corner, copied from VDD by an hv PMOS mirror, and feeds an extracted ITAIL_PD that drives VBN. The ECL input levels are the `levels` of the same file, VDD - 0.85 V and VDD - 1.25 V. A single offset from VDD serves both corners, and 0.85 V lies between the follower's Vbe of 0.88 V at tt and 0.81 V at ss, 125 C (operating points of swing_dlye_x1 in the signoff run of this release). The inputs are straight ramps, the waveform that both the Liberty files and signoff assume.
 
 Each arc is characterised on 5 input slews (5 to 80 ps) by 5 loads (2 to 50 fF). One DLYE_X1 input with its row wiring, about 10 fF driven with a 10 ps edge, lies inside that grid. Delays are taken at 50 % of the input levels and of the output's own swing, and slews from 20 % to 80 %. Input capacitance is the charge over swing of the input source, with the base current stepped out. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the supply energy beyond static power in the 2 ns after the input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model).
 
@@ -63,7 +63,7 @@ The cells of the first release are listed below. The rest of the plan stands in 
 
 The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3).
 
-ITAIL_PD opens its IREF path with an hv PMOS switch on PD and pulls VBN to VSS with an hv NMOS clamp. IREF must come from a source that clamps at VDD, such as a PMOS mirror, and that source must stay in saturation with IREF at 1.6 V, where the switch holds it. A first version switched IREF with an NMOS on the inverted PD. With PD high its gate sat at VSS against IREF at VDD, and the headroom bench found 3.38 to 3.43 V across that gate for 50 ps after each falling PD edge, so the switch became a PMOS on PD itself.
+ITAIL_PD opens its IREF path with an hv PMOS switch on PD and pulls VBN to VSS with an hv NMOS clamp. IREF must come from a source that clamps at VDD, such as a PMOS mirror, and that source must stay in saturation with IREF at 1.6 V, where the switch holds it (1.62 V at tt and 1.58 V at ss in the swing_dlye_x1 operating points of the same run). A first version switched IREF with an NMOS on the inverted PD. With PD high its gate sat at VSS against IREF at VDD, and the headroom bench found 3.38 to 3.43 V across that gate for 50 ps after each falling PD edge, so the switch became a PMOS on PD itself.
 
 ## 5 Benches
 
