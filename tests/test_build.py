@@ -45,7 +45,7 @@ def test_unknown_cell_name_fails():
 
 def test_every_cell_declares_its_ports_in_schematic_order(root):
     from uvtau import pex
-    for name in cells.NAMES:
+    for name in cells.NAMES + cells.BLOCKS:
         module = cells.load(name)
         ports = [pin for pin, _, _ in module.PINS]
         assert ports == pex.subckt_ports(os.path.join(root, "cells", f"{name}.cdl"), name)

@@ -115,9 +115,69 @@ def test_garbled_rect_line_fails(tmp_path):
         lef.uncovered_metal(gds, str(out))
 
 
+def make_block(path, wire=(2.30, 10.0, 2.50, 11.0)):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("BLOCK")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*layer)).insert(kdb.DBox(x0, y0, x1, y1))
+
+    box(L.PR_BOUNDARY, 0, 0, WIDTH, 31.0)
+    for layer in (L.METAL1, L.METAL1_PIN):
+        box(layer, 0, 0, WIDTH, 2.0)
+    cell.shapes(layout.layer(*L.METAL1_TEXT)).insert(kdb.DText("VSS", 2.4, 1.0))
+    for layer in (L.METAL2, L.METAL2_PIN):
+        box(layer, 1.92, 10.0, 2.16, 11.0)
+    cell.shapes(layout.layer(*L.METAL2_TEXT)).insert(kdb.DText("A", 2.04, 10.5))
+    box(L.METAL2, *wire)
+    layout.write(str(path))
+    return str(path)
+
+
+def region_of(rects):
+    region = kdb.Region()
+    for x0, y0, x1, y1 in rects:
+        region.insert(kdb.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    return region.merged()
+
+
+def test_block_is_obstructed_but_around_its_pins(tmp_path):
+    gds = make_block(tmp_path / "block.gds")
+    out = tmp_path / "block.lef"
+    lef.write_cell_lef(gds, PINS, str(out), block=True)
+    text = out.read_text()
+    assert "CLASS BLOCK ;" in text and "SIZE 4.8 BY 31 ;" in text
+    assert "SITE" not in text and "SHAPE ABUTMENT" not in text
+
+    obstruction_text = tmp_path / "obs.lef"
+    obstruction_text.write_text(text[text.index("  OBS"):])
+    obstruction = region_of(lef.parse_rects(str(obstruction_text))["Metal2"])
+    pin = kdb.Region(kdb.Box(1920, 10000, 2160, 11000))
+    wire = kdb.Region(kdb.Box(2300, 10000, 2500, 11000))
+    ring = pin.sized(210) - pin
+    assert (pin & obstruction).is_empty()
+    assert (ring & obstruction).area() == (ring & wire).area() > 0
+    assert (wire - obstruction).is_empty()
+    assert (kdb.Region(kdb.Box(200, 20000, 4600, 30800)) - obstruction).is_empty()
+    assert lef.uncovered_metal(gds, str(out)) == {}
+
+
+def test_block_pin_outside_its_boundary_fails(tmp_path):
+    gds = make_block(tmp_path / "block.gds")
+    layout = kdb.Layout()
+    layout.read(gds)
+    cell = layout.top_cell()
+    for layer in (L.METAL1, L.METAL1_PIN):
+        cell.shapes(layout.layer(*layer)).insert(kdb.DBox(0, -0.01, WIDTH, 1.0))
+    layout.write(gds)
+    with pytest.raises(lef.LefError, match="pin VSS reaches outside the cell edge"):
+        lef.write_cell_lef(gds, PINS, str(tmp_path / "block.lef"), block=True)
+
+
 def test_committed_lef_matches_its_layout(root):
     import os
-    for name in ("DLYE_X1", "ITAIL_PD"):
+    for name in ("DLYE_X1", "ITAIL_PD", "RING24"):
         gds = os.path.join(root, "build", "gds", f"{name}.gds")
         committed = os.path.join(root, "lef", f"{name}.lef")
         assert lef.uncovered_metal(gds, committed) == {}

@@ -53,10 +53,11 @@ def test_committed_cells_sit_on_the_site(root):
     import re
     sizes = {}
     for path in glob.glob(os.path.join(root, "lef", "*.lef")):
-        match = re.search(r"MACRO (\S+).*?SIZE (\S+) BY (\S+) ;", open(path).read(), re.S)
-        if match:
+        text = open(path).read()
+        match = re.search(r"MACRO (\S+).*?SIZE (\S+) BY (\S+) ;", text, re.S)
+        if match and "CLASS CORE ;" in text:
             sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
-    assert set(sizes) >= {"DLYE_X1", "ITAIL_PD"}
+    assert set(sizes) >= {"DLYE_X1", "ITAIL_PD"} and "RING24" not in sizes
     for name, (width, height) in sizes.items():
         assert height == pytest.approx(T.HEIGHT), name
         assert width / T.SITE_WIDTH == pytest.approx(round(width / T.SITE_WIDTH)), name

@@ -17,9 +17,14 @@ def main(argv=None):
     from uvtau import cells, devices, draw, lef
 
     names = args.cells or cells.NAMES
-    unknown = [name for name in names if name not in cells.NAMES]
+    unknown = [name for name in names if name not in cells.NAMES + cells.BLOCKS]
     if unknown:
         sys.exit(f"build: no cell named {', '.join(unknown)}")
+    blocks = [name for name in names if name in cells.BLOCKS]
+    if blocks and len(blocks) != len(names):
+        # A block reads its row cells back from their GDS, which a row cell
+        # built in the same process would clash with by name.
+        sys.exit("build: build row cells and blocks in separate runs")
     devices.activate()
     os.makedirs(args.gds, exist_ok=True)
     os.makedirs(args.lef, exist_ok=True)
@@ -28,12 +33,12 @@ def main(argv=None):
     for name in names:
         module = cells.load(name)
         gds_path = os.path.join(args.gds, f"{name}.gds")
-        draw.write_gds(module.build(), gds_path)
+        component = module.build() if module.ROW else module.build(args.gds)
+        draw.write_gds(component, gds_path, flat=module.ROW)
         print(f"gds  {name}  {gds_path}")
-        if module.ROW:
-            lef_path = os.path.join(args.lef, f"{name}.lef")
-            lef.write_cell_lef(gds_path, module.PINS, lef_path)
-            print(f"lef  {name}  {lef_path}")
+        lef_path = os.path.join(args.lef, f"{name}.lef")
+        lef.write_cell_lef(gds_path, module.PINS, lef_path, block=not module.ROW)
+        print(f"lef  {name}  {lef_path}")
     return 0
 
 

@@ -137,13 +137,17 @@ def tap_positions(width, size, pitch=T.TAP_PITCH, keep=T.TAP_EDGE):
 
 # ---- output ------------------------------------------------------------------
 
-def write_gds(component, path):
-    """Flat GDS of one cell with no time stamps, so equal builds give equal files."""
+def write_gds(component, path, flat=True):
+    """GDS of one cell with no time stamps, so equal builds give equal files.
+
+    A row cell is written flat; a block keeps its row cells as instances.
+    """
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(component.name)
     top.copy_tree(component.kdb_cell)
-    top.flatten(True)
+    if flat:
+        top.flatten(True)
     options = kdb.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     options.gds2_write_cell_properties = False

@@ -65,8 +65,8 @@ def _boxes(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def abstract(gds_path, pins):
-    """Size, pins and obstructions of a flat row cell.
+def abstract(gds_path, pins, block=False):
+    """Size, pins and obstructions of a row cell or a block.
 
     pins is a list of (name, direction, use). Every port must carry a label
     on a metal text layer inside a shape on that metal's pin layer; a label
@@ -82,11 +82,12 @@ def abstract(gds_path, pins):
         raise LefError(f"{gds_path}: prBoundary does not start at the origin")
     width = box.width() * dbu
     height = box.height() * dbu
-    if abs(height - T.HEIGHT) > 1e-6:
-        raise LefError(f"{gds_path}: height {height} is not the row height {T.HEIGHT}")
-    sites = width / T.SITE_WIDTH
-    if abs(sites - round(sites)) > 1e-6:
-        raise LefError(f"{gds_path}: width {width} is not a multiple of {T.SITE_WIDTH}")
+    if not block:
+        if abs(height - T.HEIGHT) > 1e-6:
+            raise LefError(f"{gds_path}: height {height} is not the row height {T.HEIGHT}")
+        sites = width / T.SITE_WIDTH
+        if abs(sites - round(sites)) > 1e-6:
+            raise LefError(f"{gds_path}: width {width} is not a multiple of {T.SITE_WIDTH}")
 
     declared = {name: (direction, use) for name, direction, use in pins}
     ports = {name: {} for name in declared}
@@ -108,7 +109,7 @@ def abstract(gds_path, pins):
                                f" lies on no {LEF_LAYERS[level]} pin shape")
             if not (shapes - drawn).is_empty():
                 raise LefError(f"{gds_path}: pin {name} on {LEF_LAYERS[level]} is not on drawn metal")
-            _check_inside(gds_path, name, shapes, box, declared[name][1], dbu)
+            _check_inside(gds_path, name, shapes, box, None if block else declared[name][1], dbu)
             ports[name].setdefault(level, kdb.Region())
             ports[name][level] += shapes
             pin_area[level] += shapes
@@ -119,10 +120,15 @@ def abstract(gds_path, pins):
     obstructions = {}
     for level in L.METALS:
         rest = _region(layout, cell, L.METALS[level]) - pin_area[level]
+        if block and not rest.is_empty():
+            # A block is obstructed whole on each metal it uses, but for a
+            # spacing's width around its pins.
+            keep = pin_area[level].sized(int(round(L.METAL_SPACE[level] / dbu)))
+            rest = ((kdb.Region(box) - keep) + rest).merged()
         if not rest.is_empty():
             obstructions[level] = rest
     return {
-        "name": cell.name, "width": width, "height": height, "dbu": dbu,
+        "name": cell.name, "width": width, "height": height, "dbu": dbu, "block": block,
         "pins": pins, "ports": ports, "obstructions": obstructions,
     }
 
@@ -144,6 +150,7 @@ def lef_text(info):
                 f"{_fmt(b.right * dbu)} {_fmt(b.top * dbu)} ;" for b in _boxes(region)]
 
     name = info["name"]
+    block = info.get("block", False)
     lines = [
         "# Written by uvtau/lef.py from the cell layout; do not edit.",
         "VERSION 5.8 ;",
@@ -151,16 +158,17 @@ def lef_text(info):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {_fmt(info['width'])} BY {_fmt(info['height'])} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {T.SITE_NAME} ;",
     ]
+    if not block:
+        lines.append(f"  SITE {T.SITE_NAME} ;")
     for pin_name, direction, use in info["pins"]:
         lines += [f"  PIN {pin_name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use in SUPPLY_USES:
+        if use in SUPPLY_USES and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for level in sorted(info["ports"][pin_name]):
@@ -235,8 +243,8 @@ def uncovered_metal(gds_path, lef_path):
     return missing
 
 
-def write_cell_lef(gds_path, pins, lef_path):
-    text = lef_text(abstract(gds_path, pins))
+def write_cell_lef(gds_path, pins, lef_path, block=False):
+    text = lef_text(abstract(gds_path, pins, block))
     with open(lef_path, "w") as handle:
         handle.write(text)
     missing = uncovered_metal(gds_path, lef_path)
@@ -255,12 +263,10 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     with open(os.path.join(args.out, "uvtau_site.lef"), "w") as handle:
         handle.write(site_text())
-    for name in args.cells or cells.NAMES:
+    for name in args.cells or cells.NAMES + cells.BLOCKS:
         module = cells.load(name)
-        if not module.ROW:
-            continue
         write_cell_lef(os.path.join(args.gds_dir, f"{name}.gds"), module.PINS,
-                       os.path.join(args.out, f"{name}.lef"))
+                       os.path.join(args.out, f"{name}.lef"), block=not module.ROW)
         print(f"lef  {name}")
     return 0
 

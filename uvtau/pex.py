@@ -46,6 +46,36 @@ def reorder_ports(text, cell, ports):
     raise PexError(f"{cell}: the extracted netlist has no .SUBCKT {cell}")
 
 
+def flat_copy(gds, path):
+    """The layout flattened, with the labels of its top cell only.
+
+    klayout-pex lumps the parasitics of a placed cell's inner nets into
+    same-named nets of the top, so a block is extracted flat, and the row
+    cells' own labels go so that their inner nets stay apart.
+    """
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(gds)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise PexError(f"{gds}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    if top.child_cells() == 0:
+        return gds
+    for child in top.each_child_cell():
+        cell = layout.cell(child)
+        for layer in layout.layer_indexes():
+            for shape in list(cell.each_shape(layer)):
+                if shape.is_text():
+                    shape.delete()
+    top.flatten(True)
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
+    return path
+
+
 def extract(cell, gds_dir="build/gds", schematic_dir="cells", out_dir="build/pex", kpex="kpex"):
     gds = os.path.join(gds_dir, f"{cell}.gds")
     schematic = os.path.join(schematic_dir, f"{cell}.cdl")
@@ -55,6 +85,7 @@ def extract(cell, gds_dir="build/gds", schematic_dir="cells", out_dir="build/pex
     run_dir = os.path.join(out_dir, cell)
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
+    gds = flat_copy(gds, os.path.join(run_dir, f"{cell}.gds"))
     raw = os.path.join(run_dir, f"{cell}.kpex.spice")
     command = [kpex, "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--threads", "1",
                "--gds", gds, "--schematic", schematic, "--cell", cell,

@@ -5,9 +5,10 @@
 import importlib
 
 NAMES = ["DLYE_X1", "ITAIL_PD"]
+BLOCKS = ["RING24"]
 
 
 def load(name):
-    if name not in NAMES:
+    if name not in NAMES + BLOCKS:
         raise KeyError(f"no uvtau cell named {name}")
     return importlib.import_module(f"uvtau.cells.{name.lower()}")
