@@ -10,8 +10,10 @@ endif
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CELLS   := DLYE_X1 ITAIL_PD
+BLOCKS  := RING24
 GDS     := $(CELLS:%=build/gds/%.gds)
 PEX     := $(CELLS:%=build/pex/%.spice)
+BLOCK_PEX := $(BLOCKS:%=build/pex/%.spice)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -20,9 +22,9 @@ export UV_NATIVE_TLS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR := /tmp
 
-.PHONY: all venv gds lef pex lib verilog views datasheets test pytest signoff review clean
+.PHONY: all venv gds lef pex lib verilog views datasheets block test pytest signoff review clean
 
-all: gds pex lib
+all: gds pex lib block
 
 # ---- environment -------------------------------------------------------------
 
@@ -42,8 +44,10 @@ gds lef: build/.layout
 LAYOUT_SOURCES := $(addprefix uvtau/,__init__.py build.py devices.py draw.py layers.py lef.py template.py) \
                   $(wildcard uvtau/cells/*.py)
 
+# Blocks read their row cells back from GDS, so they build in a second run.
 build/.layout: $(VENV)/.installed $(LAYOUT_SOURCES)
 	$(PYTHON) -m uvtau.build $(CELLS)
+	$(PYTHON) -m uvtau.build $(BLOCKS)
 	touch $@
 
 views: build/.layout build/.lib
@@ -53,7 +57,7 @@ views: build/.layout build/.lib
 
 # ---- extraction --------------------------------------------------------------
 
-pex: $(PEX)
+pex: $(PEX) $(BLOCK_PEX)
 
 build/pex/%.spice: build/.layout cells/%.cdl uvtau/pex.py
 	$(PYTHON) -m uvtau.pex $*
@@ -68,6 +72,24 @@ build/.lib: $(PEX) $(wildcard uvtau/characterize/*.py) signoff/uvtau.toml
 
 datasheets:
 	$(PYTHON) -m uvtau.characterize.datasheet
+
+# ---- routed block ------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+BLOCK_LEF      := build/lef/uvtau_site.lef $(CELLS:%=build/lef/%.lef)
+BLOCK_SOURCES  := block/uvblk.v block/uvblk.tcl block/uvblk_helpers.tcl block/uvblk_gds.py
+
+block: build/block/uvblk.gds
+
+build/block/uvblk.gds: build/.layout $(BLOCK_SOURCES)
+	@mkdir -p build/block; rm -f $@; start=$$(date +%s); \
+	if openroad -exit -no_init block/uvblk.tcl > build/block/openroad.log 2>&1; then \
+	  $(KLAYOUT_PYTHON) block/uvblk_gds.py --def build/block/uvblk.def $(BLOCK_LEF:%=--lef %) \
+	    $(GDS:%=--cell %) --out $@; status=$$?; \
+	else \
+	  status=1; tail -n 20 build/block/openroad.log; \
+	fi; \
+	echo "time block: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ---- tests and sign-off ------------------------------------------------------
 
