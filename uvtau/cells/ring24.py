@@ -22,7 +22,6 @@ PINS = [
     ("VDD", "INOUT", "POWER"),
     ("VSS", "INOUT", "GROUND"),
 ]
-USES = ["DLYE_X1", "ITAIL_PD"]
 
 STAGES = 24
 PER_ROW = 12
@@ -93,14 +92,23 @@ def moved_box(trans, box):
 
 # ---- wiring ------------------------------------------------------------------
 
+def cut(component, layer, x, y):
+    half = L.VIA_SIZE / 2
+    draw.rect(component, layer, x - half, y - half, x + half, y + half)
+
+
+def metal3_pad(component, x, y):
+    half = LINK_WIDTH / 2
+    draw.rect(component, L.METAL3, x - PAD_LENGTH / 2, y - half, x + PAD_LENGTH / 2, y + half)
+
+
 def stack(component, x, y, bottom):
     """Stacked vias from a Metal2 (or Metal3) landing up to Metal4 at a point."""
     half = LINK_WIDTH / 2
-    draw.rect(component, L.METAL3, x - PAD_LENGTH / 2, y - half, x + PAD_LENGTH / 2, y + half)
+    metal3_pad(component, x, y)
     draw.rect(component, L.METAL4, x - half, y - half, x + half, y + half)
     for level in range(bottom, 4):
-        cut = L.VIA_SIZE / 2
-        draw.rect(component, L.VIAS[level], x - cut, y - cut, x + cut, y + cut)
+        cut(component, L.VIAS[level], x, y)
 
 
 def hline(component, layer, x0, x1, y, width=LINK_WIDTH):
@@ -143,11 +151,8 @@ def land(component, x, y, landing):
         return
     stack(component, x, y, 3)
     vline(component, L.METAL3, x, y, landing)
-    stack_m3 = LINK_WIDTH / 2
-    draw.rect(component, L.METAL3, x - PAD_LENGTH / 2, landing - stack_m3,
-              x + PAD_LENGTH / 2, landing + stack_m3)
-    cut = L.VIA_SIZE / 2
-    draw.rect(component, L.VIA2, x - cut, landing - cut, x + cut, landing + cut)
+    metal3_pad(component, x, landing)
+    cut(component, L.VIA2, x, landing)
 
 
 def centre(box):
@@ -297,8 +302,7 @@ def jumpers(component, bias_width):
                   bias_width, high + T.BIAS_WIDTH / 2)
         draw.rect(component, L.METAL4, x - half, low - half, x + half, high + half)
         for y in (low, high):
-            cut = L.VIA_SIZE / 2
-            draw.rect(component, L.VIA3, x - cut, y - cut, x + cut, y + cut)
+            cut(component, L.VIA3, x, y)
         middle = (low + high) / 2
         if name == "VBP":
             draw.pin(component, name, 4, x - half, middle - 0.5, x + half, middle + 0.5)

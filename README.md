@@ -22,6 +22,7 @@ The following tools are needed, and are taken from the machine as they are.
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and specification checks |
 | IHP SG13G2 kit under PDK_ROOT | PCells, DRC and LVS decks, ngspice models |
 | KLayout, Magic, Netgen, ngspice | used by signoff and klayout-pex |
+| OpenROAD | places and routes UVBLK |
 | Python 3.12.1 (pyenv) | the generator's virtual environment, made by `make` with uv |
 
 The virtual environment holds gdsfactory 9.51, ihp-gdsfactory 2.0.1 (installed with --no-deps, with the packages its import needs), klayout-pex and pytest, as listed in requirements.txt.
@@ -44,6 +45,8 @@ npn13G2 and every other device come from the kit's KLayout PCell library SG13_de
 
 klayout-pex writes its netlist with its own port order and a substrate node sub! tied to VSS through the ptap1 devices. uvtau/pex.py puts the schematic's ports on the .SUBCKT line and keeps sub! as an internal node, and signoff/uvtau.toml names that netlist as each cell's extracted netlist.
 
+Blocks (RING24) are assembled from the row cells as built. `python -m uvtau.build` runs a second time for them and reads the row cells back from build/gds, so the block's GDS holds the cells as instances, exactly as drawn. klayout-pex lumps the parasitics of a placed cell's inner nets into same-named nets of the top cell, so a block is extracted from a flat copy that keeps only the block's own labels. Its inner stage nets then carry numbered names, and the nets between stages keep the names of the schematic.
+
 ### 3.1 Characterisation
 
 `make lib` runs one ngspice process, with one thread, for each cell and corner, in its own folder under build/char. The corners are read from signoff/uvtau.limits.toml, and the kit's model libraries for each corner are listed once, in uvtau/characterize/models.py. A netlist that uses a device whose library is not in that list is refused, with the library's name.
@@ -60,10 +63,29 @@ The cells of the first release are listed below. The rest of the plan stands in 
 |---|---|---|
 | DLYE_X1 | ECL delay stage, rppd loads, emitter-follower outputs | doc/datasheet/DLYE_X1.md |
 | ITAIL_PD | hv NMOS tail mirror reference with power-down | doc/datasheet/ITAIL_PD.md |
+| RING24 | 24-stage ring of DLYE_X1 biased by ITAIL_PD, a block for gate-delay measurement | this section |
 
 The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3).
 
 ITAIL_PD opens its IREF path with an hv PMOS switch on PD and pulls VBN to VSS with an hv NMOS clamp. IREF must come from a source that clamps at VDD, such as a PMOS mirror, and that source must stay in saturation with IREF at 1.6 V, where the switch holds it (1.62 V at tt and 1.58 V at ss in the swing_dlye_x1 operating points of the same run). A first version switched IREF with an NMOS on the inverted PD. With PD high its gate sat at VSS against IREF at VDD, and the headroom bench found 3.38 to 3.43 V across that gate for 50 ps after each falling PD edge, so the switch became a PMOS on PD itself.
+
+RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row turned by 180 degrees so that the signal folds back, and one ITAIL_PD at the start of the lower row. The last stage drives the ports Y and YN and closes the ring crossed into the first. Every link between stages runs on Metal4 from the output pin to the next input pin, 32 to 45 um long, with stacked vias onto the Metal2 pins. The true links alternate between two levels, because consecutive ones overlap by 6 um, and the complement links run 2.2 um lower inside the YN pins, so that no pair runs side by side. At the two turns the links change rows on Metal3. VBN and VBP reach the upper row by Metal4 jumpers over ITAIL_PD. The rails are tapped by Metal4 bars with via stacks every 4.8 um, and the two VSS bars are joined at both ends of the block. Its pins are listed below.
+
+| pin | direction | layer | use |
+|---|---|---|---|
+| IREF, PD | input | Metal2 | as on ITAIL_PD |
+| VBP | input | Metal4 | carried by every stage and unused; tie it to a rail |
+| Y, YN | output | Metal4 | outputs of the last stage, for a probe |
+| VDD, VSS | supply | Metal4 | bars over the rails |
+
+The ring24 bench of the clean-clone signoff run of commit 45730ed gave the figures below, beside the Liberty delay at the ring's load and input slews and the Y-parameter delay of the half circuit.
+
+| corner | frequency | gate delay 1/(2Nf) | Liberty delay | error | Y-parameter delay | power |
+|---|---|---|---|---|---|---|
+| tt | 3.143 GHz | 6.63 ps | 5.92 ps | 11.9 % | 2.32 ps | 246.2 mW |
+| ss | 2.439 GHz | 8.54 ps | 7.64 ps | 11.8 % | 3.01 ps | 195.0 mW |
+
+RING24 measures 481.44 by 54.92 um (26,441 um2) and draws 74.6 mA at tt. Its supply bars are 2 um of Metal4, well short of that current over their length. The ring is a simulation and test structure, and a pad ring must feed it on the top metals.
 
 ## 5 Benches
 
@@ -75,21 +97,31 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | headroom_dlye_x1 | breaches of the headroom rules on three chained stages, DC at both input states, edges and a power-up ramp | headroom_dlye_x1 |
 | headroom_itail_pd | the same for ITAIL_PD driving a DLYE_X1, with PD toggled and power-up with PD low and high | headroom_itail_pd |
 | pd_leak | supply current of a row of ITAIL_PD and DLYE_X1 with PD high | pd_row_current |
+| ring24 | gate delay 1/(2Nf) of the extracted RING24, against the Liberty delay at the ring's load and input slews, and the Y-parameter delay beside it | ring24_delay, ring24_yparam |
+
+The ring24 bench starts one stage unbalanced and runs 8 ns. uvtau/ring.py takes the frequency from the differential zero crossings of one stage output in the last half of the run, which must hold at least 8 periods that agree within 2 %. The Liberty delay is the mean of the A-to-Y rise delay at the ring's rising slew and the fall delay at its falling slew. Its load is the A pin capacitance plus the mean wire of the 48 links, which is each ring net's extracted capacitance less that of the cell's own output and input nets. A capacitor between the two nets of a pair counts twice, because they move in opposite senses. uvtau/yparam.py gives the Y-parameter figure of the reference dissertation (Section 4.4.2): the group delay of -Y21/Y22 of one npn13G2 of DLYE_X1 with its rppd load, biased at half the tail current and at the middle input level, read as the median of the flattest decade of an AC sweep from 10 MHz to 1 THz. The thermal node of that npn is held at its DC value, because the model's 5 ns thermal time constant would otherwise bend the group delay below a few GHz.
 
 The headroom rules are those of the plan (Section 2), held in one table in uvtau/headroom.py and judged at a resolution of 1 uV. The base-current rule is read as a static ratio. The transient base current of every npn swings to -16 % to -160 % of its collector current on each edge, as the base charge is pulled out, which is no avalanche. Each bench therefore sweeps a lone npn13G2 at the run's corner and temperature, and each conducting npn is judged by that sweep's base-to-collector current ratio at its own collector-base voltage.
 
-## 6 Sign-off and faults
+## 6 Routed block
+
+UVBLK is the first block placed and routed by OpenROAD from the library: one ITAIL_PD feeding one DLYE_X1, which is every row cell drawn so far. `make block` runs block/uvblk.tcl in build/block, which reads the kit's technology LEF with the project's site and cell LEFs, makes one row of uvtau_hv sites, places the two cells abutted so that the Metal3 bias tracks run on, lays the Metal1 rails and Metal4 straps (1.44 um wide, VDD and VSS alternating every 4.8 um), puts the signal pins on Metal3 at the die edges and routes them. VBN and VBP are joined by abutment alone and are kept from the router as special nets. block/uvblk_gds.py then writes build/block/uvblk.gds from the routed DEF with the drawn cells in place of their abstracts, and signoff's routed check runs DRC and LVS on it. Nothing in the flow is random: the placement is fixed and the detailed router keeps its default net order. The die is 60.00 by 28.46 um, and `make block` took 10 s in the same clean-clone run.
+
+## 7 Sign-off and faults
 
 signoff/uvtau.toml includes the locked specification signoff/uvtau.limits.toml and names each cell's layout, schematic, LEF, klayout-pex netlist, Liberty files and Verilog model. The faults of the specification are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy of the project. One removes the only contact of a follower base in DLYE_X1, which LVS of the cell must catch. The other drops cornerHBT.lib from the characteriser's model list, after which characterisation must stop with an error that names the file. The other faults stand in signoff/pending until the part they test exists. `make review` reruns the decks of the second design review.
 
-## 7 Repository
+RING24's delay misses the 10 % row at both corners, and the row stands in signoff/pending with its figures. The Liberty file gives single-ended delays from straight complementary ramps on A and AN. In the ring each stage switches at the crossing of a follower output that rises fast and its complement that falls slowly, so the ring's single-ended delays come out nearly equal, where the tables split them into a short rise and a long fall. A DLYE_X1 in place of a capacitor as the load leaves the table's split as it is (1.8 and 9.1 ps against 2.0 and 9.3 ps into 10.6 fF, at tt), so the receiver's nonlinear input is not the cause.
+
+## 8 Repository
 
 | folder | contents |
 |---|---|
 | uvtau/ | generator: template, devices, drawing, cells, LEF, extraction, characterisation, bench readers and headroom rules |
-| cells/ | hand-written CDL |
+| cells/ | hand-written CDL of the row cells and blocks |
 | lef/, lib/, verilog/ | committed LEF abstracts and site, Liberty files and Verilog models |
 | signoff/ | signoff configuration, the locked specification and the pending list |
 | tests/ | pytest, tests/cases/ for own inputs, and tests/faults/ for the planted faults |
 | benches/ | ngspice benches and their post scripts |
+| block/ | UVBLK netlist, OpenROAD scripts and the GDS merge |
 | doc/ | design review table and datasheets |
