@@ -31,7 +31,7 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - Every ECL switch passes Vce = 1.6 V on each edge, about 1.72 V at the input crossing, which a DC bench hides.
      - high
      - Settled states keep Vce at or below 1.6 V, and transitions are bounded at 2.0 V with base current above -1 % of Ic.
-     - Bench headroom_dlye_x1 (row headroom_dlye_x1): DC at both input states and a transient on three chained stages fed by a fourth, at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. The signoff run of this release finds no breach, and its largest transient Vce is 1.98 V (spec/headroom_dlye_x1, ss at -40 C and 3.3 V). RING24 is not built yet.
+     - Bench headroom_dlye_x1 (row headroom_dlye_x1): DC at both input states and a transient on three chained stages fed by a fourth, at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. The signoff run of this release finds no breach, and its largest transient Vce is 1.98 V (spec/headroom_dlye_x1, ss at -40 C and 3.3 V). RING24 is built, but no headroom bench runs on it yet; pending row review:headroom_ring24.
    * - R5
      - A DLYC_VL output high at VDD forward-biases the next conducting collector junction by 0.40 V.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - EFOUT draws 8.3 mA into one collector, so a rail segment carries 2.5 times its rating, and OUT and OUTN carry 3.4 mA on thin wires.
      - high
      - A row cell draws at most 2 mA from each rail per 10 um of width, Metal4 straps at most 10 um apart, EFOUT brings its own Metal4 supply pins, OUT and OUTN routed 2 um wide.
-     - The rail share is fixed in uvtau/template.py and tested by tests/test_template.py::test_rail_share_sets_least_width, and tests/test_template.py::test_dlye_x1_is_wide_enough_for_its_rail_current holds DLYE_X1 (3.0 mA) to at least 15 um. The current benches em_ring4 and em_uvblk are not built yet; pending rows uvtau:spec:em_ring4 and uvtau:spec:em_uvblk.
+     - The rail share is fixed in uvtau/template.py and tested by tests/test_template.py::test_rail_share_sets_least_width, and tests/test_template.py::test_dlye_x1_is_wide_enough_for_its_rail_current holds DLYE_X1 (3.0 mA) to at least 15 um. UVBLK lays its Metal4 straps 9.6 um apart for each supply (block/uvblk.tcl), and signoff's routed check passes its DRC and LVS. The current benches em_ring4 and em_uvblk are not built yet; pending rows uvtau:spec:em_ring4 and uvtau:spec:em_uvblk.
    * - R7
      - At VDD = 3.6 V the VBN clamp, each DAC switch and a PMOS load at power-up see 3.6 V across the gate.
      - high
