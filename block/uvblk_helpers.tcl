@@ -52,12 +52,12 @@ proc edge_pin {name layer x1 y1 x2 y2} {
 
 # ---- checks ------------------------------------------------------------------
 proc require_clean_route {report} {
-  set count 0
-  if {[file exists $report]} {
-    set stream [open $report]
-    set count  [regexp -all -line {^\s*violation type} [read $stream]]
-    close $stream
+  if {![file exists $report]} {
+    error "detailed_route wrote no report $report"
   }
+  set stream [open $report]
+  set count  [regexp -all -line {^\s*violation type} [read $stream]]
+  close $stream
   if {$count > 0} {
     error "detailed_route left $count violations, see $report"
   }
