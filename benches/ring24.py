@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from uvtau import ring, yparam  # noqa: E402
+from uvtau import benchdata, ring, yparam  # noqa: E402
 from uvtau.characterize import config, liberty, models  # noqa: E402
 from uvtau.characterize.measure import MeasureError, read_wrdata  # noqa: E402
 
@@ -40,19 +40,10 @@ class PostError(Exception):
 def tagged(path, action, *arguments):
     try:
         return action(*arguments)
-    except (ring.RingError, MeasureError, liberty.LibertyError, config.ConfigError) as error:
+    except (ring.RingError, MeasureError, liberty.LibertyError, config.ConfigError,
+            benchdata.BenchDataError) as error:
         message = str(error)
         raise PostError(message if message.startswith(path) else f"{path}: {message}") from None
-
-
-def read_text(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except FileNotFoundError:
-        raise PostError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"{path}: unreadable ({error})") from None
 
 
 # ---- environment -------------------------------------------------------------
@@ -100,7 +91,8 @@ def check_nets(path, text, nets):
 
 def stage_load():
     """Mean wire load between stages over every stage output of the ring."""
-    ring_text, cell_text = read_text(RING_PEX), read_text(CELL_PEX)
+    ring_text = tagged(RING_PEX, benchdata.read_text, RING_PEX)
+    cell_text = tagged(CELL_PEX, benchdata.read_text, CELL_PEX)
     check_nets(CELL_PEX, cell_text, ("A", "AN", "Y", "YN"))
     total = count = 0
     for nets, output, source in LINKS:

@@ -234,3 +234,13 @@ def test_spice_numbers(text, value):
 def test_spice_number_garbled_fails():
     with pytest.raises(BenchDataError):
         benchdata.spice_number("n67")
+
+
+def test_strict_spice_number_refuses_trailing_letters():
+    assert benchdata.spice_number("1.5q") == pytest.approx(1.5)
+    assert benchdata.spice_number("0.185684f", strict=True) == pytest.approx(0.185684e-15)
+    assert benchdata.spice_number("2a", strict=True) == pytest.approx(2e-18)
+    with pytest.raises(BenchDataError):
+        benchdata.spice_number("1.5q", strict=True)
+    with pytest.raises(BenchDataError):
+        benchdata.spice_number("3fF", strict=True)

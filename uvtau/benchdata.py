@@ -245,15 +245,17 @@ def read_raw(path):
 # ---- run folders -------------------------------------------------------------
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 # A singular matrix that gmin stepping then clears is no failure, but a failed
 # source stepping leads to a transient op from the sources' time-zero values.
 LOG_ERRORS = ("error", "aborted", "timestep too small", "no convergence",
               "source stepping failed", "transient op failed")
 
 
-def spice_number(text):
-    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+def spice_number(text, strict=False):
+    """Value of a SPICE number; strict refuses letters after the scale suffix."""
+    tail = "" if strict else "[a-z]*"
+    match = re.match(rf"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?{tail}$",
                      text.strip().lower())
     if not match:
         raise BenchDataError(f"'{text}' is not a SPICE number")

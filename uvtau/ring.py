@@ -2,10 +2,9 @@
 # ring.py  ring oscillator frequency, slews, power and stage load
 # ==============================================================================
 
-import re
-
 import numpy
 
+from uvtau import benchdata
 from uvtau.characterize import liberty
 from uvtau.characterize.measure import integral
 
@@ -193,17 +192,11 @@ def supply_power(time, current, vdd, frequency):
 
 # ---- extracted capacitance ---------------------------------------------------
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
-
-
 def spice_value(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise RingError(f"capacitance {text!r} is not a number")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return benchdata.spice_number(text, strict=True)
+    except benchdata.BenchDataError:
+        raise RingError(f"capacitance {text!r} is not a number") from None
 
 
 def statements(text):
