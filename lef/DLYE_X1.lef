@@ -44,7 +44,7 @@ MACRO DLYE_X1
   END YN
   PIN VBN
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal3 ;
         RECT 0 1.89 38.4 2.31 ;
@@ -52,7 +52,7 @@ MACRO DLYE_X1
   END VBN
   PIN VBP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal3 ;
         RECT 0 2.73 38.4 3.15 ;

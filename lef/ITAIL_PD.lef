@@ -12,7 +12,7 @@ MACRO ITAIL_PD
   SITE uvtau_hv ;
   PIN IREF
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal2 ;
         RECT 18.58 2.5 18.86 25.05 ;
@@ -28,7 +28,7 @@ MACRO ITAIL_PD
   END PD
   PIN VBN
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal3 ;
         RECT 0 1.89 20.64 2.31 ;
@@ -36,7 +36,7 @@ MACRO ITAIL_PD
   END VBN
   PIN VBP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal3 ;
         RECT 0 2.73 20.64 3.15 ;

@@ -11,7 +11,7 @@ MACRO RING24
   SYMMETRY X Y ;
   PIN IREF
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal2 ;
         RECT 18.58 3.5 18.86 26.05 ;
@@ -27,7 +27,7 @@ MACRO RING24
   END PD
   PIN VBP
     DIRECTION INPUT ;
-    USE SIGNAL ;
+    USE ANALOG ;
     PORT
       LAYER Metal4 ;
         RECT 7.79 26.96 8.21 27.96 ;

@@ -148,3 +148,8 @@ def ptap1(w: float = 0.78, l: float = 0.78) -> gf.Component:
 @gf.cell
 def ntap1(w: float = 1.0, l: float = 1.0) -> gf.Component:
     return _component(f"ntap1_w{w}_l{l}", "ntap1", {"w": f"{w}u", "l": f"{l}u"})
+
+
+@gf.cell
+def cap_cmim(w: float, l: float) -> gf.Component:
+    return _component(f"cmim_w{w}_l{l}", "cmim", {"w": f"{w}u", "l": f"{l}u"})

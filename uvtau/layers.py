@@ -42,3 +42,20 @@ VIA_SPACE = 0.22
 VIA_ENCLOSURE = 0.05
 METAL_MIN_WIDTH = {1: 0.16, 2: 0.20, 3: 0.20, 4: 0.20}
 METAL_SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21}
+
+# ---- upper metals and MIM ----------------------------------------------------
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+MIM = (36, 0)
+
+# ---- upper via and MIM rules (um) --------------------------------------------
+VIA_ARRAY_SPACE = 0.29                  # Vn.b1, arrays above 3 x 3
+TOPVIA1_SIZE = 0.42
+TOPVIA1_SPACE = 0.42
+TOPVIA1_METAL5_ENCLOSURE = 0.10
+TOPVIA1_TOPMETAL1_ENCLOSURE = 0.42
+TOPMETAL1_MIN_WIDTH = 1.64
+TOPMETAL1_SPACE = 1.64
+MIM_METAL5_ENCLOSURE = 0.60

@@ -11,7 +11,10 @@ import klayout.db as kdb
 from uvtau import layers as L
 from uvtau import template as T
 
-LEF_LAYERS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4"}
+LEF_LAYERS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+# Pins sit on Metal1 to Metal4; the upper metals of a MIM capacitor are only
+# obstructed.
+UPPER_METALS = {5: L.METAL5, 6: L.TOPMETAL1}
 SUPPLY_USES = ("POWER", "GROUND")
 
 
@@ -118,12 +121,12 @@ def abstract(gds_path, pins, block=False):
             raise LefError(f"{gds_path}: port {name} has no label on any metal")
 
     obstructions = {}
-    for level in L.METALS:
-        rest = _region(layout, cell, L.METALS[level]) - pin_area[level]
+    for level, layer in {**L.METALS, **UPPER_METALS}.items():
+        rest = _region(layout, cell, layer) - pin_area.get(level, kdb.Region())
         if block and not rest.is_empty():
             # A block is obstructed whole on each metal it uses, but for a
             # spacing's width around its pins.
-            keep = pin_area[level].sized(int(round(L.METAL_SPACE[level] / dbu)))
+            keep = pin_area.get(level, kdb.Region()).sized(int(round(L.METAL_SPACE.get(level, 0) / dbu)))
             rest = ((kdb.Region(box) - keep) + rest).merged()
         if not rest.is_empty():
             obstructions[level] = rest
@@ -233,11 +236,12 @@ def uncovered_metal(gds_path, lef_path):
     dbu = layout.dbu
     rects = parse_rects(lef_path)
     missing = {}
+    metals = {**L.METALS, **UPPER_METALS}
     for level, lef_layer in LEF_LAYERS.items():
         covered = kdb.Region()
         for x0, y0, x1, y1 in rects.get(lef_layer, []):
             covered.insert(kdb.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
-        rest = _region(layout, cell, L.METALS[level]) - covered.merged()
+        rest = _region(layout, cell, metals[level]) - covered.merged()
         if not rest.is_empty():
             missing[lef_layer] = rest.area() * dbu * dbu
     return missing

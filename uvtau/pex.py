@@ -89,7 +89,7 @@ def extract(cell, gds_dir="build/gds", schematic_dir="cells", out_dir="build/pex
     raw = os.path.join(run_dir, f"{cell}.kpex.spice")
     command = [kpex, "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--threads", "1",
                "--gds", gds, "--schematic", schematic, "--cell", cell,
-               "--out-dir", run_dir, "--out-netlist", raw]
+               "--out-dir", run_dir, "--out-netlist", raw, "--blackbox", "y"]
     with open(os.path.join(run_dir, "kpex.log"), "w") as log:
         status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0 or not os.path.isfile(raw):

@@ -11,10 +11,10 @@ from uvtau import template as T
 NAME = "ITAIL_PD"
 ROW = True
 PINS = [
-    ("IREF", "INPUT", "SIGNAL"),
+    ("IREF", "INPUT", "ANALOG"),
     ("PD", "INPUT", "SIGNAL"),
-    ("VBN", "OUTPUT", "SIGNAL"),
-    ("VBP", "INPUT", "SIGNAL"),
+    ("VBN", "OUTPUT", "ANALOG"),
+    ("VBP", "INPUT", "ANALOG"),
     ("VDD", "INOUT", "POWER"),
     ("VSS", "INOUT", "GROUND"),
 ]

@@ -14,9 +14,9 @@ from uvtau import template as T
 NAME = "RING24"
 ROW = False
 PINS = [
-    ("IREF", "INPUT", "SIGNAL"),
+    ("IREF", "INPUT", "ANALOG"),
     ("PD", "INPUT", "SIGNAL"),
-    ("VBP", "INPUT", "SIGNAL"),
+    ("VBP", "INPUT", "ANALOG"),
     ("Y", "OUTPUT", "SIGNAL"),
     ("YN", "OUTPUT", "SIGNAL"),
     ("VDD", "INOUT", "POWER"),
