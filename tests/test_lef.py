@@ -199,3 +199,30 @@ def test_pin_shape_of_no_port_fails(tmp_path):
     gds = make_cell(tmp_path / "case.gds")
     with pytest.raises(lef.LefError, match="pin shape labelled 'A' on Metal2 is no port"):
         lef.write_cell_lef(gds, [("VSS", "INOUT", "GROUND")], str(tmp_path / "case.lef"))
+
+
+def test_upper_metals_of_a_mim_are_obstructed(tmp_path):
+    gds = make_cell(tmp_path / "case.gds")
+    layout = kdb.Layout()
+    layout.read(gds)
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(*L.METAL5)).insert(kdb.DBox(0.5, 15.0, 4.0, 18.0))
+    cell.shapes(layout.layer(*L.TOPMETAL1)).insert(kdb.DBox(0.6, 15.5, 3.9, 17.5))
+    layout.write(gds)
+    out = tmp_path / "case.lef"
+    lef.write_cell_lef(gds, PINS, str(out))
+    text = out.read_text()
+    assert "LAYER Metal5 ;" in text and "RECT 0.5 15 4 18 ;" in text
+    assert "LAYER TopMetal1 ;" in text and "RECT 0.6 15.5 3.9 17.5 ;" in text
+    assert lef.uncovered_metal(gds, str(out)) == {}
+
+
+def test_upper_metal_left_out_of_the_lef_is_found(tmp_path):
+    gds = make_cell(tmp_path / "case.gds")
+    out = tmp_path / "case.lef"
+    lef.write_cell_lef(gds, PINS, str(out))
+    layout = kdb.Layout()
+    layout.read(gds)
+    layout.top_cell().shapes(layout.layer(*L.TOPMETAL1)).insert(kdb.DBox(0.6, 15.5, 3.9, 17.5))
+    layout.write(gds)
+    assert set(lef.uncovered_metal(gds, str(out))) == {"TopMetal1"}
