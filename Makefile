@@ -9,7 +9,7 @@ endif
 
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
-CELLS   := DLYE_X1 ITAIL_PD
+CELLS   := DLYE_X1 ITAIL_PD DLYP4 RBIAS
 BLOCKS  := RING24
 GDS     := $(CELLS:%=build/gds/%.gds)
 PEX     := $(CELLS:%=build/pex/%.spice)
@@ -76,7 +76,8 @@ datasheets:
 # ---- routed block ------------------------------------------------------------
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-BLOCK_LEF      := build/lef/uvtau_site.lef $(CELLS:%=build/lef/%.lef)
+BLOCK_CELLS    := DLYE_X1 ITAIL_PD
+BLOCK_LEF      := build/lef/uvtau_site.lef $(BLOCK_CELLS:%=build/lef/%.lef)
 BLOCK_SOURCES  := block/uvblk.v block/uvblk.tcl block/uvblk_helpers.tcl block/uvblk_gds.py
 
 block: build/block/uvblk.gds
@@ -85,7 +86,7 @@ build/block/uvblk.gds: build/.layout $(BLOCK_SOURCES)
 	@mkdir -p build/block; rm -f $@; start=$$(date +%s); \
 	if openroad -exit -no_init block/uvblk.tcl > build/block/openroad.log 2>&1; then \
 	  $(KLAYOUT_PYTHON) block/uvblk_gds.py --def build/block/uvblk.def $(BLOCK_LEF:%=--lef %) \
-	    $(GDS:%=--cell %) --out $@; status=$$?; \
+	    $(BLOCK_CELLS:%=--cell build/gds/%.gds) --out $@; status=$$?; \
 	else \
 	  status=1; tail -n 20 build/block/openroad.log; \
 	fi; \

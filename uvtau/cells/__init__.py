@@ -4,7 +4,7 @@
 
 import importlib
 
-NAMES = ["DLYE_X1", "ITAIL_PD"]
+NAMES = ["DLYE_X1", "ITAIL_PD", "DLYP4", "RBIAS"]
 BLOCKS = ["RING24"]
 
 

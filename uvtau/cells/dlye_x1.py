@@ -16,8 +16,8 @@ PINS = [
     ("AN",  "INPUT",  "SIGNAL"),
     ("Y",   "OUTPUT", "SIGNAL"),
     ("YN",  "OUTPUT", "SIGNAL"),
-    ("VBN", "INPUT",  "SIGNAL"),
-    ("VBP", "INPUT",  "SIGNAL"),
+    ("VBN", "INPUT",  "ANALOG"),
+    ("VBP", "INPUT",  "ANALOG"),
     ("VDD", "INOUT",  "POWER"),
     ("VSS", "INOUT",  "GROUND"),
 ]
@@ -131,13 +131,13 @@ def offset(x, y, box):
     return (x + box[0], y + box[1], x + box[2], y + box[3])
 
 
-def draw_riser(component, x, pin_name=None):
+def draw_riser(component, x, pin_name=None, bus=DRAIN_BUS, emitter=NPN_EMITTER_M2, width=RISER_WIDTH):
     """Emitter Metal2 down to the tail bus below it."""
-    half = RISER_WIDTH / 2
-    bottom = NPN_Y + NPN_EMITTER_M2[1]
-    draw.rect(component, L.METAL2, x - half, DRAIN_BUS[0], x + half, bottom + 0.10)
+    half = width / 2
+    bottom = NPN_Y + emitter[1]
+    draw.rect(component, L.METAL2, x - half, bus[0], x + half, bottom + 0.10)
     if pin_name:
-        draw.pin(component, pin_name, 2, x - half, DRAIN_BUS[1], x + half, bottom - PIN_GAP)
+        draw.pin(component, pin_name, 2, x - half, bus[1], x + half, bottom - PIN_GAP)
 
 
 def draw_supply_column(component, x):
@@ -146,9 +146,9 @@ def draw_supply_column(component, x):
     draw.rect(component, L.METAL1, x0, y0, x1, T.HEIGHT)
 
 
-def draw_input_pin(component, name, npn_x, pin_x):
+def draw_input_pin(component, name, npn_x, pin_x, base=NPN_BASE_M1):
     """Base strip extended sideways to a Metal2 pin on the track grid."""
-    x0, y0, x1, y1 = offset(npn_x, NPN_Y, NPN_BASE_M1)
+    x0, y0, x1, y1 = offset(npn_x, NPN_Y, base)
     half = PIN_WIDTH / 2
     pad_y0 = (y0 + y1) / 2 - PAD_HALF
     pad_y1 = (y0 + y1) / 2 + PAD_HALF
@@ -201,7 +201,7 @@ def draw_loads(component):
 
 # ---- cross links -------------------------------------------------------------
 
-def draw_link(component, from_x, link_y, drop_x, base_x):
+def draw_link(component, from_x, link_y, drop_x, base_x, base=NPN_BASE_M1):
     """Switch collector to the base of the opposite follower."""
     half = LINK_WIDTH / 2
     wide = 1.5 * STACK_HALF
@@ -214,7 +214,7 @@ def draw_link(component, from_x, link_y, drop_x, base_x):
     draw.via_stack(component, drop_x - narrow, y0, drop_x + narrow, y1, 2, 3)
 
     # drop on Metal2 beside the follower emitter, then along the base strip
-    base_x0, base_y0, base_x1, base_y1 = offset(base_x, NPN_Y, NPN_BASE_M1)
+    base_x0, base_y0, base_x1, base_y1 = offset(base_x, NPN_Y, base)
     pad_y0 = (base_y0 + base_y1) / 2 - PAD_HALF
     draw.rect(component, L.METAL2, drop_x - narrow, pad_y0, drop_x + narrow, y1)
     draw.via_stack(component, drop_x - narrow, pad_y0, drop_x + narrow, pad_y0 + 2 * PAD_HALF, 1, 2)
