@@ -78,23 +78,28 @@ MTF23 NF23 VBN VSS VSS sg13_hv_nmos w=25.6u l=0.8u ng=8 m=1
 MWF23 YN XT3 NF23 VSS sg13_hv_nmos w=16u l=0.6u ng=4 m=1
 
 * ---- bit drivers -------------------------------------------------------------
-* A weak inverter slows each bit's edge on XB, which drives the load switches.
+* An inverter drives each bit's rppd into XB, and the resistor with the gate
+* load on XB slows the edge for the load switches without leaving the rails.
 * A second inverter drives the tail switches from XB, so that a load group turns
 * on before its tail branch and off after it.
-MD1N0 XB0 D0 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
-MD1P0 XB0 D0 VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
+MD1N0 DF0 D0 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+MD1P0 DF0 D0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+RD0 DF0 XB0 VSS rppd w=0.5u l=22u b=0 m=1
 MD2N0 XT0 XB0 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 MD2P0 XT0 XB0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-MD1N1 XB1 D1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
-MD1P1 XB1 D1 VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+MD1N1 DF1 D1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+MD1P1 DF1 D1 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+RD1 DF1 XB1 VSS rppd w=0.5u l=11u b=0 m=1
 MD2N1 XT1 XB1 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 MD2P1 XT1 XB1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
-MD1N2 XB2 D2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
-MD1P2 XB2 D2 VDD VDD sg13_hv_pmos w=4u l=2u ng=2 m=1
+MD1N2 DF2 D2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+MD1P2 DF2 D2 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
+RD2 DF2 XB2 VSS rppd w=0.5u l=5u b=0 m=1
 MD2N2 XT2 XB2 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 MD2P2 XT2 XB2 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 m=1
-MD1N3 XB3 D3 VSS VSS sg13_hv_nmos w=4u l=2u ng=2 m=1
-MD1P3 XB3 D3 VDD VDD sg13_hv_pmos w=8u l=2u ng=4 m=1
+MD1N3 DF3 D3 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=4 m=1
+MD1P3 DF3 D3 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 m=1
+RD3 DF3 XB3 VSS rppd w=0.5u l=2.5u b=0 m=1
 MD2N3 XT3 XB3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 m=1
 MD2P3 XT3 XB3 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 m=1
 

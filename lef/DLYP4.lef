@@ -544,113 +544,125 @@ MACRO DLYP4
       RECT 88.43 17.09 88.67 24.74 ;
       RECT 90.99 17.09 91.23 24.74 ;
       RECT 92.75 17.09 92.99 24.74 ;
-      RECT 24.46 19.05 69.21 19.35 ;
+      RECT 24.46 19.05 70.29 19.35 ;
       RECT 25.3 19.35 25.46 21.72 ;
-      RECT 33.09 19.35 33.25 21.72 ;
-      RECT 37.85 19.35 38.01 21.72 ;
-      RECT 43.36 19.35 43.52 21.72 ;
-      RECT 49.12 19.35 49.28 21.72 ;
-      RECT 51.08 19.35 51.24 21.72 ;
-      RECT 53.04 19.35 53.2 21.72 ;
-      RECT 56.91 19.35 57.07 21.72 ;
-      RECT 58.87 19.35 59.03 21.72 ;
-      RECT 61.18 19.35 61.34 21.72 ;
+      RECT 33.17 19.35 33.33 21.72 ;
+      RECT 35.13 19.35 35.29 21.72 ;
+      RECT 37.09 19.35 37.25 21.72 ;
+      RECT 37.84 19.35 38 21.72 ;
+      RECT 54.7 19.35 54.86 21.72 ;
+      RECT 56.66 19.35 56.82 21.72 ;
+      RECT 58.62 19.35 58.78 21.72 ;
+      RECT 59.37 19.35 59.53 21.72 ;
+      RECT 61.33 19.35 61.49 21.72 ;
       RECT 64.09 19.35 64.25 21.72 ;
-      RECT 67.22 19.35 67.38 21.72 ;
+      RECT 65.82 19.35 65.98 21.72 ;
+      RECT 69.08 19.35 69.24 21.72 ;
+      RECT 27.18 19.62 27.48 20.08 ;
+      RECT 49.74 19.62 50.04 20.08 ;
+      RECT 62.02 19.62 62.32 20.08 ;
+      RECT 67.58 19.62 67.88 20.08 ;
       RECT 14.16 19.63 15 25.46 ;
       RECT 80.52 19.63 81.36 25.46 ;
-      RECT 27.68 19.72 27.84 21.32 ;
-      RECT 35.47 19.72 35.63 21.32 ;
-      RECT 50.1 19.72 50.26 21.32 ;
-      RECT 52.06 19.72 52.22 21.32 ;
-      RECT 57.89 19.72 58.05 21.32 ;
-      RECT 68.2 19.72 68.36 21.32 ;
-      RECT 62.16 20.72 62.32 21.32 ;
-      RECT 66.47 20.72 66.63 21.32 ;
-      RECT 45.74 21.22 45.9 21.72 ;
-      RECT 27.61 21.32 27.91 21.62 ;
-      RECT 35.4 21.32 35.7 21.62 ;
-      RECT 45.67 21.32 45.74 21.62 ;
-      RECT 45.9 21.32 45.97 21.62 ;
-      RECT 50.03 21.32 50.33 21.62 ;
-      RECT 51.99 21.32 52.29 21.62 ;
-      RECT 57.82 21.32 58.12 21.62 ;
-      RECT 62.09 21.32 62.39 21.62 ;
-      RECT 66.4 21.32 66.7 21.62 ;
-      RECT 68.13 21.32 68.43 21.62 ;
-      RECT 27.68 21.62 27.84 21.72 ;
-      RECT 35.47 21.62 35.63 21.72 ;
-      RECT 50.1 21.62 50.26 21.72 ;
-      RECT 52.06 21.62 52.22 21.72 ;
-      RECT 57.89 21.62 58.05 21.72 ;
-      RECT 62.16 21.62 62.32 21.72 ;
-      RECT 66.47 21.62 66.63 21.72 ;
-      RECT 68.2 21.62 68.36 21.72 ;
-      RECT 25.235 22.16 26.7 22.52 ;
-      RECT 33.025 22.16 34.49 22.52 ;
-      RECT 43.295 22.16 44.76 22.52 ;
-      RECT 49.055 22.16 49.77 22.52 ;
-      RECT 56.845 22.16 57.56 22.52 ;
-      RECT 61.115 22.16 61.83 22.52 ;
-      RECT 64.025 22.16 65.49 22.52 ;
-      RECT 67.155 22.16 67.87 22.52 ;
+      RECT 26.28 19.72 26.44 21.32 ;
+      RECT 55.68 19.72 55.84 21.32 ;
+      RECT 57.64 19.72 57.8 21.32 ;
+      RECT 60.35 19.72 60.51 21.32 ;
+      RECT 70.06 19.72 70.22 21.32 ;
+      RECT 34.15 20.72 34.31 21.32 ;
+      RECT 36.11 20.72 36.27 21.32 ;
+      RECT 38.82 20.72 38.98 21.32 ;
+      RECT 65.07 20.72 65.23 21.32 ;
+      RECT 66.8 20.72 66.96 21.32 ;
+      RECT 27.88 20.97 28.18 21.43 ;
+      RECT 30.94 20.97 31.24 21.43 ;
+      RECT 42.18 20.97 42.48 21.43 ;
+      RECT 53.74 20.97 54.04 21.43 ;
+      RECT 26.21 21.32 26.51 21.62 ;
+      RECT 34.08 21.32 34.38 21.62 ;
+      RECT 36.04 21.32 36.34 21.62 ;
+      RECT 38.75 21.32 39.05 21.62 ;
+      RECT 55.61 21.32 55.91 21.62 ;
+      RECT 57.57 21.32 57.87 21.62 ;
+      RECT 60.28 21.32 60.58 21.62 ;
+      RECT 65 21.32 65.3 21.62 ;
+      RECT 66.73 21.32 67.03 21.62 ;
+      RECT 69.99 21.32 70.29 21.62 ;
+      RECT 26.28 21.62 26.44 21.72 ;
+      RECT 34.15 21.62 34.31 21.72 ;
+      RECT 36.11 21.62 36.27 21.72 ;
+      RECT 38.82 21.62 38.98 21.72 ;
+      RECT 55.68 21.62 55.84 21.72 ;
+      RECT 57.64 21.62 57.8 21.72 ;
+      RECT 60.35 21.62 60.51 21.72 ;
+      RECT 65.07 21.62 65.23 21.72 ;
+      RECT 66.8 21.62 66.96 21.72 ;
+      RECT 70.06 21.62 70.22 21.72 ;
+      RECT 25.235 22.16 25.95 22.52 ;
+      RECT 33.105 22.16 33.82 22.52 ;
+      RECT 37.775 22.16 43.825 22.52 ;
+      RECT 51.515 22.16 52.23 22.52 ;
+      RECT 59.305 22.16 60.02 22.52 ;
+      RECT 64.025 22.16 64.74 22.52 ;
+      RECT 65.755 22.16 66.47 22.52 ;
+      RECT 68.235 22.16 68.95 22.52 ;
       RECT 25.3 22.96 25.46 25.46 ;
-      RECT 27.68 22.96 27.84 24.96 ;
-      RECT 30.06 22.96 30.22 25.46 ;
-      RECT 33.09 22.96 33.25 25.46 ;
-      RECT 35.47 22.96 35.63 24.96 ;
-      RECT 37.85 22.96 38.01 25.46 ;
-      RECT 40.23 22.96 40.39 24.96 ;
-      RECT 42.61 22.96 42.77 25.46 ;
-      RECT 43.36 22.96 43.52 25.46 ;
-      RECT 45.74 22.96 45.9 23.96 ;
-      RECT 49.12 22.96 49.28 25.46 ;
-      RECT 50 22.96 50.16 24.96 ;
-      RECT 50.88 22.96 51.04 25.46 ;
-      RECT 51.76 22.96 51.92 24.96 ;
-      RECT 52.64 22.96 52.8 25.46 ;
-      RECT 53.52 22.96 53.68 24.96 ;
-      RECT 54.4 22.96 54.56 25.46 ;
-      RECT 55.28 22.96 55.44 24.96 ;
-      RECT 56.16 22.96 56.32 25.46 ;
-      RECT 56.91 22.96 57.07 25.46 ;
-      RECT 57.79 22.96 57.95 24.96 ;
-      RECT 58.67 22.96 58.83 25.46 ;
-      RECT 59.55 22.96 59.71 24.96 ;
-      RECT 60.43 22.96 60.59 25.46 ;
-      RECT 61.18 22.96 61.34 25.46 ;
-      RECT 62.06 22.96 62.22 24.96 ;
+      RECT 26.18 22.96 26.34 24.96 ;
+      RECT 27.06 22.96 27.22 25.46 ;
+      RECT 33.17 22.96 33.33 25.46 ;
+      RECT 34.05 22.96 34.21 24.96 ;
+      RECT 34.93 22.96 35.09 25.46 ;
+      RECT 35.81 22.96 35.97 24.96 ;
+      RECT 36.69 22.96 36.85 25.46 ;
+      RECT 37.84 22.96 38 25.46 ;
+      RECT 38.72 22.96 38.88 24.96 ;
+      RECT 51.58 22.96 51.74 25.46 ;
+      RECT 52.46 22.96 52.62 24.96 ;
+      RECT 53.34 22.96 53.5 25.46 ;
+      RECT 54.22 22.96 54.38 24.96 ;
+      RECT 55.1 22.96 55.26 25.46 ;
+      RECT 55.98 22.96 56.14 24.96 ;
+      RECT 56.86 22.96 57.02 25.46 ;
+      RECT 57.74 22.96 57.9 24.96 ;
+      RECT 58.62 22.96 58.78 25.46 ;
+      RECT 59.37 22.96 59.53 25.46 ;
+      RECT 60.25 22.96 60.41 24.96 ;
+      RECT 61.13 22.96 61.29 25.46 ;
+      RECT 62.01 22.96 62.17 24.96 ;
+      RECT 62.89 22.96 63.05 25.46 ;
       RECT 64.09 22.96 64.25 25.46 ;
-      RECT 66.47 22.96 66.63 24.96 ;
-      RECT 67.22 22.96 67.38 25.46 ;
-      RECT 68.1 22.96 68.26 24.96 ;
-      RECT 68.98 22.96 69.14 25.46 ;
-      RECT 27.61 23.06 27.68 23.36 ;
-      RECT 27.84 23.06 27.91 23.36 ;
-      RECT 35.4 23.06 35.47 23.36 ;
-      RECT 35.63 23.06 35.7 23.36 ;
-      RECT 40.16 23.06 40.23 23.36 ;
-      RECT 40.39 23.06 40.46 23.36 ;
-      RECT 45.67 23.06 45.74 23.36 ;
-      RECT 45.9 23.06 45.97 23.36 ;
-      RECT 49.93 23.06 50 23.36 ;
-      RECT 50.16 23.06 50.23 23.36 ;
-      RECT 51.69 23.06 51.76 23.36 ;
-      RECT 51.92 23.06 51.99 23.36 ;
-      RECT 53.45 23.06 53.52 23.36 ;
-      RECT 53.68 23.06 53.75 23.36 ;
-      RECT 55.21 23.06 55.28 23.36 ;
-      RECT 55.44 23.06 55.51 23.36 ;
-      RECT 57.72 23.06 57.79 23.36 ;
-      RECT 57.95 23.06 58.02 23.36 ;
-      RECT 59.48 23.06 59.55 23.36 ;
-      RECT 59.71 23.06 59.78 23.36 ;
-      RECT 61.99 23.06 62.06 23.36 ;
-      RECT 62.22 23.06 62.29 23.36 ;
-      RECT 66.4 23.06 66.47 23.36 ;
+      RECT 64.97 22.96 65.13 24.96 ;
+      RECT 65.82 22.96 65.98 25.46 ;
+      RECT 66.7 22.96 66.86 24.96 ;
+      RECT 68.3 22.96 68.46 25.46 ;
+      RECT 69.18 22.96 69.34 24.96 ;
+      RECT 70.06 22.96 70.22 25.46 ;
+      RECT 26.11 23.06 26.18 23.36 ;
+      RECT 26.34 23.06 26.41 23.36 ;
+      RECT 33.98 23.06 34.05 23.36 ;
+      RECT 34.21 23.06 34.28 23.36 ;
+      RECT 35.74 23.06 35.81 23.36 ;
+      RECT 35.97 23.06 36.04 23.36 ;
+      RECT 38.65 23.06 38.72 23.36 ;
+      RECT 38.88 23.06 38.95 23.36 ;
+      RECT 52.39 23.06 52.46 23.36 ;
+      RECT 52.62 23.06 52.69 23.36 ;
+      RECT 54.15 23.06 54.22 23.36 ;
+      RECT 54.38 23.06 54.45 23.36 ;
+      RECT 55.91 23.06 55.98 23.36 ;
+      RECT 56.14 23.06 56.21 23.36 ;
+      RECT 57.67 23.06 57.74 23.36 ;
+      RECT 57.9 23.06 57.97 23.36 ;
+      RECT 60.18 23.06 60.25 23.36 ;
+      RECT 60.41 23.06 60.48 23.36 ;
+      RECT 61.94 23.06 62.01 23.36 ;
+      RECT 62.17 23.06 62.24 23.36 ;
+      RECT 64.9 23.06 64.97 23.36 ;
+      RECT 65.13 23.06 65.2 23.36 ;
       RECT 66.63 23.06 66.7 23.36 ;
-      RECT 68.03 23.06 68.1 23.36 ;
-      RECT 68.26 23.06 68.33 23.36 ;
+      RECT 66.86 23.06 66.93 23.36 ;
+      RECT 69.11 23.06 69.18 23.36 ;
+      RECT 69.34 23.06 69.41 23.36 ;
       RECT 47.34 24.48 48.18 25.46 ;
       RECT 2.08 24.83 2.34 25.19 ;
       RECT 2.96 24.83 3.22 25.19 ;
@@ -839,27 +851,40 @@ MACRO DLYP4
       RECT 62.76 16.76 63.76 25.55 ;
       RECT 41.96 17.3 42.56 17.7 ;
       RECT 52.96 18.1 53.56 18.5 ;
+      RECT 26.215 18.75 26.505 23.75 ;
+      RECT 62.03 18.75 62.31 20.08 ;
       RECT 24.46 19.055 24.76 24.145 ;
-      RECT 27.615 19.85 27.905 23.75 ;
-      RECT 35.405 19.85 35.695 23.75 ;
-      RECT 45.675 19.85 45.965 23.75 ;
-      RECT 50.035 19.85 50.325 23.065 ;
-      RECT 57.825 19.85 58.115 23.75 ;
-      RECT 62.095 19.85 62.385 23.75 ;
-      RECT 66.405 19.85 66.695 23.75 ;
-      RECT 68.135 19.85 68.425 23.75 ;
-      RECT 50.325 21.325 52.285 21.615 ;
-      RECT 61.115 21.8 61.405 22.54 ;
-      RECT 49.055 22.14 49.345 23.7 ;
-      RECT 56.845 22.14 57.135 23.2 ;
-      RECT 67.155 22.14 67.445 22.7 ;
-      RECT 35.695 23.065 40.455 23.355 ;
-      RECT 49.935 23.065 55.505 23.355 ;
-      RECT 57.725 23.065 57.825 23.355 ;
-      RECT 58.115 23.065 59.775 23.355 ;
-      RECT 61.995 23.065 62.095 23.355 ;
-      RECT 68.035 23.065 68.135 23.355 ;
-      RECT 50.035 23.355 50.325 23.75 ;
+      RECT 30.95 19.35 31.23 21.43 ;
+      RECT 34.085 19.35 34.375 23.75 ;
+      RECT 38.755 19.35 39.045 23.75 ;
+      RECT 49.75 19.35 50.03 20.08 ;
+      RECT 53.75 19.35 54.03 21.43 ;
+      RECT 65.005 19.35 65.295 23.75 ;
+      RECT 27.19 19.62 27.47 22.15 ;
+      RECT 67.59 19.62 67.87 23.15 ;
+      RECT 55.615 19.85 55.905 23.75 ;
+      RECT 60.285 19.85 60.575 23.75 ;
+      RECT 66.735 19.85 67.025 23.75 ;
+      RECT 69.995 19.85 70.285 23.75 ;
+      RECT 27.89 20.97 28.17 23.65 ;
+      RECT 42.19 20.97 42.47 22.65 ;
+      RECT 34.375 21.325 36.335 21.615 ;
+      RECT 55.905 21.325 57.865 21.615 ;
+      RECT 65.755 21.8 66.045 22.54 ;
+      RECT 51.515 22.14 51.805 23.7 ;
+      RECT 59.305 22.14 59.595 23.2 ;
+      RECT 68.235 22.14 68.525 22.7 ;
+      RECT 26.115 23.065 26.215 23.355 ;
+      RECT 33.985 23.065 34.085 23.355 ;
+      RECT 34.375 23.065 36.035 23.355 ;
+      RECT 38.655 23.065 38.755 23.355 ;
+      RECT 52.395 23.065 55.615 23.355 ;
+      RECT 55.905 23.065 57.965 23.355 ;
+      RECT 60.185 23.065 60.285 23.355 ;
+      RECT 60.575 23.065 62.235 23.355 ;
+      RECT 64.905 23.065 65.005 23.355 ;
+      RECT 66.635 23.065 66.735 23.355 ;
+      RECT 69.115 23.065 69.995 23.355 ;
       RECT 0.5 24.86 23.94 25.16 ;
       RECT 71.58 24.86 95.02 25.16 ;
       RECT 31.56 25.55 32.96 26.35 ;
@@ -914,10 +939,14 @@ MACRO DLYP4
       RECT 52.96 18.1 53.56 18.5 ;
       RECT 34.36 18.16 52.96 18.44 ;
       RECT 34.51 18.44 34.81 18.5 ;
-      RECT 48.31 19.86 62.44 20.14 ;
-      RECT 47.81 20.36 68.48 20.64 ;
-      RECT 47.31 20.86 58.17 21.14 ;
-      RECT 46.81 21.36 50.38 21.64 ;
+      RECT 26.21 18.76 62.32 19.04 ;
+      RECT 30.94 19.36 34.38 19.64 ;
+      RECT 38.75 19.36 50.04 19.64 ;
+      RECT 53.74 19.36 65.3 19.64 ;
+      RECT 48.31 19.86 67.08 20.14 ;
+      RECT 47.81 20.36 70.34 20.64 ;
+      RECT 47.31 20.86 60.63 21.14 ;
+      RECT 46.81 21.36 55.96 21.64 ;
       RECT 23.15 21.86 71.97 22.14 ;
       RECT 21.03 22.36 74.09 22.64 ;
       RECT 17.59 22.86 77.53 23.14 ;

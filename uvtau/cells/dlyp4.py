@@ -109,19 +109,27 @@ VBP_RISER_X   = 0.70
 VSS_DROP_X    = 1.20
 
 # ---- bit drivers -------------------------------------------------------------
-# (w, l, ng) of the NMOS and PMOS of the slow first inverter (D to XB) and
-# of the second (XB to XT), at 2 um fingers or less.
-FIRST  = {0: ((0.5, 2.0, 1), (1.0, 2.0, 1)), 1: ((1.0, 2.0, 1), (2.0, 2.0, 1)),
-          2: ((2.0, 2.0, 1), (4.0, 2.0, 2)), 3: ((4.0, 2.0, 2), (8.0, 2.0, 4))}
+# (w, l, ng) of the NMOS and PMOS of the first inverter (D to DF) and of the
+# second (XB to XT), at 2 um fingers or less.
+FIRST  = {0: ((1.0, 0.6, 1), (2.0, 0.5, 1)), 1: ((1.0, 0.6, 1), (2.0, 0.5, 1)),
+          2: ((2.0, 0.6, 1), (4.0, 0.5, 2)), 3: ((4.0, 0.6, 4), (8.0, 0.5, 4))}
 SECOND = {0: ((1.0, 0.6, 1), (2.0, 0.5, 1)), 1: ((2.0, 0.6, 1), (4.0, 0.5, 2)),
           2: ((4.0, 0.6, 2), (8.0, 0.5, 4)), 3: ((8.0, 0.6, 4), (16.0, 0.5, 8))}
-# Inverter columns of the four bins between the follower supply columns.
-BINS = (
-    [("first", 2)],
-    [("first", 3), ("first", 0)],
-    [("second", 3), ("second", 2), ("second", 0)],
-    [("first", 1), ("second", 1)],
-)
+# Left edge of each inverter column and the offset of its NMOS under its PMOS.
+# NMOS of 2 um fingers keep off the lanes of the slowing resistors. The second
+# inverter of bit 2 reaches under the supply column, with its Metal2 clear.
+DRIVERS = {
+    ("first", 2):  (25.23, 0.00),
+    ("first", 3):  (33.10, 0.00),
+    ("first", 0):  (37.77, 0.00),
+    ("second", 3): (51.51, 3.12),
+    ("second", 2): (59.30, 0.00),
+    ("first", 1):  (64.02, 0.00),
+    ("second", 0): (65.75, 0.00),
+    ("second", 1): (68.23, 0.78),
+}
+# D pins keep their tracks, and D0 reaches its inverter along the gate pad.
+D_TRACK       = {0: 43.68, 1: 64.32, 2: 25.44, 3: 33.60}
 DRIVER_N_TOP  = 21.72
 DRIVER_P_Y    = 22.96
 DRIVER_WELL_Y = 22.34
@@ -134,9 +142,27 @@ DRIVER_P_VIA  = 23.21
 DRIVER_FINGER = 2.0
 OUTPUT_SPAN   = (19.85, 23.75)
 D_PIN         = (22.17, 23.65)
-BIN_GAP       = 0.45
-CENTRE_KEEP   = 1.29
-SUPPLY_KEEP   = 0.76
+DRIVER_GAP    = 0.45
+
+# ---- slowing resistors -------------------------------------------------------
+# rppd w=0.5 from DF to XB along x, in lane 1 under NMOS of 1 um fingers or in
+# lane 2 where no NMOS is drawn. DF runs down its output column to a Metal3
+# track and XB rises on Metal2 to its level. Per bit: l, left pSD edge, lane,
+# DF end and DF track.
+SLOWING = {
+    0: (22.0, 27.00, 1, "right", 19.50),
+    1: (11.0, 42.00, 2, "right", 19.50),
+    2: (5.0,  61.84, 1, "left",  18.90),
+    3: (2.5,  27.70, 2, "right", 19.50),
+}
+LANE_Y        = {1: 19.85, 2: 21.20}
+# The thick oxide is opened below the NMOS thick oxide of lane 1 and below
+# the gate bars along lane 2.
+LANE_TGO_TOP  = {1: 20.20, 2: 21.70}
+RPPD_END      = 0.61                          # pSD past the body
+RPPD_HEAD     = 0.28                          # head centre past the body
+RPPD_PSD      = 0.43                          # pSD past the body centre line
+LANE_CLEAR    = 0.18
 
 # ---- top Metal3 levels -------------------------------------------------------
 XT_LEVEL    = {0: 20.00, 1: 20.50, 2: 21.00, 3: 21.50}
@@ -601,11 +627,12 @@ def draw_flank(component, side):
     return {group: f(x) for group, x in stairs.items()}
 
 
-def clear_rppds(component):
-    """Open the thick-oxide band over the rppd bodies.
+def clear_rppds(component, boxes=()):
+    """Open the thick oxide over the rppd bodies.
 
     The kit's LVS deck takes no poly resistor under ThickGateOx, so the band
-    is cut between the row 1 gates and the flank wells.
+    is cut between the row 1 gates and the flank wells, and boxes lists the
+    cuts over the slowing resistors.
     """
     columns, _, inner = flank_columns()
     layout = component.kcl.layout
@@ -615,6 +642,8 @@ def clear_rppds(component):
         x0, x1 = sorted((side.x(columns[0][1] - 0.18), side.x(inner + 0.18)))
         hole = kdb.DBox(x0, RPPD_TGO_CUT, x1, SWITCH_Y - WELL_MARGIN)
         holes.insert(hole.to_itype(layout.dbu))
+    for box in boxes:
+        holes.insert(kdb.DBox(*box).to_itype(layout.dbu))
     kept = kdb.Region(shapes) - holes
     shapes.clear()
     shapes.insert(kept)
@@ -685,50 +714,59 @@ def draw_npns(component):
 
 # ---- bit drivers -------------------------------------------------------------
 
+def sizes(stage, bit):
+    return (FIRST if stage == "first" else SECOND)[bit]
+
+
 def inverter_width(stage, bit):
-    (wn, ln, nn), (wp, lp, np_) = (FIRST if stage == "first" else SECOND)[bit]
-    return max(chain_width(ln, nn), chain_width(lp, np_))
+    (wn, ln, nn), (wp, lp, np_) = sizes(stage, bit)
+    shift = DRIVERS[(stage, bit)][1]
+    return max(shift + chain_width(ln, nn), chain_width(lp, np_))
 
 
-def driver_columns():
-    """x of each inverter column, packed into the bins between the supply columns."""
-    low = flank_well() + WELL_MARGIN + 0.05
-    edges = [
-        (low, at(-FOLLOWER_OFF) - SUPPLY_KEEP),
-        (at(-FOLLOWER_OFF) + SUPPLY_KEEP, at(-CENTRE_KEEP)),
-        (at(CENTRE_KEEP), at(FOLLOWER_OFF) - SUPPLY_KEEP),
-        (at(FOLLOWER_OFF) + SUPPLY_KEEP, mirror(low)),
-    ]
-    placed = {}
-    for (start, end), columns in zip(edges, BINS):
-        x = start
-        for stage, bit in columns:
-            placed[(stage, bit)] = x
-            x += inverter_width(stage, bit) + BIN_GAP
-        if x - BIN_GAP > end + 1e-6:
-            raise ValueError(f"driver bin {start:.2f}-{end:.2f} overflows to {x - BIN_GAP:.2f}")
-    return placed
+def nmos_span(stage, bit):
+    (wn, ln, nn), _ = sizes(stage, bit)
+    x, shift = DRIVERS[(stage, bit)]
+    return x + shift, x + shift + chain_width(ln, nn), wn / nn
 
 
-def draw_inverter(component, stage, bit, x):
-    """One inverter column; returns the x of its input stub and its output."""
-    (wn, ln, nn), (wp, lp, np_) = (FIRST if stage == "first" else SECOND)[bit]
+def check_drivers():
+    """Columns apart, and no NMOS in the way of a slowing resistor."""
+    columns = sorted(DRIVERS, key=lambda key: DRIVERS[key][0])
+    for left, right in zip(columns, columns[1:]):
+        if DRIVERS[left][0] + inverter_width(*left) + DRIVER_GAP > DRIVERS[right][0] + 1e-6:
+            raise ValueError(f"driver columns {left} and {right} overlap")
+    for bit, (length, left, lane, _, _) in SLOWING.items():
+        right = left + length + 2 * RPPD_END
+        for key in DRIVERS:
+            x0, x1, finger = nmos_span(*key)
+            if lane == 1 and finger <= 1.0:
+                continue
+            if x0 - LANE_CLEAR < right and x1 + LANE_CLEAR > left:
+                raise ValueError(f"driver {key} sits on the bit {bit} resistor")
+
+
+def draw_inverter(component, stage, bit, track=None):
+    """One inverter column; returns the x of its input and of its output.
+
+    A first inverter's output column runs down to its DF track.
+    """
+    (wn, ln, nn), (wp, lp, np_) = sizes(stage, bit)
+    x, shift = DRIVERS[(stage, bit)]
+    n_x = x + shift
     n_height = wn / nn
     p_height = wp / np_
     n_y = DRIVER_N_TOP - n_height
-    place(component, devices.nmos_hv(wn, ln, nn), x, n_y)
+    place(component, devices.nmos_hv(wn, ln, nn), n_x, n_y)
     place(component, devices.pmos_hv(wp, lp, np_), x, DRIVER_P_Y)
 
     # shared gate bar and its contact
-    gates = [gate_x(x, ln, i) for i in range(nn)] + [gate_x(x, lp, i) for i in range(np_)]
+    gates = [gate_x(n_x, ln, i) for i in range(nn)] + [gate_x(x, lp, i) for i in range(np_)]
     lengths = [ln] * nn + [lp] * np_
     draw.rect(component, L.GATPOLY, min(g - l / 2 for g, l in zip(gates, lengths)), DRIVER_BAR[0],
               max(g + l / 2 for g, l in zip(gates, lengths)), DRIVER_BAR[1])
     cut_x = gate_x(x, max(ln, lp), 0) if ln == lp else x + devices.mos_gate(ln, 0)[0] + 0.25
-    input_x = strip_x(x, ln, 0)
-    if stage == "first":
-        # the D pin lands on the track grid along the gate pad
-        input_x = round(-(-input_x // T.PIN_PITCH) * T.PIN_PITCH, 6)
+    input_x = D_TRACK[bit] if stage == "first" else strip_x(x, ln, 0)
     draw.contacts(component, cut_x - 0.13, DRIVER_CUT_Y - 0.13, cut_x + 0.13, DRIVER_CUT_Y + 0.13)
     pad_x0 = min(strip_x(x, ln, 0), input_x) - 0.145
     pad_x1 = max(cut_x + 0.13, input_x + 0.145)
@@ -736,15 +774,15 @@ def draw_inverter(component, stage, bit, x):
     draw.vias(component, 1, input_x - 0.145, DRIVER_CUT_Y - 0.13, input_x + 0.145, DRIVER_CUT_Y + 0.13)
 
     # sources to the rails, drains to one output column
-    output_x = strip_x(x, ln, 1)
+    output_x = strip_x(n_x, ln, 1)
     for index in range(nn + 1):
-        sx = strip_x(x, ln, index)
+        sx = strip_x(n_x, ln, index)
         if index % 2 == 0:
             draw.rect(component, L.METAL1, sx - 0.08, DRIVER_VSS[0], sx + 0.08, n_y + 0.1)
         else:
             draw.rect(component, L.METAL1, sx - 0.15, DRIVER_N_VIA - 0.15, sx + 0.15, DRIVER_N_VIA + 0.15)
             draw.vias(component, 1, sx - 0.15, DRIVER_N_VIA - 0.15, sx + 0.15, DRIVER_N_VIA + 0.15)
-    n_drains = [strip_x(x, ln, i) for i in range(1, nn + 1, 2)]
+    n_drains = [strip_x(n_x, ln, i) for i in range(1, nn + 1, 2)]
     for index in range(np_ + 1):
         sx = strip_x(x, lp, index)
         if index % 2 == 0:
@@ -755,30 +793,35 @@ def draw_inverter(component, stage, bit, x):
     p_drains = [strip_x(x, lp, i) for i in range(1, np_ + 1, 2)]
     hline(component, 2, min(n_drains + [output_x]) - 0.145, max(n_drains + [output_x]) + 0.145, DRIVER_N_VIA, 0.145)
     hline(component, 2, min(p_drains + [output_x]) - 0.145, max(p_drains + [output_x]) + 0.145, DRIVER_P_VIA, 0.145)
-    vline(component, 2, output_x, OUTPUT_SPAN[0], OUTPUT_SPAN[1], 0.145)
+    bottom = OUTPUT_SPAN[0] if track is None else track - 0.15
+    vline(component, 2, output_x, bottom, OUTPUT_SPAN[1], 0.145)
     return input_x, output_x
 
 
 def draw_drivers(component):
-    placed = driver_columns()
+    """Both inverters of every bit; returns the x of each DF output column."""
+    check_drivers()
     low = flank_well()
     draw.rect(component, L.NWELL, low, DRIVER_WELL_Y, mirror(low), T.HEIGHT)
     draw.rect(component, L.THICKGATEOX, low, DRIVER_TGO_Y, mirror(low), T.HEIGHT)
 
     # one pSD over the PMOS of each half
-    for half in (BINS[0] + BINS[1], BINS[2] + BINS[3]):
-        first, last = half[0], half[-1]
-        x0 = placed[first] - 0.18
-        x1 = placed[last] + inverter_width(*last) + 0.18
+    left = [key for key in DRIVERS if DRIVERS[key][0] < CENTRE]
+    right = [key for key in DRIVERS if key not in left]
+    for half in (left, right):
+        x0 = min(DRIVERS[key][0] for key in half) - 0.18
+        x1 = max(DRIVERS[key][0] + inverter_width(*key) for key in half) + 0.18
         draw.rect(component, L.PSD, x0, DRIVER_P_Y - 0.4, x1, DRIVER_P_Y + DRIVER_FINGER + 0.4)
 
     ends = []
-    for (stage, bit), x in placed.items():
-        input_x, output_x = draw_inverter(component, stage, bit, x)
+    outputs = {}
+    for (stage, bit), (x, _) in DRIVERS.items():
+        track = SLOWING[bit][4] if stage == "first" else None
+        input_x, output_x = draw_inverter(component, stage, bit, track)
         ends += [x, x + inverter_width(stage, bit)]
         if stage == "first":
             draw.pin(component, f"D{bit}", 2, input_x - 0.15, D_PIN[0], input_x + 0.15, D_PIN[1])
-            draw.vias(component, 2, output_x - 0.145, XB_LEVEL[bit] - 0.14, output_x + 0.145, XB_LEVEL[bit] + 0.14)
+            outputs[bit] = output_x
         else:
             low_end = min(DRIVER_CUT_Y, XB_LEVEL[bit]) - 0.2
             high_end = max(DRIVER_CUT_Y, XB_LEVEL[bit]) + 0.2
@@ -802,6 +845,43 @@ def draw_drivers(component):
     vline(component, 2, drop_x, (DRIVER_VSS[0] + DRIVER_VSS[1]) / 2 - 0.145, VSS_LEVEL + 0.145, 0.15)
     draw.vias(component, 1, drop_x - 0.15, DRIVER_VSS[0], drop_x + 0.15, DRIVER_VSS[1])
     draw.vias(component, 2, drop_x - 0.15, VSS_LEVEL - 0.14, drop_x + 0.15, VSS_LEVEL + 0.14)
+    return outputs
+
+
+def draw_slowing(component, outputs):
+    """rppd from each DF to its XB; returns the thick-oxide boxes to open over them."""
+    holes = []
+    for bit, (length, left, lane, df_end, track) in SLOWING.items():
+        y = LANE_Y[lane]
+        body = left + RPPD_END
+        right = body + length + RPPD_END
+        ref = component << devices.rppd(RPPD_UNIT, length)
+        origin = kdb.DVector(T.on_grid(body + length), T.on_grid(y - RPPD_UNIT / 2))
+        ref.dtrans = kdb.DTrans(kdb.DTrans.R90, origin)
+        holes.append((left, DRIVER_TGO_Y, right, LANE_TGO_TOP[lane]))
+        if lane == 1:
+            # join the npn band's pSD so that no EXTBlock edge faces it
+            draw.rect(component, L.PSD, left, T.PSD_NPN_BAND[1] - 0.1, right, y + RPPD_PSD)
+
+        heads = {"left": body - RPPD_HEAD, "right": body + length + RPPD_HEAD}
+        for x in heads.values():
+            draw.vias(component, 1, x - 0.15, y - 0.23, x + 0.15, y + 0.23)
+
+        # DF down the output column, along its track and up to its head
+        df_x = heads[df_end]
+        out_x = outputs[bit]
+        for x in (out_x, df_x):
+            draw.vias(component, 2, x - 0.14, track - 0.14, x + 0.14, track + 0.14)
+        hline(component, 3, min(out_x, df_x) - 0.15, max(out_x, df_x) + 0.15, track, 0.14)
+        vline(component, 2, df_x, track - 0.15, y + 0.23, 0.14)
+        draw.net_label(component, f"DF{bit}", 3, (out_x + df_x) / 2, track)
+
+        # XB up to its level
+        xb_x = heads["left" if df_end == "right" else "right"]
+        level = XB_LEVEL[bit]
+        vline(component, 2, xb_x, y - 0.23, level + 0.15, 0.14)
+        draw.vias(component, 2, xb_x - 0.14, level - 0.14, xb_x + 0.14, level + 0.14)
+    return holes
 
 
 # ---- cell --------------------------------------------------------------------
@@ -825,9 +905,10 @@ def build():
 
     stairs = [draw_flank(component, Side(left)) for left in (True, False)]
     draw_stairs(component, *stairs)
-    draw_drivers(component)
+    outputs = draw_drivers(component)
+    holes = draw_slowing(component, outputs)
 
-    clear_rppds(component)
+    clear_rppds(component, holes)
 
     for bit in range(4):
         x = stairs[0][bit]
