@@ -12,10 +12,31 @@ from uvtau import benchdata, headroom  # noqa: E402
 
 # ---- benches -----------------------------------------------------------------
 
-# bench                 cell instances under test        settled states
+DLYP4_CHAINS = tuple(f"x{index}" for index in range(1, 9))
+
+# Benches whose settled states are ngspice operating points, with the base
+# current sweep in the deck.
+
+# bench                 cell instances under test        operating points
 BENCHES = {
     "headroom_dlye_x1":  (("x1", "x2", "x3", "x4"),  ("a_high", "a_low")),
     "headroom_itail_pd": (("xbias", "x1"),           ("pd_low", "pd_high")),
+}
+
+# Benches whose settled states are held in their one transient, up to a pause
+# whose time the deck prints to a file or to the end of the run, with the
+# control nodes that each state holds. The base current reference runs alone
+# beside them, because a sweep of the whole bench took minutes or failed.
+
+# bench                cell instances under test
+TRANSIENT_BENCHES = {
+    "headroom_dlyp4": (DLYP4_CHAINS, {
+        "a_high":  ("pause_a_high.txt", {"state": 0.0}),
+        "a_low":   ("end",              {"state": 1.0}),
+    }),
+    "headroom_rbias": (("xrbias",), {
+        "settled": ("end",              {"ramp": 1.0, "high": 0.0, "low": 0.0}),
+    }),
 }
 BIAS_NETS = ("vbn",)
 SUPPLY    = "vdd"
@@ -27,30 +48,11 @@ def bench_name(folder, arguments):
     return os.path.basename(os.path.dirname(os.path.normpath(folder)))
 
 
-def vector(raw, name):
-    if name not in raw:
-        raise benchdata.BenchDataError(f"no vector {name} in the base current sweep")
-    return raw[name]
-
-
 def load_state(folder, state, listing, supply):
-    nodes = benchdata.read_print(os.path.join(folder, f"op_{state}.txt"))
-    # ngspice falls back to a transient op from the sources' time-zero values
-    # when an operating point fails, which would judge a supply at 0 V.
-    if abs(nodes.get(SUPPLY, float("nan")) - supply) > 1e-3 or SUPPLY not in nodes:
-        raise headroom.HeadroomError(f"state {state}: {SUPPLY} is {nodes.get(SUPPLY)}, "
-                                     f"not the bench's {supply} V")
-    shown = {}
-    for table in ("q", "n"):
-        rows = benchdata.read_show(os.path.join(folder, f"show_{table}_{state}.txt"))
-        names = benchdata.match_names(rows, listing)
-        shown[table] = {names[name]: row for name, row in rows.items()}
-    return {"name": state, "nodes": nodes, "npn": shown["q"], "mos": shown["n"]}
+    return headroom.load_state(folder, state, listing, supply, supply_node=SUPPLY)
 
 
-def measure(folder, bench, supply):
-    if bench not in BENCHES:
-        raise headroom.HeadroomError(f"unknown headroom bench {bench}")
+def measure_ops(folder, bench, supply):
     cells, states = BENCHES[bench]
     benchdata.check_log(os.path.join(folder, "run.log"))
     listing = benchdata.read_listing(os.path.join(folder, "listing.txt"))
@@ -58,22 +60,43 @@ def measure(folder, bench, supply):
     raw_path = os.path.join(folder, "tran.raw")
     raw = benchdata.read_raw(raw_path)
     benchdata.check_transient(raw, benchdata.transient_stop(os.path.join(folder, "run.sp")), raw_path)
-    sweep = benchdata.read_raw(os.path.join(folder, "avalanche.raw"))
-    table = headroom.base_ratio_table(
-        vector(sweep, "v(av_c)") - vector(sweep, "v(av_b)"),
-        vector(sweep, "i(@q.xav.qnpn13g2[ib])"), vector(sweep, "i(@q.xav.qnpn13g2[ic])"))
+    table = headroom.sweep_table(benchdata.read_raw(os.path.join(folder, "avalanche.raw")))
     return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS)
 
 
-def report(result):
-    lines = [f"{'figure':18s} {'worst':>10s} {'limit':>7s}  device, where"]
-    for rule, (value, device, place) in result["worst"].items():
-        bound, limit = headroom.RULES[rule][:2]
-        lines.append(f"{rule:18s} {value:10.4f} {bound} {limit:5g}  {device}, {place}")
-    lines.append(f"breaches: {result['violations']}")
-    for rule, device, value, place in result["breaches"]:
-        lines.append(f"  {rule:18s} {value:10.4f}  {device}, {place}")
-    return "\n".join(lines) + "\n"
+def measure_transient(folder, bench, supply):
+    cells, states = TRANSIENT_BENCHES[bench]
+    benchdata.check_log(os.path.join(folder, "run.log"))
+    listing = benchdata.read_listing(os.path.join(folder, "listing.txt"))
+    raw_path = os.path.join(folder, "tran.raw")
+    raw = benchdata.read_raw(raw_path)
+    benchdata.check_transient(raw, benchdata.transient_stop(os.path.join(folder, "run.sp")), raw_path)
+    settled = []
+    for state, (moment, held) in states.items():
+        if moment == "end":
+            moment = None
+        else:
+            moment = headroom.pause_time(os.path.join(folder, moment))
+        settled.append(headroom.load_transient_state(folder, state, raw, moment, listing, supply,
+                                                     supply_node=SUPPLY, held=held,
+                                                     where=raw_path))
+    table = headroom.reference_table(folder)
+    return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS)
+
+
+def measure(folder, bench, supply):
+    if bench in BENCHES:
+        return measure_ops(folder, bench, supply)
+    if bench in TRANSIENT_BENCHES:
+        return measure_transient(folder, bench, supply)
+    raise headroom.HeadroomError(f"unknown headroom bench {bench}")
+
+
+def ambient():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        return None
 
 
 def main(arguments):
@@ -92,7 +115,7 @@ def main(arguments):
     except (benchdata.BenchDataError, headroom.HeadroomError) as error:
         print(f"headroom: {bench}: {error}", file=sys.stderr)
         return 1
-    text = report(result)
+    text = headroom.describe(result, ambient())
     with open(os.path.join(folder, "headroom.txt"), "w") as handle:
         handle.write(text)
     sys.stderr.write(text)

@@ -21,7 +21,7 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - A single DLYP4 PMOS load sized for code 15 saturates at code 0, so a 1 % replica error moves the swing by 4 to 8 %.
      - high
      - The load is split into a base of 4 unit segments and binary segments switched with the tail DAC bits, each in triode with Vsg of at least 1.9 V.
-     - Bench dlyp4_replica (row dlyp4_replica_offset). Not built yet; pending row uvtau:spec:dlyp4_replica_offset.
+     - Bench dlyp4_replica (row dlyp4_replica_offset). DLYP4 and RBIAS are drawn, but the bench is not finished; pending row uvtau:spec:dlyp4_replica_offset.
    * - R3
      - A RING4 code step from 15 to 0 leaves VBP at its old value and the ring stops, and a step from 0 to 15 saturates the switches.
      - high
@@ -74,11 +74,11 @@ A second reading of the plan raised four cases. Each was run on the shortest dec
    * - 1
      - RBIAS regulates the swing to its reference drop, 5 x 80 uA across 1 kohm of rppd, and a fixed IREF makes that drop follow the rppd corner.
      - Holds. 400 uA in 1 kohm of rppd drops 0.388 V at tt, 27 C and 0.429 V at res wcs, 125 C, 10.7 % apart, against the 5 % rows on the absolute 0.40 V swing.
-     - RBIAS must take its reference from a current that tracks rppd (a fixed voltage across an rppd resistor matched to RBIAS's own), and every bench feeds IREF that way. RBIAS is not drawn yet; row review:rbias_reference_tracks_rppd.
+     - RBIAS must take its reference from a current that tracks rppd (a fixed voltage across an rppd resistor matched to RBIAS's own), and every bench feeds IREF that way. Covered by swing_dlyp4 at both corners, whose IREF is 0.40 V across the bench corner's rppd.
    * - 2
      - A DLYP4 code step moves up to 120 load gates from VDD to VBP, and the charge kicks VBP while RBIAS is only asked to settle in 200 ns.
      - Not simulated; DLYP4 and RBIAS are not drawn yet.
-     - RBIAS states the largest number of DLYP4 cells it biases, and with that load VBP recovers within 5 ns of a code step from 0 to 15, with its phase margin checked at the same load. Row review:rbias_code_step_load.
+     - RBIAS states the largest number of DLYP4 cells it biases (8), and with that load the swing is back within 5 % 5 ns after a code step from 0 to 15, with its phase margin checked at the same load. Covered by dlyp4_step with 8 DLYP4; the phase-margin bench rbias_loop is not finished (pending row uvtau:spec:rbias_phase_margin). The step row misses and stands in signoff/pending (uvtau:spec:dlyp4_step_swing): VBP moves little, but the step kicks VBN.
    * - 3
      - A CML output (high at VDD) driving an ECL input puts the conducting switch at Vbc = 0.40 V, with no margin to the 0.4 V rule.
      - Holds. The DLYE_X1 pair driven at VDD and VDD - 0.30 V shows Vbc = 0.399 V at tt, 3.3 V, 27 C and 0.439 V at ss, 3.0 V, 125 C.
@@ -87,3 +87,38 @@ A second reading of the plan raised four cases. Each was run on the shortest dec
      - No row checks EFOUT's swing into 50 ohm or TERM50's resistance, so a clipping output or a wrong termination passes every row.
      - Not simulated; EFOUT and TERM50 are not drawn yet.
      - EFOUT's swing bench drives the extracted TERM50 and fails below a stated loaded swing at any corner, and TERM50 has a stated resistance tolerance checked from its extracted netlist. Row review:efout_term50_loaded.
+
+Review of the second-review fixes
+---------------------------------
+
+The fixes of the second review changed the plan, and one more reading of the changed plan, run on schematic decks with the kit's models, raised the four cases below. Each is now a rule of its cell, covered by the bench named in the last column.
+
+.. list-table:: Cases of the review of the fixes
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - high
+     - A DLYP4 load unit made of a PMOS segment and a series switch alone has no size that holds Vsg of at least 1.9 V at tt, -40 C and still carries 80 uA at 0.40 V at ss, 125 C, 3.0 V with VBP above 0.15 V.
+     - A unit is an rppd resistor carrying part of the drop, an hv PMOS trim on VBP and a small series hv PMOS switch. Its incremental resistance stays within 1.5 times its large-signal value from -40 to 125 C, with VBP at least 0.3 V at ss.
+     - Bench dlyp4_replica (row dlyp4_replica_offset), which is not finished; pending row uvtau:spec:dlyp4_replica_offset. A load unit is a 0.5 by 3.5 um rppd carrying about 40 % of the drop, an 8 um trim and a 5 um switch, both at 0.5 um. In schematic runs of one unit it held VBP between 0.71 V (ss, 125 C, 3.0 V) and 1.78 V (tt, -40 C, 3.3 V) with the ratio at most 1.26.
+   * - T2
+     - high
+     - On a code step the switches' channel charge and the different turn-on points of the tail and load switches push the conducting npn to Vbc 0.46 to 0.71 V and collapse the swing for about a nanosecond.
+     - Small switches, and both switches of a bit driven inside DLYP4 from one edge slowed to at least 1 ns, so that a load group turns on before its tail branch and off after it.
+     - Bench dlyp4_step (the project's rows dlyp4_step_swing and dlyp4_step_headroom): 8 DLYP4 on one RBIAS stepped together from code 0 to 15 and back. The transient headroom rules are judged through both steps, the worst Vbc of a step is printed, and the fastest XB edge must be at least 1 ns. Both rows miss and stand in signoff/pending: each step kicks the shared VBN, and at 3.3 V the bit drivers' gates pass 3.3 V by tens of millivolts on the D edges. RING4's ring4_step is not built yet (row ring4_code_step).
+   * - T3
+     - medium
+     - RBIAS's reference mirror sees 2.6 to 2.9 V on its drain against 1.2 to 1.3 V on the diode, so the reference drop moves by 3.7 % across corners.
+     - The reference mirror sees the replica tail's drain voltage, through an npn in series whose base is the replica's base.
+     - Bench swing_dlyp4 (row swing_dlyp4) at both corners, with IREF made from the bench's rppd. The replica-offset bench dlyp4_replica is not finished.
+   * - T4
+     - medium
+     - EFOUT with a 0.40 V buffer swing gives 0.296 to 0.312 V into 50 ohm legs, missing 0.30 V at -40 C.
+     - The buffer swings 0.50 V, and the loaded row runs at -40 C too.
+     - Bench swing_efout into the extracted TERM50 (row swing_efout). Not built yet, because EFOUT and TERM50 are not drawn; pending rows uvtau:spec:swing_efout and review:efout_term50_loaded.

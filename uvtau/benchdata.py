@@ -293,3 +293,29 @@ def check_transient(raw, stop, path):
         raise BenchDataError(f"{path}: no time vector")
     if time[-1] < stop * (1 - 1e-9):
         raise BenchDataError(f"{path}: transient ends at {time[-1]:.4g} s, not at {stop:.4g} s")
+
+
+def check_log_rescued(path):
+    """check_log, except that failed stepping which a transient op then clears
+    is no failure. Only for decks whose sources hold their DC values at time
+    zero, so that the transient op ramps into the operating point."""
+    pending = None
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        lower = line.lower()
+        if lower.startswith("osdi(debug)"):
+            continue
+        if "source stepping failed" in lower:
+            pending = (number, line)
+            continue
+        if "transient op finished successfully" in lower:
+            pending = None
+            continue
+        if pending and lower.startswith("doing analysis"):
+            break
+        for marker in LOG_ERRORS:
+            if marker in lower:
+                raise BenchDataError(f"{path}:{number}: ngspice reported '{line.strip()[:100]}'")
+    if pending:
+        number, line = pending
+        raise BenchDataError(f"{path}:{number}: ngspice reported '{line.strip()[:100]}' "
+                             f"and no transient op cleared it")

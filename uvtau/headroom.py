@@ -2,7 +2,13 @@
 # headroom.py  npn and hv MOS headroom rules of the library
 # ==============================================================================
 
+import os
+import re
+import subprocess
+
 import numpy
+
+from uvtau import benchdata
 
 # ---- limits ------------------------------------------------------------------
 
@@ -18,6 +24,10 @@ RULES = {
     "mos_vgs_max":       ("max",  3.3,  "V", "any hv MOS |Vgs|, settled and transient"),
     "mos_vgd_max":       ("max",  3.3,  "V", "any hv MOS |Vgd|, settled and transient"),
 }
+
+# rules that a transient alone can judge
+TRANSIENT_RULES = ("vce_transient_max", "ib_ratio_min", "vbc_max", "vcb_max",
+                   "mos_vgs_max", "mos_vgd_max")
 
 BRANCH_FRACTION = 0.10
 # Values are judged at a microvolt (and a millionth of a ratio) so that solver
@@ -104,6 +114,152 @@ def static_ratio(table, vcb, where):
         raise HeadroomError(f"{where}: Vcb {low:.3f} to {high:.3f} V lies outside the base "
                             f"current table ({sweep[0]:.3f} to {sweep[-1]:.3f} V)")
     return numpy.interp(vcb, sweep, ratio)
+
+
+def sweep_table(sweep, device="xav", collector="av_c", base="av_b"):
+    """Base current table from the raw vectors of the reference npn's sweep."""
+    names = (f"v({collector})", f"v({base})",
+             f"i(@q.{device}.qnpn13g2[ib])", f"i(@q.{device}.qnpn13g2[ic])")
+    for name in names:
+        if name not in sweep:
+            raise HeadroomError(f"no vector {name} in the base current sweep")
+    return base_ratio_table(sweep[names[0]] - sweep[names[1]], sweep[names[2]], sweep[names[3]])
+
+
+# A bench of many cells solves all of them again at each point of a DC sweep,
+# which took minutes and failed to converge in RBIAS's loop, so the reference
+# npn can run alone in its own deck, on the bench's HBT corner and temperature.
+REFERENCE_DECK = """base current reference of a lone npn13G2
+{models}
+.temp {temperature}
+.option savecurrents
+vav_b av_b 0 1.5
+vav_c av_c 0 1.5
+rav   av_e 0 7k
+xav   av_c av_b av_e 0 npn13G2 le=900e-9 we=70.0n Nx=1 m=1
+.control
+set num_threads=1
+dc vav_c 1.0 6.0 10m
+write avalanche.raw
+.endc
+.end
+"""
+HBT_LIBRARY = re.compile(r"^\.lib\s+\S*cornerHBT\.lib\s+\S+\s*$", re.I)
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.I)
+
+
+def reference_deck(deck):
+    """Deck of the reference npn on the HBT library and temperature of a run."""
+    lines = benchdata.read_text(deck).splitlines()
+    models = [line.strip() for line in lines if HBT_LIBRARY.match(line.strip())]
+    temperatures = [match.group(1) for match in (TEMPERATURE.match(line.strip()) for line in lines)
+                    if match]
+    if len(models) != 1:
+        raise HeadroomError(f"{deck}: {len(models)} cornerHBT.lib lines, one expected")
+    if len(temperatures) != 1:
+        raise HeadroomError(f"{deck}: {len(temperatures)} .temp lines, one expected")
+    temperature = benchdata.spice_number(temperatures[0], strict=True)
+    return REFERENCE_DECK.format(models=models[0], temperature=f"{temperature:g}")
+
+
+def reference_table(folder, deck="run.sp"):
+    """Base current table from the reference npn run in folder/reference."""
+    where = os.path.join(folder, "reference")
+    os.makedirs(where, exist_ok=True)
+    with open(os.path.join(where, "avalanche.sp"), "w") as handle:
+        handle.write(reference_deck(os.path.join(folder, deck)))
+    log = os.path.join(where, "run.log")
+    with open(log, "w") as handle:
+        finished = subprocess.run(["ngspice", "-b", "avalanche.sp"], cwd=where,
+                                  stdout=handle, stderr=subprocess.STDOUT)
+    benchdata.check_log(log)
+    if finished.returncode != 0:
+        raise HeadroomError(f"{log}: ngspice exited with {finished.returncode}")
+    return sweep_table(benchdata.read_raw(os.path.join(where, "avalanche.raw")))
+
+
+# ---- run folders -------------------------------------------------------------
+
+# ngspice prints the pause time to seven digits, well inside a picosecond.
+PAUSE_MATCH = 1e-12
+
+
+def check_state(state, nodes, supply, supply_node="vdd", held=None):
+    """Refuse a settled state at another supply or control value."""
+    # ngspice falls back to a transient op from the sources' time-zero values
+    # when an operating point fails, which would judge a supply at 0 V or a
+    # control at another state's value.
+    if supply_node not in nodes or abs(nodes[supply_node] - supply) > 1e-3:
+        raise HeadroomError(f"state {state}: {supply_node} is {nodes.get(supply_node)}, "
+                            f"not the bench's {supply} V")
+    for node, value in (held or {}).items():
+        if node not in nodes or abs(nodes[node] - value) > 1e-6:
+            raise HeadroomError(f"state {state}: {node} is {nodes.get(node)}, not {value:g}")
+
+
+def shown_rows(folder, state, listing, tables):
+    shown = {"q": {}, "n": {}}
+    for table in tables:
+        rows = benchdata.read_show(os.path.join(folder, f"show_{table}_{state}.txt"))
+        names = benchdata.match_names(rows, listing)
+        shown[table] = {names[name]: row for name, row in rows.items()}
+    return shown
+
+
+def load_state(folder, state, listing, supply, tables=("q", "n"), supply_node="vdd", held=None):
+    """Node voltages and shown device rows of one operating point of a run.
+
+    held: control nodes and the values that the state must have held them at.
+    """
+    nodes = benchdata.read_print(os.path.join(folder, f"op_{state}.txt"))
+    check_state(state, nodes, supply, supply_node, held)
+    shown = shown_rows(folder, state, listing, tables)
+    return {"name": state, "nodes": nodes, "npn": shown["q"], "mos": shown["n"]}
+
+
+def nodes_at(raw, moment, where):
+    """Node voltages at the point of a transient at moment (None for its last
+    point), by node name."""
+    index = -1
+    if moment is not None:
+        index = int(numpy.argmin(numpy.abs(raw["time"] - moment)))
+        if abs(raw["time"][index] - moment) > PAUSE_MATCH:
+            raise HeadroomError(f"{where}: no point at {moment * 1e9:.4f} ns")
+    nodes = {name[2:-1]: float(values[index]) for name, values in raw.items()
+             if name.startswith("v(") and name.endswith(")")}
+    if not nodes:
+        raise HeadroomError(f"{where}: no node voltages")
+    return nodes
+
+
+def pause_time(path):
+    """Time at which a transient paused, as the deck printed it."""
+    values = benchdata.read_print(path)
+    if list(values) != ["pause_time"]:
+        raise HeadroomError(f"{path}: {', '.join(values)} printed, pause_time expected")
+    return values["pause_time"]
+
+
+def load_transient_state(folder, state, raw, moment, listing, supply, tables=("q", "n"),
+                         supply_node="vdd", held=None, where="transient"):
+    """A settled state held in a transient up to a pause or to its end: node
+    voltages from that point and the device rows that 'show' printed there."""
+    nodes = nodes_at(raw, moment, where)
+    check_state(state, nodes, supply, supply_node, held)
+    shown = shown_rows(folder, state, listing, tables)
+    return {"name": state, "nodes": nodes, "npn": shown["q"], "mos": shown["n"]}
+
+
+def window(raw, start, stop, label):
+    """Vectors of a transient from start to stop, both ends included."""
+    if "time" not in raw:
+        raise HeadroomError(f"{label}: no time vector")
+    time = raw["time"]
+    keep = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(keep) < 2:
+        raise HeadroomError(f"{label}: fewer than two points from {start * 1e9:.4f} "
+                            f"to {stop * 1e9:.4f} ns")
+    return {name: values[keep] for name, values in raw.items()}
 
 
 # ---- judging -----------------------------------------------------------------
@@ -235,15 +391,32 @@ def judge_transient(judge, npn, mos, raw, npn_branch, table, label="transient"):
         worst("vcb_max", collector - base, name)
         worst("vce_transient_max", collector - emitter, name, on)
         worst("vbc_max", base - collector, name, on)
-        if on.any():
+        # A sample past the Vbc limit is a breach of that rule already, and a
+        # forward-biased collector junction cannot avalanche, so the base
+        # current table (which starts at Vcb = -0.5 V) is read only where the
+        # Vbc rule holds.
+        judged = on & (base - collector <= RULES["vbc_max"][1] + RESOLUTION)
+        if judged.any():
             ratio = numpy.full_like(time, numpy.inf)
-            ratio[on] = static_ratio(table, (collector - base)[on], f"{label} {name}")
-            worst("ib_ratio_min", ratio, name, on)
+            ratio[judged] = static_ratio(table, (collector - base)[judged], f"{label} {name}")
+            worst("ib_ratio_min", ratio, name, judged)
 
     for name, pins in mos.items():
         gate = wave(pins["g"])
         worst("mos_vgs_max", numpy.abs(gate - wave(pins["s"])), name)
         worst("mos_vgd_max", numpy.abs(gate - wave(pins["d"])), name)
+
+
+# ---- thermal nodes -----------------------------------------------------------
+
+def thermal_rises(npn, states):
+    """Thermal node (rise over ambient, K) of every npn in each settled state."""
+    rows = []
+    for name in sorted(npn):
+        for state in states:
+            rise = voltage(state["nodes"], npn[name]["t"], state["name"])
+            rows.append((name, state["name"], float(rise)))
+    return rows
 
 
 # ---- whole bench -------------------------------------------------------------
@@ -258,4 +431,30 @@ def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",)):
     judge = Judge()
     npn_branch = judge_settled(judge, npn, mos, states, bias_nets)
     judge_transient(judge, npn, mos, raw, npn_branch, table)
-    return judge.result(list(RULES))
+    result = judge.result(list(RULES))
+    result["thermal"] = thermal_rises(npn, states)
+    return result
+
+
+# ---- report ------------------------------------------------------------------
+
+def describe(result, ambient=None):
+    """Worst value of each rule, breaches and the thermal node of every npn."""
+    lines = [f"{'figure':18s} {'worst':>10s} {'limit':>7s}  device, where"]
+    for rule, (value, device, place) in result["worst"].items():
+        bound, limit = RULES[rule][:2]
+        lines.append(f"{rule:18s} {value:10.4f} {bound} {limit:5g}  {device}, {place}")
+    lines.append(f"breaches: {result['violations']}")
+    for rule, device, value, place in result["breaches"]:
+        lines.append(f"  {rule:18s} {value:10.4f}  {device}, {place}")
+    if result.get("thermal"):
+        lines.append("")
+        heading = "npn thermal nodes"
+        if ambient is not None:
+            heading += f" over an ambient of {ambient:g} C"
+        lines.append(heading)
+        lines.append(f"  {'device':40s} {'state':12s} {'rise K':>8s} {'junction C':>11s}")
+        for device, state, rise in result["thermal"]:
+            junction = f"{ambient + rise:11.2f}" if ambient is not None else f"{'':11s}"
+            lines.append(f"  {device:40s} {state:12s} {rise:8.2f} {junction}")
+    return "\n".join(lines) + "\n"

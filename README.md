@@ -57,17 +57,34 @@ Each arc is characterised on 5 input slews (5 to 80 ps) by 5 loads (2 to 50 fF).
 
 ## 4 Cells
 
-The cells of the first release are listed below. The rest of the plan stands in signoff/pending until drawn.
+The cells drawn so far are listed below. The rest of the plan stands in signoff/pending until drawn.
 
 | cell | function | datasheet |
 |---|---|---|
 | DLYE_X1 | ECL delay stage, rppd loads, emitter-follower outputs | doc/datasheet/DLYE_X1.md |
 | ITAIL_PD | hv NMOS tail mirror reference with power-down | doc/datasheet/ITAIL_PD.md |
+| DLYP4 | ECL delay stage with a 4-bit tail DAC and segmented hv PMOS loads | this section; Liberty and datasheet follow with its characterisation |
+| RBIAS | replica bias that drives the PMOS load gate line VBP | this section |
 | RING24 | 24-stage ring of DLYE_X1 biased by ITAIL_PD, a block for gate-delay measurement | this section |
 
 The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3).
 
 ITAIL_PD opens its IREF path with an hv PMOS switch on PD and pulls VBN to VSS with an hv NMOS clamp. IREF must come from a source that clamps at VDD, such as a PMOS mirror, and that source must stay in saturation with IREF at 1.6 V, where the switch holds it (1.62 V at tt and 1.58 V at ss in the swing_dlye_x1 operating points of the same run). A first version switched IREF with an NMOS on the inverted PD. With PD high its gate sat at VSS against IREF at VDD, and the headroom bench found 3.38 to 3.43 V across that gate for 50 ps after each falling PD edge, so the switch became a PMOS on PD itself.
+
+DLYP4 is the DLYE_X1 stage with a 4-bit tail DAC and segmented hv PMOS loads, so that its delay is tuned by tail current at a constant swing. The pair tail and each follower tail carry (4 + code) x 80 uA, a base of 4 units from VBN and a binary branch of 1, 2, 4 and 8 units for each bit, where a branch is an hv NMOS source (3.2 um per unit at 0.8 um) in series with an hv NMOS switch. Each load is split the same way. A load unit is an hv PMOS trim (8 um at 0.5 um) with its gate on VBP, a series hv PMOS switch (5 um at 0.5 um) on the bit's slowed inverted edge XBk and an rppd resistor (0.5 by 3.5 um), which carries about 40 % of the 0.40 V drop. A group of k units is drawn as one device of k times the unit's width. The switching pair and the followers are npn13G2 with Nx = 2, because at code 15 an Nx = 1 switch would heat past the 20 K junction rise. Each bit Dk drives an inverter, an rppd resistor and the gate load of XBk, which gives an edge of at least 1 ns, and XBk drives the tail switches through a second inverter (XTk). A bit that turns on therefore enables its load group before its tail branch, and a bit that turns off disables its tail branch first, so the collector is never pulled below its settled level by an unloaded branch.
+
+| pin | direction | level |
+|---|---|---|
+| A, AN | input | ECL, as DLYE_X1 |
+| Y, YN | output | ECL, as DLYE_X1 |
+| D0 to D3 | input | CMOS, 0 V or VDD, D3 the most significant bit |
+| VBN | bias input | Metal3 track |
+| VBP | bias input | Metal3 track, driven by RBIAS |
+| VDD, VSS | supply | Metal1 rails |
+
+RBIAS holds the swing of every DLYP4 on its row at 5 x 80 uA through a 1 kohm-class rppd. It holds a replica of 4 load units on a conducting npn13G2 with a 4-unit tail, and a reference rppd (2 by 7.36 um) fed by a 5-unit tail through an npn whose base is the replica's base, so that both tails see the same drain voltage. An NMOS-input amplifier with PMOS diodes, mirrored 1 to 4 onto VBP, drives VBP until the replica's drop equals the reference drop. The 20 by 20 um cap_cmim on VBP is the loop's dominant pole and VBP's decoupling. One RBIAS biases at most 8 DLYP4. Its pins are VBN, VBP (output onto the Metal3 track), VDD and VSS. The reference resistor is 7.36 um long rather than the 7.45 um of 1 kohm, because the tails run about 3 % above 80 uA per unit from the bench's IREF mirror, and the shorter resistor centres the drop between the corners.
+
+DLYP4 measures 95.52 by 26.46 um (2527.5 um2) and RBIAS 98.88 by 26.46 um (2616.4 um2), as drawn. DLYP4's load groups sit on its two flanks in NWell grown down from the template's band, 1 um clear of both cell edges, with the switching pair, the followers and their links drawn by DLYE_X1's own routines. RBIAS's cap_cmim lies over its amplifier, with Metal5 (VSS) as the bottom plate, so its LEF obstructs Metal5 and TopMetal1. The kit's KLayout LVS deck, which klayout-pex runs, finds no rppd under ThickGateOx, so the thick oxide is cut over every rppd body.
 
 RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row turned by 180 degrees so that the signal folds back, and one ITAIL_PD at the start of the lower row. The last stage drives the ports Y and YN and closes the ring crossed into the first. Every link between stages runs on Metal4 from the output pin to the next input pin, 32 to 45 um long, with stacked vias onto the Metal2 pins. The true links alternate between two levels, because consecutive ones overlap by 6 um, and the complement links run 2.2 um lower inside the YN pins, so that no pair runs side by side. At the two turns the links change rows on Metal3. VBN and VBP reach the upper row by Metal4 jumpers over ITAIL_PD. The rails are tapped by Metal4 bars with via stacks every 4.8 um, and the two VSS bars are joined at both ends of the block. Its pins are listed below.
 
@@ -98,8 +115,14 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | headroom_itail_pd | the same for ITAIL_PD driving a DLYE_X1, with PD toggled and power-up with PD low and high | headroom_itail_pd |
 | pd_leak | supply current of a row of ITAIL_PD and DLYE_X1 with PD high | pd_row_current |
 | ring24 | gate delay 1/(2Nf) of the extracted RING24, against the Liberty delay at the ring's load and input slews, and the Y-parameter delay beside it | ring24_delay, ring24_yparam |
+| swing_dlyp4 | DLYP4's swing at codes 0, 4 and 15 against RBIAS's reference drop, Ic of the reference npn times the resistance from RREF's geometry | swing_dlyp4 |
+| rbias_start | the later of the settling times of the swing, to within 5 %, with VBP released from VDD and from VSS, 8 DLYP4 at code 15 | rbias_startup |
+| dlyp4_step | 8 DLYP4 on one RBIAS stepped together from code 0 to 15 and back: the swing 5 ns after each step and the transient headroom rules through both | dlyp4_step_swing, dlyp4_step_headroom |
+| headroom_dlyp4, headroom_rbias | breaches of the headroom rules on 8 chained DLYP4 on one RBIAS, and on RBIAS with its load, settled, through a power-up ramp and with VBP released from VDD and VSS | headroom_dlyp4, headroom_rbias |
 
 The ring24 bench starts one stage unbalanced and runs 8 ns. uvtau/ring.py takes the frequency from the differential zero crossings of one stage output in the last half of the run, which must hold at least 8 periods that agree within 2 %. The Liberty delay is the mean of the A-to-Y rise delay at the ring's rising slew and the fall delay at its falling slew. Its load is the A pin capacitance plus the mean wire of the 48 links, which is each ring net's extracted capacitance less that of the cell's own output and input nets. A capacitor between the two nets of a pair counts twice, because they move in opposite senses. uvtau/yparam.py gives the Y-parameter figure of the reference dissertation (Section 4.4.2): the group delay of -Y21/Y22 of one npn13G2 of DLYE_X1 with its rppd load, biased at half the tail current and at the middle input level, read as the median of the flattest decade of an AC sweep from 10 MHz to 1 THz. The thermal node of that npn is held at its DC value, because the model's 5 ns thermal time constant would otherwise bend the group delay below a few GHz.
+
+The rows dlyp4_step_swing and dlyp4_step_headroom are the project's own, in signoff/uvtau.toml, because the locked file has none for a code step of 8 cells. The benches of the replica offset (dlyp4_replica) and of RBIAS's loop gain (rbias_loop) were not finished, and their rows stand in signoff/pending.
 
 The headroom rules are those of the plan (Section 2), held in one table in uvtau/headroom.py and judged at a resolution of 1 uV. The base-current rule is read as a static ratio. The transient base current of every npn swings to -16 % to -160 % of its collector current on each edge, as the base charge is pulled out, which is no avalanche. Each bench therefore sweeps a lone npn13G2 at the run's corner and temperature, and each conducting npn is judged by that sweep's base-to-collector current ratio at its own collector-base voltage.
 
@@ -109,7 +132,7 @@ UVBLK is the first block placed and routed by OpenROAD from the library: one ITA
 
 ## 7 Sign-off and faults
 
-signoff/uvtau.toml includes the locked specification signoff/uvtau.limits.toml and names each cell's layout, schematic, LEF, klayout-pex netlist, Liberty files and Verilog model. The faults of the specification are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy of the project. One removes the only contact of a follower base in DLYE_X1, which LVS of the cell must catch. The other drops cornerHBT.lib from the characteriser's model list, after which characterisation must stop with an error that names the file. The other faults stand in signoff/pending until the part they test exists. `make review` reruns the decks of the second design review.
+signoff/uvtau.toml includes the locked specification signoff/uvtau.limits.toml and names each cell's layout, schematic, LEF, klayout-pex netlist, Liberty files and Verilog model. The faults of the specification are [[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy of the project. One removes the only contact of a follower base in DLYE_X1, which LVS of the cell must catch. Another, dac_msb_cut, leaves the source and switch of bit 3 of DLYP4's pair tail out of the generator and the CDL alike, so LVS still matches and swing_dlyp4 must catch it at code 15. The other drops cornerHBT.lib from the characteriser's model list, after which characterisation must stop with an error that names the file. The other faults stand in signoff/pending until the part they test exists. `make review` reruns the decks of the second design review.
 
 RING24's delay misses the 10 % row at both corners, and the row stands in signoff/pending with its figures. The Liberty file gives single-ended delays from straight complementary ramps on A and AN. In the ring each stage switches at the crossing of a follower output that rises fast and its complement that falls slowly, so the ring's single-ended delays come out nearly equal, where the tables split them into a short rise and a long fall. A DLYE_X1 in place of a capacitor as the load leaves the table's split as it is (1.8 and 9.1 ps against 2.0 and 9.3 ps into 10.6 fF, at tt), so the receiver's nonlinear input is not the cause.
 
