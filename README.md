@@ -86,6 +86,21 @@ RBIAS holds the swing of every DLYP4 on its row at 5 x 80 uA through a 1 kohm-cl
 
 DLYP4 measures 95.52 by 26.46 um (2527.5 um2) and RBIAS 98.88 by 26.46 um (2616.4 um2), as drawn. DLYP4's load groups sit on its two flanks in NWell grown down from the template's band, 1 um clear of both cell edges, with the switching pair, the followers and their links drawn by DLYE_X1's own routines. RBIAS's cap_cmim lies over its amplifier, with Metal5 (VSS) as the bottom plate, so its LEF obstructs Metal5 and TopMetal1. The kit's KLayout LVS deck, which klayout-pex runs, finds no rppd under ThickGateOx, so the thick oxide is cut over every rppd body.
 
+The benches of the clean-clone signoff run of commit 9269895 gave the figures below for DLYP4 on RBIAS.
+
+| figure | tt | ss |
+|---|---|---|
+| swing at code 0 / 4 / 15 | 0.4046 / 0.4020 / 0.4001 V | 0.3918 / 0.3878 / 0.3848 V |
+| RBIAS reference drop, Ic of the reference npn times RREF | 0.4085 V | 0.3915 V |
+| worst swing error against that drop (row swing_dlyp4) | 2.05 % | 1.73 % |
+| VBP | 1.717 V | 0.580 V |
+| settling from VBP at VDD / at VSS (row rbias_startup) | 32.0 / 128.4 ns | 76.8 / 0 ns |
+| 8 cells stepped between codes 0 and 15, worst swing error 5 ns after a step | 67.5 % | 49.5 % |
+| worst Vbc of a conducting npn during a step | 0.087 V | 0.064 V |
+| fastest XB edge, 10 to 90 % | 1.11 ns | 1.40 ns |
+
+At ss the swing with VBP held at VSS is already within 5 %, so that start settles at once. The code-step rows miss, because each step kicks the shared VBN (signoff/pending gives the figures and the cause).
+
 RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row turned by 180 degrees so that the signal folds back, and one ITAIL_PD at the start of the lower row. The last stage drives the ports Y and YN and closes the ring crossed into the first. Every link between stages runs on Metal4 from the output pin to the next input pin, 32 to 45 um long, with stacked vias onto the Metal2 pins. The true links alternate between two levels, because consecutive ones overlap by 6 um, and the complement links run 2.2 um lower inside the YN pins, so that no pair runs side by side. At the two turns the links change rows on Metal3. VBN and VBP reach the upper row by Metal4 jumpers over ITAIL_PD. The rails are tapped by Metal4 bars with via stacks every 4.8 um, and the two VSS bars are joined at both ends of the block. Its pins are listed below.
 
 | pin | direction | layer | use |
