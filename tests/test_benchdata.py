@@ -7,6 +7,7 @@ import os
 import numpy
 import pytest
 
+import bench_cases
 from uvtau import benchdata
 from uvtau.benchdata import BenchDataError
 
@@ -14,6 +15,12 @@ from uvtau.benchdata import BenchDataError
 @pytest.fixture(scope="module")
 def cases(root):
     return os.path.join(root, "tests", "cases")
+
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    folder = bench_cases.run_deck("rc_ascii.sp", str(tmp_path_factory.mktemp("rc_ascii")))
+    return os.path.join(folder, "rc_ascii.raw")
 
 
 def write(folder, name, text):
@@ -137,16 +144,16 @@ def binary_copy(raw, path):
         handle.write(table.tobytes())
 
 
-def test_ascii_raw_holds_every_point(cases):
-    raw = benchdata.read_raw(os.path.join(cases, "rc_ascii.raw"))
+def test_ascii_raw_holds_every_point(rc_raw):
+    raw = benchdata.read_raw(rc_raw)
     assert set(raw) == {"time", "v(in)", "v(out)", "i(v1)"}
     assert len(raw["time"]) == 25
     assert raw["time"][-1] == pytest.approx(1e-9)
     assert raw["v(in)"].max() == pytest.approx(1.0)
 
 
-def test_binary_raw_agrees_with_ascii(cases, tmp_path):
-    raw = benchdata.read_raw(os.path.join(cases, "rc_ascii.raw"))
+def test_binary_raw_agrees_with_ascii(rc_raw, tmp_path):
+    raw = benchdata.read_raw(rc_raw)
     path = os.path.join(tmp_path, "copy.raw")
     binary_copy(raw, path)
     again = benchdata.read_raw(path)
@@ -154,9 +161,9 @@ def test_binary_raw_agrees_with_ascii(cases, tmp_path):
         assert numpy.array_equal(raw[name], again[name])
 
 
-def test_binary_raw_cut_short_fails(cases, tmp_path):
+def test_binary_raw_cut_short_fails(rc_raw, tmp_path):
     path = os.path.join(tmp_path, "copy.raw")
-    binary_copy(benchdata.read_raw(os.path.join(cases, "rc_ascii.raw")), path)
+    binary_copy(benchdata.read_raw(rc_raw), path)
     with open(path, "rb") as handle:
         data = handle.read()
     with open(path, "wb") as handle:
@@ -172,8 +179,8 @@ def test_binary_raw_cut_short_fails(cases, tmp_path):
     ("\t2\tv(out)\tvoltage", "\t7\tv(out)\tvoltage"),
     ("\t1.000000000000000e-09", "\t1.0e-09x"),
 ])
-def test_garbled_raw_fails(cases, tmp_path, old, new):
-    with open(os.path.join(cases, "rc_ascii.raw")) as handle:
+def test_garbled_raw_fails(rc_raw, tmp_path, old, new):
+    with open(rc_raw) as handle:
         text = handle.read()
     assert old in text
     with pytest.raises(BenchDataError):

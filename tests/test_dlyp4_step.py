@@ -11,6 +11,7 @@ import sys
 import numpy
 import pytest
 
+import bench_cases
 from uvtau import headroom
 
 SWITCH = "q.x1.xqsw1.qnpn13g2"
@@ -299,8 +300,7 @@ def test_post_script_fails_on_an_empty_run_folder(root, tmp_path):
 
 def test_post_script_fails_on_a_truncated_raw_file(root, tmp_path):
     run_folder(root, tmp_path)
-    shutil.copy(os.path.join(root, "tests", "cases", "dlyp4_step_truncated.raw"),
-                os.path.join(tmp_path, "tran.raw"))
+    bench_cases.truncated_raw(os.path.join(tmp_path, "tran.raw"))
     result = post(root, tmp_path)
     assert result.returncode == 1
     assert "tran.raw" in result.stderr

@@ -11,6 +11,7 @@ import sys
 import numpy
 import pytest
 
+import bench_cases
 from uvtau import benchdata, headroom
 from uvtau.headroom import HeadroomError
 
@@ -236,8 +237,7 @@ def test_post_script_fails_on_a_truncated_raw_file(root, tmp_path, case):
     for name in ("listing.txt", "run.log"):
         shutil.copy(os.path.join(case, name), tmp_path)
     deck_header(os.path.join(tmp_path, "run.sp"))
-    shutil.copy(os.path.join(root, "tests", "cases", "dlyp4_step_truncated.raw"),
-                os.path.join(tmp_path, "tran.raw"))
+    bench_cases.truncated_raw(os.path.join(tmp_path, "tran.raw"))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
     result = subprocess.run([sys.executable, os.path.join(root, "benches", "headroom.py"),
                              "headroom_rbias"], env=environment, capture_output=True, text=True)

@@ -67,8 +67,8 @@ def measure(folder):
 
 # ---- tt run ------------------------------------------------------------------
 
-def test_case_by_hand():
-    folder = os.path.join(cases.CASES, CASE)
+def test_case_by_hand(tmp_path):
+    folder = cases.copy_case(CASE, str(tmp_path))
     raw = benchdata.read_raw(os.path.join(folder, "start.raw"))
     time = raw["time"]
     swing = raw["v(x1.cp)"] - raw["v(x1.cn)"]
@@ -198,8 +198,9 @@ def test_garbled_run_fails(tmp_path, name, old, new, message):
 def test_post_script_exit_status(root, tmp_path):
     script = os.path.join(root, "benches", "rbias_start.py")
     base = dict(os.environ, SIGNOFF_VDD="3.3")
+    folder = cases.copy_case(CASE, str(tmp_path / "good"))
     good = subprocess.run([sys.executable, script], capture_output=True, text=True,
-                          env=dict(base, SIGNOFF_DIR=os.path.join(cases.CASES, CASE)))
+                          env=dict(base, SIGNOFF_DIR=folder))
     assert good.returncode == 0 and "settle_ns = 1" in good.stdout
     bad = subprocess.run([sys.executable, script], capture_output=True, text=True,
                          env=dict(base, SIGNOFF_DIR=str(tmp_path)))

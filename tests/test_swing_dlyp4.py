@@ -64,8 +64,8 @@ def plateau_end(vectors, value):
     return numpy.flatnonzero(numpy.abs(vectors["v(walk)"] - value) < 1e-9)[-1]
 
 
-def test_case_by_hand():
-    folder = os.path.join(cases.CASES, CASE)
+def test_case_by_hand(tmp_path):
+    folder = cases.copy_case(CASE, str(tmp_path))
     ohms = 260 * 7.36 / 2.012 + 35
     errors = []
     for code in swing_dlyp4.CODES:
@@ -173,8 +173,9 @@ def test_wrong_point_fails(tmp_path, vector, value, message):
 def test_post_script_exit_status(root, tmp_path):
     script = os.path.join(root, "benches", "swing_dlyp4.py")
     base = dict(os.environ, SIGNOFF_TEMP="27", SIGNOFF_VDD="3.3", PDK_ROOT=PDK_ROOT)
+    folder = cases.copy_case(CASE, str(tmp_path / "good"))
     good = subprocess.run([sys.executable, script], capture_output=True, text=True,
-                          env=dict(base, SIGNOFF_DIR=os.path.join(cases.CASES, CASE)))
+                          env=dict(base, SIGNOFF_DIR=folder))
     assert good.returncode == 0 and "error_pct = 2.05" in good.stdout
     bad = subprocess.run([sys.executable, script], capture_output=True, text=True,
                          env=dict(base, SIGNOFF_DIR=str(tmp_path)))

@@ -8,10 +8,12 @@ import os
 import numpy
 import pytest
 
+import bench_cases
 from uvtau import yparam
 from uvtau.yparam import YParamError
 
 BIAS = yparam.TAIL_CURRENT / 2
+NETWORKS = ("rc", "two_pole", "miller")
 
 
 @pytest.fixture(scope="module")
@@ -19,8 +21,16 @@ def cases(root):
     return os.path.join(root, "tests", "cases")
 
 
-def case_delay(cases, name):
-    frequency, y21, y22 = yparam.read_ac(os.path.join(cases, f"yparam_{name}.raw"))
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """AC output of each known network, from its deck run here."""
+    folder = tmp_path_factory.mktemp("yparam")
+    return {name: os.path.join(bench_cases.run_deck(f"yparam_{name}.sp", str(folder / name)),
+                               "yparam.raw") for name in NETWORKS}
+
+
+def case_delay(runs, name):
+    frequency, y21, y22 = yparam.read_ac(runs[name])
     return frequency, yparam.group_delay(frequency, y21, y22)
 
 
@@ -41,8 +51,8 @@ def power_law(spread):
 
 # ---- known networks ----------------------------------------------------------
 
-def test_one_pole_reads_its_time_constant(cases):
-    frequency, delay = case_delay(cases, "rc")
+def test_one_pole_reads_its_time_constant(runs):
+    frequency, delay = case_delay(runs, "rc")
     rc = 1e3 * 10e-15
     assert yparam.flat_delay(frequency, delay) == pytest.approx(rc, rel=0.01)
 
@@ -50,13 +60,13 @@ def test_one_pole_reads_its_time_constant(cases):
     assert delay == pytest.approx(rc / (1 + (omega * rc) ** 2), rel=0.01, abs=1e-15)
 
 
-def test_two_poles_add(cases):
-    frequency, delay = case_delay(cases, "two_pole")
+def test_two_poles_add(runs):
+    frequency, delay = case_delay(runs, "two_pole")
     assert yparam.flat_delay(frequency, delay) == pytest.approx(5e-12 + 10e-12, rel=0.01)
 
 
-def test_feedback_zero_adds_delay_as_equation_4_6(cases):
-    frequency, delay = case_delay(cases, "miller")
+def test_feedback_zero_adds_delay_as_equation_4_6(runs):
+    frequency, delay = case_delay(runs, "miller")
     gm, ccb, ccs, load = 10e-3, 50e-15, 25e-15, 400.0
     expected = ccb / gm + load * (ccb + ccs)
     assert expected == pytest.approx(35e-12)
@@ -65,7 +75,7 @@ def test_feedback_zero_adds_delay_as_equation_4_6(cases):
 
 
 def test_case_decks_use_the_half_circuit_control(cases):
-    for name in ("rc", "two_pole", "miller"):
+    for name in NETWORKS:
         with open(os.path.join(cases, f"yparam_{name}.sp")) as handle:
             lines = handle.read().splitlines()
         start, stop = lines.index(".control") + 1, lines.index("quit")
@@ -136,8 +146,8 @@ def test_span_limit(top, passes):
             yparam.flat_delay(frequency, delay)
 
 
-def test_negative_delay_fails(cases):
-    frequency, delay = case_delay(cases, "rc")
+def test_negative_delay_fails(runs):
+    frequency, delay = case_delay(runs, "rc")
     with pytest.raises(YParamError, match="not positive"):
         yparam.flat_delay(frequency, -delay)
 
@@ -151,8 +161,8 @@ def test_negative_delay_fails(cases):
     ("\t4\ty22_imag\tadmittance", "\t4\ty22_phase\tadmittance"),
     ("\n 250\t", "\n 250\t1e12\n"),
 ])
-def test_garbled_ac_output_fails(cases, tmp_path, old, new):
-    with open(os.path.join(cases, "yparam_rc.raw")) as handle:
+def test_garbled_ac_output_fails(runs, tmp_path, old, new):
+    with open(runs["rc"]) as handle:
         text = handle.read()
     assert old in text
     path = write(tmp_path, "yparam.raw", text.replace(old, new, 1))
@@ -160,8 +170,8 @@ def test_garbled_ac_output_fails(cases, tmp_path, old, new):
         yparam.read_ac(path)
 
 
-def test_truncated_ac_output_fails(cases, tmp_path):
-    with open(os.path.join(cases, "yparam_rc.raw")) as handle:
+def test_truncated_ac_output_fails(runs, tmp_path):
+    with open(runs["rc"]) as handle:
         text = handle.read()
     with pytest.raises(YParamError):
         yparam.read_ac(write(tmp_path, "yparam.raw", text[:len(text) // 2]))
