@@ -17,10 +17,10 @@ DLYP4_CHAINS = tuple(f"x{index}" for index in range(1, 9))
 # Benches whose settled states are ngspice operating points, with the base
 # current sweep in the deck.
 
-# bench                 cell instances under test        operating points
+# bench                 cell instances under test        operating points  at the crossing
 BENCHES = {
-    "headroom_dlye_x1":  (("x1", "x2", "x3", "x4"),  ("a_high", "a_low")),
-    "headroom_itail_pd": (("xbias", "x1"),           ("pd_low", "pd_high")),
+    "headroom_dlye_x1":  (("x1", "x2", "x3", "x4"),  ("a_high", "a_low"), ("crossing",)),
+    "headroom_itail_pd": (("xbias", "x1"),           ("pd_low", "pd_high"), ()),
 }
 
 # Benches whose settled states are held in their one transient, up to a pause
@@ -53,15 +53,16 @@ def load_state(folder, state, listing, supply):
 
 
 def measure_ops(folder, bench, supply):
-    cells, states = BENCHES[bench]
+    cells, states, crossing_states = BENCHES[bench]
     benchdata.check_log(os.path.join(folder, "run.log"))
     listing = benchdata.read_listing(os.path.join(folder, "listing.txt"))
     settled = [load_state(folder, state, listing, supply) for state in states]
+    crossings = [load_state(folder, state, listing, supply) for state in crossing_states]
     raw_path = os.path.join(folder, "tran.raw")
     raw = benchdata.read_raw(raw_path)
     benchdata.check_transient(raw, benchdata.transient_stop(os.path.join(folder, "run.sp")), raw_path)
     table = headroom.sweep_table(benchdata.read_raw(os.path.join(folder, "avalanche.raw")))
-    return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS)
+    return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS, crossings)
 
 
 def measure_transient(folder, bench, supply):

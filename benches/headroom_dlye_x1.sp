@@ -60,6 +60,14 @@ show q > show_q_a_low.txt
 show n > show_n_a_low.txt
 print all > op_a_low.txt
 
+* Both inputs at VDD - 1.05 V, where the common emitter and the pair tail's
+* drain sit lowest.
+alter vstate dc = 0.5
+op
+show q > show_q_crossing.txt
+show n > show_n_crossing.txt
+print all > op_crossing.txt
+
 dc vav_c 1.0 6.0 10m
 write avalanche.raw
 

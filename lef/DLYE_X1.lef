@@ -31,7 +31,7 @@ MACRO DLYE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.32 7.4 7.12 14.215 ;
+        RECT 6.32 7.82 7.12 14.215 ;
     END
   END Y
   PIN YN
@@ -39,7 +39,7 @@ MACRO DLYE_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 31.28 7.4 32.08 14.215 ;
+        RECT 31.28 7.82 32.08 14.215 ;
     END
   END YN
   PIN VBN
@@ -139,6 +139,12 @@ MACRO DLYE_X1
       RECT 30.85 2.45 31.15 7.4 ;
       RECT 33.21 2.45 33.51 7.4 ;
       RECT 35.57 2.45 35.87 7.4 ;
+      RECT 2.89 7.82 3.64 9.18 ;
+      RECT 6.345 7.82 7.095 9.18 ;
+      RECT 17.775 7.82 18.525 9.18 ;
+      RECT 19.87 7.82 20.62 9.18 ;
+      RECT 31.305 7.82 32.055 9.18 ;
+      RECT 34.76 7.82 35.51 9.18 ;
       RECT 5.13 13.95 5.43 14.37 ;
       RECT 12.81 13.95 13.11 14.37 ;
       RECT 25.29 13.95 25.59 14.37 ;
@@ -194,8 +200,13 @@ MACRO DLYE_X1
       RECT 2.28 6.6 12.52 7.4 ;
       RECT 14.08 6.6 24.32 7.4 ;
       RECT 25.88 6.6 36.12 7.4 ;
-      RECT 14.48 7.4 15.28 14.515 ;
-      RECT 23.12 7.4 23.92 14.515 ;
+      RECT 2.89 7.4 3.64 9.18 ;
+      RECT 19.87 7.4 20.62 9.18 ;
+      RECT 34.76 7.4 35.51 9.18 ;
+      RECT 17.775 7.82 18.525 10.2 ;
+      RECT 14.48 10.2 23.12 10.8 ;
+      RECT 23.12 10.2 23.92 14.515 ;
+      RECT 14.48 10.8 15.28 14.515 ;
       RECT 5.13 13.95 5.43 18.5 ;
       RECT 32.97 13.95 33.27 17.7 ;
       RECT 6.32 14.215 7.12 14.515 ;

@@ -247,6 +247,73 @@ def test_garbled_base_current_table_fails(vcb, base, collector):
         headroom.base_ratio_table(vcb, base, collector)
 
 
+# ---- tails at the input crossing ---------------------------------------------
+
+def crossing_state(bench, first, second):
+    """The on state with both tails at the given margins, named crossing."""
+    state = copy.deepcopy(bench["states"][0])
+    state["name"] = "crossing"
+    state["mos"][TAIL].update(vds=0.4 + first)
+    state["mos"][TAIL_TWO].update(vds=0.4 + second)
+    return state
+
+
+def run_crossing(bench, crossings):
+    return headroom.evaluate(bench["listing"], bench["states"], bench["raw"], bench["table"],
+                             ("x1",), crossings=crossings)
+
+
+@pytest.mark.parametrize("margin, violations", [(0.149, 1), (0.151, 0)])
+def test_crossing_tail_margin_just_past_and_inside_its_limit(margin, violations):
+    bench = small_bench()
+    result = run_crossing(bench, [crossing_state(bench, margin, 1.0)])
+    assert result["figures"]["tail_margin_crossing_min"] == pytest.approx(margin, abs=1e-9)
+    assert result["violations"] == violations
+    # the settled rule keeps its own figure
+    assert result["figures"]["tail_margin_min"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.7), (0.7, 0.3)])
+def test_least_crossing_margin_is_taken_in_either_order(first, second):
+    bench = small_bench()
+    value, device, place = run_crossing(bench, [crossing_state(bench, first, second)])["worst"][
+        "tail_margin_crossing_min"]
+    assert value == pytest.approx(0.3)
+    assert device == (TAIL if first < second else TAIL_TWO)
+    assert place == "crossing"
+
+
+def test_bench_without_a_crossing_state_has_no_crossing_figure():
+    assert "tail_margin_crossing_min" not in run(small_bench())["figures"]
+
+
+def test_crossing_state_missing_a_tail_fails():
+    bench = small_bench()
+    state = crossing_state(bench, 0.5, 0.5)
+    del state["mos"][TAIL_TWO]
+    with pytest.raises(HeadroomError, match="not shown"):
+        run_crossing(bench, [state])
+
+
+def test_crossing_state_with_no_conducting_tail_fails():
+    bench = small_bench()
+    state = crossing_state(bench, 0.5, 0.5)
+    for name in (TAIL, TAIL_TWO):
+        state["mos"][name].update(ids=1e-9)
+    with pytest.raises(HeadroomError, match="tail_margin_crossing_min"):
+        run_crossing(bench, [state])
+
+
+def test_post_script_needs_the_crossing_files(root, tmp_path):
+    # The case holds both input states of a swing run but no crossing state.
+    post = post_module(root)
+    folder = os.path.join(root, "tests", "cases", "swing_tt")
+    listing = benchdata.read_listing(os.path.join(folder, "listing.txt"))
+    with pytest.raises(benchdata.BenchDataError, match="op_crossing"):
+        post.load_state(folder, "crossing", listing, 3.3)
+    assert post.BENCHES["headroom_dlye_x1"][2] == ("crossing",)
+
+
 # ---- hand calculation --------------------------------------------------------
 
 def test_settled_switch_vce_is_two_vbe_less_the_swing(root):

@@ -2,6 +2,7 @@
 # devices.py  kit PCells as static gdsfactory components
 # ==============================================================================
 
+import math
 import os
 import sys
 
@@ -9,6 +10,8 @@ import gdsfactory as gf
 import klayout.db as kdb
 
 import ihp
+
+from uvtau import draw, layers
 
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
@@ -135,9 +138,64 @@ def pmos_hv(w: float, l: float, ng: int = 1) -> gf.Component:
 
 
 @gf.cell
-def rppd(w: float, l: float) -> gf.Component:
+def rppd(w: float, l: float, square: bool = False) -> gf.Component:
     params = {"w": f"{w}u", "l": f"{l}u", "Calculate": "R"}
-    return _component(f"rppd_w{w}_l{l}", "rppd", params)
+    if not square:
+        return _component(f"rppd_w{w}_l{l}", "rppd", params)
+
+    # A head that carries a tail current gets a row of square contacts in
+    # place of the PCell's bar, so that its contact count can be rated.
+    component = _component(f"rppd_w{w}_l{l}_square", "rppd", params)
+    layout = component.kcl.layout
+    shapes = component.kdb_cell.shapes(layout.layer(*layers.CONT))
+    bars = [shape.dbbox() for shape in shapes.each()]
+    shapes.clear()
+    for bar in bars:
+        draw.cut_array(component, layers.CONT, bar.left, bar.bottom, bar.right, bar.top,
+                       layers.CONT_SIZE, layers.CONT_SPACE, 0.0)
+    return component
+
+
+# ---- series rppd -------------------------------------------------------------
+# Kit model at tt, 27 C, and the process specification's ratings (Sections
+# 2.8 and 2.15) for a resistor that carries a tail current.
+RPPD_SHEET      = 259.0                 # ohm per square of the effective width
+RPPD_WIDTH_BIAS = 0.006                 # um, effective over drawn width
+RPPD_END        = 35.0                  # ohm um, metal to body at each end
+RPPD_DENSITY    = 1.2e-3                # A per um of width
+CONTACT_CURRENT = 0.3e-3                # A per contact
+WIDTH_STEP      = 0.1
+MIN_RPPD_WIDTH  = 0.5                   # Rppd.a
+MIN_RPPD_LENGTH = 0.5                   # Rppd.e, SalBlock length
+
+
+def rppd_resistance(w, l):
+    """Resistance of an rppd at tt, 27 C, from its drawn width and length in um."""
+    return RPPD_SHEET * l / (w + RPPD_WIDTH_BIAS) + 2 * RPPD_END / w
+
+
+def head_contacts(w):
+    """Square contacts in one row across a head of width w."""
+    room = w - 2 * layers.CONT_POLY_ENCLOSURE
+    return int(math.floor((room + layers.CONT_SPACE) / (layers.CONT_SIZE + layers.CONT_SPACE) + 1e-9))
+
+
+def series_rppd(current, ohms):
+    """Width and length in um of an rppd that carries a current at a resistance.
+
+    The width meets the current density and holds one contact per 0.3 mA at
+    each end; the length then sets the resistance.
+    """
+    if current <= 0 or ohms <= 0:
+        raise ValueError(f"series rppd needs a positive current and resistance, got {current} A, {ohms} ohm")
+    contacts = math.ceil(current / CONTACT_CURRENT - 1e-9)
+    row = contacts * (layers.CONT_SIZE + layers.CONT_SPACE) - layers.CONT_SPACE
+    least = max(current / RPPD_DENSITY, row + 2 * layers.CONT_POLY_ENCLOSURE, MIN_RPPD_WIDTH)
+    w = round(math.ceil(least / WIDTH_STEP - 1e-6) * WIDTH_STEP, 6)
+    length = (ohms - 2 * RPPD_END / w) * (w + RPPD_WIDTH_BIAS) / RPPD_SHEET
+    if length < MIN_RPPD_LENGTH:
+        raise ValueError(f"an rppd {w:.2f} um wide cannot be as low as {ohms} ohm")
+    return w, round(round(length / 0.005) * 0.005, 6)
 
 
 @gf.cell

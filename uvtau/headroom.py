@@ -21,9 +21,13 @@ RULES = {
     "vcb_max":           ("max",  3.8,  "V", "any npn, settled and transient"),
     "thermal_rise_max":  ("max", 20.0,  "K", "npn thermal node, settled"),
     "tail_margin_min":   ("min",  0.15, "V", "hv NMOS tail Vds - Vdsat, settled"),
+    "tail_margin_crossing_min": ("min", 0.15, "V", "hv NMOS tail Vds - Vdsat, inputs at their crossing"),
     "mos_vgs_max":       ("max",  3.3,  "V", "any hv MOS |Vgs|, settled and transient"),
     "mos_vgd_max":       ("max",  3.3,  "V", "any hv MOS |Vgd|, settled and transient"),
 }
+
+# rules judged only where a bench holds its inputs at their crossing
+CROSSING_RULES = ("tail_margin_crossing_min",)
 
 # rules that a transient alone can judge
 TRANSIENT_RULES = ("vce_transient_max", "ib_ratio_min", "vbc_max", "vcb_max",
@@ -326,8 +330,7 @@ def judge_settled(judge, npn, mos, states, bias_nets):
     if not states:
         raise HeadroomError("no settled state")
     npn_branch = branch_currents(npn, states, "npn", "ic")
-    tails = {name: device for name, device in mos.items()
-             if device["kind"] == "nmos" and device["g"] in bias_nets}
+    tails = tail_devices(mos, bias_nets)
     tail_branch = branch_currents(tails, states, "mos", "ids")
     for state in states:
         where = state["name"]
@@ -355,6 +358,30 @@ def judge_settled(judge, npn, mos, states, bias_nets):
                 margin = abs(current(row, "vds", name, where)) - current(row, "vdss", name, where)
                 judge.add("tail_margin_min", margin, name, where)
     return npn_branch
+
+
+def tail_devices(mos, bias_nets):
+    return {name: device for name, device in mos.items()
+            if device["kind"] == "nmos" and device["g"] in bias_nets}
+
+
+def judge_crossing(judge, mos, settled, crossings, bias_nets):
+    """Tail margin with the inputs held at their crossing, where the common
+    emitter sits lowest. A tail counts as conducting against its branch
+    current from the settled states."""
+    tails = tail_devices(mos, bias_nets)
+    if not tails:
+        raise HeadroomError("no hv NMOS tail on the bias nets to judge at the crossing")
+    branch = branch_currents(tails, settled, "mos", "ids")
+    for state in crossings:
+        where = state["name"]
+        for name in tails:
+            row = state["mos"].get(name)
+            if row is None:
+                raise HeadroomError(f"state {where}: {name} is not shown")
+            if conducting(abs(current(row, "ids", name, where)), branch[name]):
+                margin = abs(current(row, "vds", name, where)) - current(row, "vdss", name, where)
+                judge.add("tail_margin_crossing_min", margin, name, where)
 
 
 # ---- transients --------------------------------------------------------------
@@ -421,17 +448,23 @@ def thermal_rises(npn, states):
 
 # ---- whole bench -------------------------------------------------------------
 
-def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",)):
+def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",), crossings=()):
     """Headroom of the cells under test: figures, worst devices and breaches.
 
     states: list of {"name", "nodes", "npn", "mos"} with shown rows by full name.
     raw: transient vectors by name. table: from base_ratio_table.
+    crossings: operating points with the inputs at their crossing, judged
+    for the tail margin only.
     """
     npn, mos = cell_devices(listing, cells)
     judge = Judge()
     npn_branch = judge_settled(judge, npn, mos, states, bias_nets)
+    rules = [rule for rule in RULES if rule not in CROSSING_RULES]
+    if crossings:
+        judge_crossing(judge, mos, states, crossings, bias_nets)
+        rules += list(CROSSING_RULES)
     judge_transient(judge, npn, mos, raw, npn_branch, table)
-    result = judge.result(list(RULES))
+    result = judge.result(rules)
     result["thermal"] = thermal_rises(npn, states)
     return result
 

@@ -59,6 +59,18 @@ HEAD         = (0.13, 0.43)
 HEAD_INSET   = 0.02
 SUPPLY_STRAP = 1.40
 
+# ---- series rppd from each tail ------------------------------------------------
+# Each tail reaches what it feeds through an rppd laid along x, so that its
+# drain capacitance stays off the output and off the common emitter.
+TAIL_CURRENT  = 1.0e-3
+FOLLOWER_DROP = 0.50
+PAIR_DROP     = 0.25
+VIA_CURRENT   = 0.4e-3                  # Via1, process specification
+SERIES_Y      = 7.80
+PAD_REACH     = 0.45
+EP_BAR        = (10.20, 10.80)
+TGO_OPEN      = (2.00, 7.45)            # x inset from each edge, bottom
+
 # ---- cross links and pins ----------------------------------------------------
 LINK_WIDTH       = 0.28
 LINK_N_Y         = 17.50
@@ -160,6 +172,94 @@ def draw_input_pin(component, name, npn_x, pin_x, base=NPN_BASE_M1):
     draw.pin(component, name, 2, pin_x - half, INPUT_PIN_BOTTOM, pin_x + half, pad_y1)
 
 
+# ---- series rppd -------------------------------------------------------------
+
+def pad_offset():
+    """Body end to the centre of a head's via pad."""
+    return HEAD[0] + (HEAD[1] - HEAD[0] + PAD_REACH) / 2
+
+
+def draw_series(component, near_x, toward, current, ohms, y=SERIES_Y):
+    """rppd along x with one head pad centred on near_x and its body running toward -1 or +1.
+
+    Returns the near and far head pads as (x0, y0, x1, y1), each Metal1 and
+    Metal2 joined by vias.
+    """
+    w, l = devices.series_rppd(current, ohms)
+    if toward < 0:
+        body_end = near_x - pad_offset()
+        body_start = body_end - l
+    else:
+        body_start = near_x + pad_offset()
+        body_end = body_start + l
+    ref = component << devices.rppd(w, l, square=True)
+    ref.dcplx_trans = kdb.DCplxTrans(1, 270, False, T.on_grid(body_start), y + w)
+
+    y0, y1 = y + HEAD_INSET, y + w - HEAD_INSET
+    left = (body_start - HEAD[1] - PAD_REACH, y0, body_start - HEAD[0], y1)
+    right = (body_end + HEAD[0], y0, body_end + HEAD[1] + PAD_REACH, y1)
+    for x0, _, x1, _ in (left, right):
+        draw.rect(component, L.METAL1, x0, y0, x1, y1)
+        draw.rect(component, L.METAL2, x0, y0, x1, y1)
+        draw.vias(component, 1, x0, y0, x1, y1)
+        if via_count(x1 - x0, y1 - y0) * VIA_CURRENT < current:
+            raise ValueError(f"a head pad of {x1 - x0:.2f} by {y1 - y0:.2f} um has too few vias for {current} A")
+    return (right, left) if toward < 0 else (left, right)
+
+
+def via_count(width, height):
+    def along(span):
+        room = span - 2 * L.VIA_ENCLOSURE
+        return max(0, int((room + L.VIA_SPACE) / (L.VIA_SIZE + L.VIA_SPACE) + 1e-9))
+    return along(width) * along(height)
+
+
+def draw_follower(component, x, toward, bus, pin_name, tail_name, current=TAIL_CURRENT,
+                  emitter=NPN_EMITTER_M2, width=RISER_WIDTH):
+    """Follower emitter to its output pin, and through its series rppd down to its tail bus.
+
+    The resistor drops FOLLOWER_DROP at the tail current, so every follower of
+    the library keeps the same headroom whatever its current.
+    """
+    near, far = draw_series(component, x, toward, current, FOLLOWER_DROP / current)
+    half = width / 2
+    bottom = NPN_Y + emitter[1]
+    draw.rect(component, L.METAL2, x - half, near[1], x + half, bottom + 0.10)
+    draw.pin(component, pin_name, 2, x - half, near[1], x + half, bottom - PIN_GAP)
+    draw.rect(component, L.METAL2, far[0], bus[0], far[2], far[3])
+    draw.net_label(component, tail_name, 2, (far[0] + far[2]) / 2, (bus[1] + far[1]) / 2)
+
+
+def draw_pair_tail(component, left_x, right_x, bus, current=TAIL_CURRENT,
+                   emitter=NPN_EMITTER_M2, width=RISER_WIDTH):
+    """Both switch emitters onto one bar, and through the pair's series rppd down to its tail bus."""
+    ohms = PAIR_DROP / current
+    _, length = devices.series_rppd(current, ohms)
+    centre = (left_x + right_x) / 2
+    near, far = draw_series(component, T.on_grid(centre - length / 2 - pad_offset()), 1, current, ohms)
+    half = width / 2
+    draw.rect(component, L.METAL2, left_x - half, EP_BAR[0], right_x + half, EP_BAR[1])
+    for x in (left_x, right_x):
+        draw_riser(component, x, bus=EP_BAR, emitter=emitter, width=width)
+    draw.rect(component, L.METAL2, near[0], near[1], near[2], EP_BAR[1])
+    draw.rect(component, L.METAL2, far[0], bus[0], far[2], far[3])
+    draw.net_label(component, "TE", 2, (far[0] + far[2]) / 2, (bus[1] + far[1]) / 2)
+
+
+def open_thick_oxide(component, width):
+    """Cut ThickGateOx above the tails, where the series rppd lie.
+
+    The kit's LVS deck takes no poly resistor under ThickGateOx. The band
+    stays whole near both edges, so abutted cells still join it.
+    """
+    layout = component.kcl.layout
+    shapes = component.kdb_cell.shapes(layout.layer(*L.THICKGATEOX))
+    hole = kdb.DBox(TGO_OPEN[0], TGO_OPEN[1], width - TGO_OPEN[0], T.TGO_BAND[1])
+    kept = kdb.Region(shapes) - kdb.Region(hole.to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(kept)
+
+
 # ---- loads -------------------------------------------------------------------
 
 def draw_load(component, left):
@@ -167,7 +267,7 @@ def draw_load(component, left):
 
     Returns the x span of the supply head and of the collector head.
     """
-    load = devices.rppd(LOAD_W, LOAD_L)
+    load = devices.rppd(LOAD_W, LOAD_L, square=True)
     ref = component << load
     if left:
         ref.dcplx_trans = kdb.DCplxTrans(1, 270, False, LOAD_X, LOAD_Y + LOAD_W)
@@ -243,11 +343,11 @@ def build():
 
     draw_tails(component)
 
-    # emitters to tails
-    draw_riser(component, follower_left, "Y")
-    draw_riser(component, switch_left)
-    draw_riser(component, switch_right)
-    draw_riser(component, follower_right, "YN")
+    # emitters through their series rppd to the tails
+    draw_follower(component, follower_left, -1, DRAIN_BUS, "Y", "TY")
+    draw_pair_tail(component, switch_left, switch_right, DRAIN_BUS)
+    draw_follower(component, follower_right, 1, DRAIN_BUS, "YN", "TYN")
+    open_thick_oxide(component, WIDTH)
 
     draw_supply_column(component, follower_left)
     draw_supply_column(component, follower_right)
