@@ -22,9 +22,9 @@ export UV_NATIVE_TLS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export TMPDIR := /tmp
 
-.PHONY: all venv gds lef pex lib verilog views datasheets block test pytest signoff review clean
+.PHONY: all venv gds lef pex spice lib verilog views datasheets block test pytest signoff review clean
 
-all: gds pex lib block
+all: gds pex spice lib block
 
 # ---- environment -------------------------------------------------------------
 
@@ -50,10 +50,11 @@ build/.layout: $(VENV)/.installed $(LAYOUT_SOURCES)
 	$(PYTHON) -m uvtau.build $(BLOCKS)
 	touch $@
 
-views: build/.layout build/.lib
+views: build/.layout build/.lib build/.spice
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/spice/*.spice spice/
 
 # ---- extraction --------------------------------------------------------------
 
@@ -61,6 +62,14 @@ pex: $(PEX) $(BLOCK_PEX)
 
 build/pex/%.spice: build/.layout cells/%.cdl uvtau/pex.py
 	$(PYTHON) -m uvtau.pex $*
+
+# ---- simulation netlists ----------------------------------------------------
+
+spice: build/.spice
+
+build/.spice: $(VENV)/.installed $(wildcard cells/*.cdl) uvtau/netlist.py uvtau/cells/__init__.py
+	$(PYTHON) -m uvtau.netlist $(CELLS) $(BLOCKS)
+	touch $@
 
 # ---- characterisation --------------------------------------------------------
 

@@ -74,7 +74,7 @@ def main(argv=None):
             handle.write(liberty.text(root, corner, cells))
         print(f"lib  {corner['name']}  {os.path.relpath(path, root)}")
         paths.append(path)
-    modelled = [n for n in names if CELLS[n]["kind"] == "pair"]
+    modelled = [n for n in names if verilog.modelled(data, n)]
     for path in verilog.write(paths[0], os.path.join(root, args.verilog), modelled):
         print(f"v    {os.path.relpath(path, root)}")
     print(f"time characterisation: {time.time() - begin:.0f} s")

@@ -7,8 +7,44 @@ import os
 from uvtau.characterize import liberty
 from uvtau.characterize.cells import CELLS, SPECIFY_POINT
 
+
+def modelled(data, cell):
+    """Whether the configuration names a Verilog model for the cell."""
+    path = data.get("library", {}).get("verilog", "")
+    for entry in data.get("cell", []):
+        if entry.get("name") == cell and "verilog" in entry:
+            path = entry["verilog"]
+    return bool(path)
+
+
+def ports_text(cell, library, lib_name):
+    """A cell with no logic: its Liberty pins and nothing behind them."""
+    group = library.one("cell", cell)
+    pins = {"input": [], "output": []}
+    for pin in group.find("pin"):
+        direction = pin.value("direction")
+        if direction not in pins:
+            raise liberty.LibertyError(f"{cell} {pin.name}: direction {direction} has no model")
+        pins[direction].append(pin.name)
+    if not pins["input"] and not pins["output"]:
+        raise liberty.LibertyError(f"{cell}: no pins in {lib_name}")
+    rule = "// " + "=" * 78
+    lines = [rule, f"// {cell}.v  bias cell model, ports only", rule,
+             f"// Written by {liberty.GENERATOR} from {lib_name}.",
+             "// The cell has no logic, so its outputs are left undriven and read z.",
+             "", "`timescale 1ns/1ps", "",
+             f"module {cell} ({', '.join(pins['input'] + pins['output'])});"]
+    for direction in ("input", "output"):
+        if pins[direction]:
+            lines.append(f"  {direction} {', '.join(pins[direction])};")
+    lines += ["", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def text(cell, library, lib_name):
     spec = CELLS[cell]
+    if not spec.get("arcs"):
+        return ports_text(cell, library, lib_name)
     group = library.one("cell", cell)
     outputs = [out for _, out in spec["arcs"]]
     inputs = [name for pair in spec["pairs"] for name in pair]
