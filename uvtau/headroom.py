@@ -473,13 +473,13 @@ def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",), crossings=(
 
 def describe(result, ambient=None):
     """Worst value of each rule, breaches and the thermal node of every npn."""
-    lines = [f"{'figure':18s} {'worst':>10s} {'limit':>7s}  device, where"]
+    lines = [f"{'figure':24s} {'worst':>10s} {'limit':>7s}  device, where"]
     for rule, (value, device, place) in result["worst"].items():
         bound, limit = RULES[rule][:2]
-        lines.append(f"{rule:18s} {value:10.4f} {bound} {limit:5g}  {device}, {place}")
+        lines.append(f"{rule:24s} {value:10.4f} {bound} {limit:5g}  {device}, {place}")
     lines.append(f"breaches: {result['violations']}")
     for rule, device, value, place in result["breaches"]:
-        lines.append(f"  {rule:18s} {value:10.4f}  {device}, {place}")
+        lines.append(f"  {rule:24s} {value:10.4f}  {device}, {place}")
     if result.get("thermal"):
         lines.append("")
         heading = "npn thermal nodes"
