@@ -275,9 +275,20 @@ def test_link_load_fails():
 
 # ---- Liberty delay -----------------------------------------------------------
 
+# A Liberty file of the earlier straight-ramp characterisation, kept so that
+# the hand calculations below read fixed numbers.
 @pytest.fixture(scope="module")
 def library(root):
-    return liberty.read(os.path.join(root, "lib", "uvtau_tt_3p30V_27C.lib"))
+    return liberty.read(os.path.join(root, "tests", "cases", "ring24", "uvtau_tt_ramps.lib"))
+
+
+def test_liberty_delay_reads_each_edge_at_its_own_table_row(root):
+    library = liberty.read(os.path.join(root, "lib", "uvtau_tt_3p30V_27C.lib"))
+    rise_slews, loads, rise = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
+    fall_slews, _, fall = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
+    expected = (rise[1][2] + fall[3][2]) / 2 * 1e-9
+    found = ring.liberty_delay(library, rise_slews[1] * 1e-9, fall_slews[3] * 1e-9, loads[2] * 1e-12)
+    assert found == pytest.approx(expected, rel=1e-9)
 
 
 def test_liberty_table_corners(library):
@@ -324,12 +335,13 @@ def test_pin_capacitance(library):
 
 @pytest.fixture
 def project(root, tmp_path):
-    """A project root with the signoff files, the tt Liberty file and the case netlists."""
+    """A project root with the signoff files, the case Liberty file and netlists."""
     for folder in ("signoff", "lib", "build/pex", "run"):
         os.makedirs(tmp_path / folder)
     for name in ("uvtau.toml", "uvtau.limits.toml"):
         shutil.copy(os.path.join(root, "signoff", name), tmp_path / "signoff")
-    shutil.copy(os.path.join(root, "lib", "uvtau_tt_3p30V_27C.lib"), tmp_path / "lib")
+    shutil.copy(os.path.join(CASES, "ring24", "uvtau_tt_ramps.lib"),
+                tmp_path / "lib" / "uvtau_tt_3p30V_27C.lib")
     for name in ("RING24.spice", "DLYE_X1.spice"):
         shutil.copy(os.path.join(CASES, "ring24", name), tmp_path / "build" / "pex")
     return tmp_path

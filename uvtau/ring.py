@@ -300,6 +300,6 @@ def pin_capacitance(library, pin=INPUT, cell=CELL):
 def liberty_delay(library, slew_rise, slew_fall, load):
     """Mean of the A to Y rise and fall delays, each at its own input slew."""
     check_units(library)
-    rise = liberty.cell_delay(library, CELL, OUTPUT, INPUT, slew_rise * 1e9, load * 1e12)
-    fall = liberty.cell_delay(library, CELL, OUTPUT, INPUT, slew_fall * 1e9, load * 1e12)
-    return (rise["cell_rise"] + fall["cell_fall"]) / 2 * 1e-9
+    rise = liberty.table_value(library, CELL, OUTPUT, INPUT, "cell_rise", slew_rise * 1e9, load * 1e12)
+    fall = liberty.table_value(library, CELL, OUTPUT, INPUT, "cell_fall", slew_fall * 1e9, load * 1e12)
+    return (rise + fall) / 2 * 1e-9

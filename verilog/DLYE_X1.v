@@ -2,7 +2,9 @@
 // DLYE_X1.v  ECL delay stage model with Liberty delays
 // ==============================================================================
 // Written by python -m uvtau.characterize from lib/uvtau_tt_3p30V_27C.lib.
-// Specify delays are the table entries at input slew 0.01 ns and load 0.01 pF.
+// Specify delays are the table entries of row 1 at load 0.01 pF:
+//   A to Y: input slew 0.0075 ns rising, 0.00736 ns falling
+//   AN to YN: input slew 0.00746 ns rising, 0.00736 ns falling
 
 `timescale 1ns/1ps
 
@@ -14,8 +16,8 @@ module DLYE_X1 (A, AN, VBN, VBP, Y, YN);
   buf (YN, AN);
 
   specify
-    (A => Y) = (0.00231, 0.00877);
-    (AN => YN) = (0.00229, 0.00875);
+    (A => Y) = (0.00739, 0.00676);
+    (AN => YN) = (0.00740, 0.00677);
   endspecify
 
 endmodule

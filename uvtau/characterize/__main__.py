@@ -9,16 +9,29 @@ import sys
 import time
 
 from uvtau.characterize import bench, config, liberty, models, verilog
-from uvtau.characterize.cells import CELLS
+from uvtau.characterize.cells import CELLS, DRIVER
 
 
 def netlists(root, cell, pex):
-    """The cell's extracted netlist and those of the cells in its fixture."""
-    paths = [os.path.join(root, pex, f"{cell}.spice")]
+    """Extracted netlists of the cell, its driver stage and the cells in its fixture."""
     fixture = config.cell_settings(config.load(root), cell).get("fixture") or ""
-    for other in sorted(config.cells_in(fixture, root)):
-        paths.append(os.path.join(root, pex, f"{other}.spice"))
-    return paths
+    names = [cell]
+    if CELLS[cell]["kind"] == "pair":
+        names.append(DRIVER)
+    names += sorted(config.cells_in(fixture, root))
+    return [os.path.join(root, pex, f"{name}.spice") for name in dict.fromkeys(names)]
+
+
+def index_lines(cell, corner, result):
+    """The measured input slews of each table row, for the log."""
+    lines = []
+    for (arc, sense), index in result.get("index", {}).items():
+        slews = result["input_slews"][(arc, sense)]
+        spread = max((max(row) - min(row)) / (sum(row) / len(row)) for row in slews)
+        rows = " ".join(f"{value * 1e12:.2f}" for value in index)
+        lines.append(f"index {cell} {corner} {arc[0]} {sense}: {rows} ps, "
+                     f"spread up to {spread * 100:.2f} %")
+    return lines
 
 
 def main(argv=None):
@@ -60,6 +73,9 @@ def main(argv=None):
             results[key] = job.result()
         except (bench.BenchError, models.ModelError, config.ConfigError) as error:
             failed.append(str(error))
+    for (cell, corner), result in results.items():
+        for line in index_lines(cell, corner, result):
+            print(line)
     for message in failed:
         print(f"characterize: {message}", file=sys.stderr)
     if failed:

@@ -10,8 +10,9 @@ import subprocess
 
 from uvtau import pex
 from uvtau.characterize import config, measure, models
-from uvtau.characterize.cells import (AC_HZ, CELLS, CONTROL_HOLD_NS, CONTROL_SLEW_NS,
-                                      LOADS_PF, SETTLE_NS, SLEWS_NS, START_NS, THRESHOLDS)
+from uvtau.characterize.cells import (AC_HZ, CELLS, CONTROL_HOLD_NS, CONTROL_SLEW_NS, DRIVER,
+                                      DRIVER_LOADS_PF, DRIVER_SLEW_NS, LOADS_PF, RAMP_SLEWS_NS,
+                                      SETTLE_NS, SLEW_SPREAD, START_NS, THRESHOLDS)
 
 
 class BenchError(RuntimeError):
@@ -19,6 +20,12 @@ class BenchError(RuntimeError):
 
 
 OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
+
+# The driver and the straight ramps each reach the cell's inputs through a
+# resistor that is switched between these values from run to run, so that
+# both kinds of point share one ngspice process.
+CONNECTED_OHM = 0.01
+OPEN_OHM = 1e9
 
 
 def cdl_ports(root, cell):
@@ -29,9 +36,14 @@ def cdl_ports(root, cell):
 
 
 def points():
-    """Grid points in run order: slew index, load index, input edge."""
-    return [(i, j, rising) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))
+    """Driver-stage points in run order: driver load index, load index, input edge."""
+    return [(i, j, rising) for i in range(len(DRIVER_LOADS_PF)) for j in range(len(LOADS_PF))
             for rising in (True, False)]
+
+
+def ramp_points():
+    """Straight-ramp points for the pin capacitance: slew index, input edge."""
+    return [(k, rising) for k in range(len(RAMP_SLEWS_NS)) for rising in (True, False)]
 
 
 def ramp_of(slew_ns):
@@ -99,38 +111,103 @@ def ac_lines(cell):
     return lines
 
 
+def input_levels(settings, cell, pin, vdd):
+    levels = settings.get("levels") or {}
+    if pin not in levels:
+        raise BenchError(f"{cell}: the configuration gives no levels for {pin}")
+    return tuple(config.voltage(v, vdd) for v in levels[pin])
+
+
+def driver_lines(root, data, vdd):
+    """The driver stage, its input sources and the capacitors on its outputs.
+
+    The driver's outputs reach the cell's pair through the resistors rdrv_*,
+    and its bias pins sit on the fixture's nodes of the same name.
+    """
+    spec = CELLS[DRIVER]
+    (true, complement), = spec["pairs"]
+    low, high = input_levels(config.cell_settings(data, DRIVER), DRIVER, true, vdd)
+    follows = {spec["function"][out]: out for _, out in spec["arcs"]}
+    nodes = {true: "drv_a", complement: "drv_an", follows[true]: "drv_y",
+             follows[complement]: "drv_yn", "VDD": "vdd", "VSS": "vss"}
+    nodes.update({pin: pin.lower() for pin in spec.get("bias", [])})
+    ports = cdl_ports(root, DRIVER)
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise BenchError(f"driver {DRIVER}: no node for port {' '.join(unknown)}")
+    start = START_NS * 1e-9
+    lines = [f"xdrv {' '.join(nodes[port] for port in ports)} {DRIVER}",
+             f"vdrv_a drv_a 0 pwl({pwl(start, 1e-12, low, high)})",
+             f"vdrv_an drv_an 0 pwl({pwl(start, 1e-12, high, low)})",
+             "cdrv_y drv_y 0 1f", "cdrv_yn drv_yn 0 1f"]
+    return lines, (low, high)
+
+
 def pair_deck(root, cell, corner, netlists):
-    """Every grid point of a differential stage in one run, then its bias pins."""
+    """Every grid point of a differential stage in one run, then its bias pins.
+
+    The table points drive the pair from a driver stage, and the pin
+    capacitance points drive it with straight ramps.
+    """
     spec = CELLS[cell]
-    settings = config.cell_settings(config.load(root), cell)
+    data = config.load(root)
+    settings = config.cell_settings(data, cell)
     vdd = float(corner["vdd"])
     (true, complement), = spec["pairs"]
-    levels = settings.get("levels") or {}
-    if true not in levels:
-        raise BenchError(f"{cell}: the configuration gives no levels for {true}")
-    low, high = (config.voltage(v, vdd) for v in levels[true])
+    low, high = input_levels(settings, cell, true, vdd)
     outputs = [out for _, out in spec["arcs"]]
-    columns = ([f"v({true.lower()})", f"v({complement.lower()})"]
+    names = {pin: pin.lower() for pin in (true, complement)}
+    columns = ([f"v({names[true]})", f"v({names[complement]})"]
                + [f"v({out.lower()})" for out in outputs]
-               + [f"i(v{true.lower()})", f"i(v{complement.lower()})", "i(vcell)"])
+               + [f"i(v{names[true]})", f"i(v{names[complement]})", "i(vcell)"])
 
     lines = header(root, cell, corner, netlists) + instance(root, cell, settings, corner)
+    driver, driver_levels = driver_lines(root, data, vdd)
+    lines += driver
     start = START_NS * 1e-9
-    lines += [f"v{true.lower()} {true.lower()} 0 pwl({pwl(start, 1e-12, low, high)})",
-              f"v{complement.lower()} {complement.lower()} 0 pwl({pwl(start, 1e-12, high, low)})"]
+    for pin, node, first, last in ((true, "drv_y", low, high), (complement, "drv_yn", high, low)):
+        name = names[pin]
+        lines += [f"v{name} {name}_ramp 0 pwl({pwl(start, 1e-12, first, last)})",
+                  f"rramp_{name} {name}_ramp {name} {OPEN_OHM:g}",
+                  f"rdrv_{name} {node} {name} {CONNECTED_OHM:g}"]
     lines += [f"cload_{out.lower()} {out.lower()} 0 1f" for out in outputs]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set num_threads=1"]
+
+    def connect(driven):
+        on, off = (CONNECTED_OHM, OPEN_OHM) if driven else (OPEN_OHM, CONNECTED_OHM)
+        return [f"alter {kind}_{names[pin]} = {value:g}"
+                for pin in (true, complement) for kind, value in (("rdrv", on), ("rramp", off))]
+
+    def loads(picofarad):
+        return [f"alter cload_{out.lower()} = {picofarad * 1e-12:.6g}" for out in outputs]
+
+    def point(name, stop):
+        return [f"tran 1e-12 {stop + 20e-12:.6g} 0 1e-12",
+                f"wrdata {name}.txt {' '.join(columns)}", "destroy all"]
+
+    lines += connect(True)
+    ramp = ramp_of(DRIVER_SLEW_NS)
+    _, stop = window(DRIVER_SLEW_NS)
     for index, (i, j, rising) in enumerate(points()):
-        begin, stop = window(SLEWS_NS[i])
+        first, last = driver_levels if rising else driver_levels[::-1]
+        lines += [f"alter @vdrv_a[pwl] = [ {pwl(start, ramp, first, last)} ]",
+                  f"alter @vdrv_an[pwl] = [ {pwl(start, ramp, last, first)} ]",
+                  f"alter cdrv_y = {DRIVER_LOADS_PF[i] * 1e-12:.6g}",
+                  f"alter cdrv_yn = {DRIVER_LOADS_PF[i] * 1e-12:.6g}"]
+        lines += loads(LOADS_PF[j]) + point(f"point{index}", stop)
+
+    # The idle driver is held still, because its edges would reach the cell
+    # through the shared bias nodes.
+    lines += connect(False) + loads(LOADS_PF[0])
+    lines += [f"alter @vdrv_a[pwl] = [ {pwl(start, 1e-12, driver_levels[0], driver_levels[0])} ]",
+              f"alter @vdrv_an[pwl] = [ {pwl(start, 1e-12, driver_levels[1], driver_levels[1])} ]"]
+    for index, (k, rising) in enumerate(ramp_points()):
+        _, stop = window(RAMP_SLEWS_NS[k])
         first, last = (low, high) if rising else (high, low)
-        ramp = ramp_of(SLEWS_NS[i])
-        lines.append(f"alter @v{true.lower()}[pwl] = [ {pwl(begin, ramp, first, last)} ]")
-        lines.append(f"alter @v{complement.lower()}[pwl] = [ {pwl(begin, ramp, last, first)} ]")
-        for out in outputs:
-            lines.append(f"alter cload_{out.lower()} = {LOADS_PF[j] * 1e-12:.6g}")
-        lines.append(f"tran 1e-12 {stop + 20e-12:.6g} 0 1e-12")
-        lines.append(f"wrdata point{index}.txt {' '.join(columns)}")
-        lines.append("destroy all")
+        ramp = ramp_of(RAMP_SLEWS_NS[k])
+        lines += [f"alter @v{names[true]}[pwl] = [ {pwl(start, ramp, first, last)} ]",
+                  f"alter @v{names[complement]}[pwl] = [ {pwl(start, ramp, last, first)} ]"]
+        lines += point(f"ramp{index}", stop)
     lines += ac_lines(cell) + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", {"levels": (low, high), "columns": columns}
 
@@ -209,21 +286,47 @@ def waveform(path, columns):
     return dict(zip(names, data.values()))
 
 
+def row_index(slews, label):
+    """Index of each table row: the mean of the input slews measured across its loads.
+
+    A row whose slews spread by more than SLEW_SPREAD of its mean fails, and
+    so does a row whose slews do not all lie above those of the row before.
+    """
+    index = []
+    for row, values in enumerate(slews):
+        mean = sum(values) / len(values)
+        if mean <= 0:
+            raise BenchError(f"{label}, row {row}: mean input slew {mean * 1e12:.3g} ps")
+        spread = (max(values) - min(values)) / mean
+        if spread > SLEW_SPREAD:
+            raise BenchError(f"{label}, row {row}: input slews {min(values) * 1e12:.2f} to "
+                             f"{max(values) * 1e12:.2f} ps spread by {spread * 100:.2f} % of "
+                             f"their mean, over {SLEW_SPREAD * 100:g} %")
+        if row and min(values) <= max(slews[row - 1]):
+            raise BenchError(f"{label}, row {row}: input slews from {min(values) * 1e12:.2f} ps "
+                             f"overlap row {row - 1}, up to {max(slews[row - 1]) * 1e12:.2f} ps")
+        index.append(mean)
+    return index
+
+
 def collect_pair(cell, corner, folder, plan):
     """Tables of one differential stage from the waveforms of its run."""
     spec = CELLS[cell]
     vdd = float(corner["vdd"])
-    levels = plan["levels"]
-    shape = (len(SLEWS_NS), len(LOADS_PF))
-    tables = {(arc, kind, sense): [[None] * shape[1] for _ in range(shape[0])]
-              for arc in spec["arcs"] for kind in ("delay", "slew", "energy")
-              for sense in ("rise", "fall")}
+    shape = (len(DRIVER_LOADS_PF), len(LOADS_PF))
+
+    def empty():
+        return [[None] * shape[1] for _ in range(shape[0])]
+
+    senses = [(arc, sense) for arc in spec["arcs"] for sense in ("rise", "fall")]
+    tables = {(arc, kind, sense): empty() for arc, sense in senses
+              for kind in ("delay", "slew", "energy")}
+    slews = {key: empty() for key in senses}
     (true, complement), = spec["pairs"]
-    charges = {true: [], complement: []}
     static = {}
 
+    start, stop = window(DRIVER_SLEW_NS)
     for index, (i, j, rising) in enumerate(points()):
-        start, stop = window(SLEWS_NS[i])
         path = os.path.join(folder, f"point{index}.txt")
         wave = waveform(path, plan["columns"])
         time = wave["time"]
@@ -234,29 +337,49 @@ def collect_pair(cell, corner, folder, plan):
         static.setdefault(f"{true}={0 if rising else 1}", before)
         energy = measure.integral(time, power - before, start, stop)
         for source, output in spec["arcs"]:
+            label = f"{cell} at {corner['name']}, point {index}: {source} to {output}"
             try:
-                result = measure.edge(time, wave["v" + source.lower()],
-                                      wave["v" + output.lower()], levels, start, stop,
-                                      THRESHOLDS)
+                result = measure.driven_edge(time, wave["v" + source.lower()],
+                                             wave["v" + output.lower()], start, stop, THRESHOLDS)
             except measure.MeasureError as error:
-                raise BenchError(f"{cell} at {corner['name']}, point {index}: "
-                                 f"{source} to {output}: {error}") from None
+                raise BenchError(f"{label}: {error}") from None
+            if result["rising"] != result["input_rising"]:
+                raise BenchError(f"{label}: the output moved against its input")
+            arc = (source, output)
             sense = "rise" if result["rising"] else "fall"
-            tables[((source, output), "delay", sense)][i][j] = result["delay"]
-            tables[((source, output), "slew", sense)][i][j] = result["slew"]
-            tables[((source, output), "energy", sense)][i][j] = energy
-            switch = result["t_input"]
-        if j == 0:
-            moved = levels[1] - levels[0]
-            for name, sign in ((true, 1 if rising else -1), (complement, -1 if rising else 1)):
-                charge = -measure.step_charge(time, wave[f"iv{name.lower()}"], switch, start, stop)
-                charges[name].append(charge / (sign * moved))
-    missing = [key for key, table in tables.items()
+            tables[(arc, "delay", sense)][i][j] = result["delay"]
+            tables[(arc, "slew", sense)][i][j] = result["slew"]
+            tables[(arc, "energy", sense)][i][j] = energy
+            slews[(arc, sense)][i][j] = result["input_slew"]
+    missing = [key for key, table in list(tables.items()) + list(slews.items())
                if any(value is None for row in table for value in row)]
     if missing:
         raise BenchError(f"{cell} at {corner['name']}: {len(missing)} tables incomplete")
-    capacitance = {name: sum(values) / len(values) for name, values in charges.items()}
-    return {"tables": tables, "capacitance": capacitance, "leakage": static}
+    index = {(arc, sense): row_index(slews[(arc, sense)],
+                                     f"{cell} at {corner['name']}, {arc[0]} {sense}")
+             for arc, sense in senses}
+    return {"tables": tables, "index": index, "input_slews": slews,
+            "capacitance": ramp_capacitance(cell, folder, plan), "leakage": static}
+
+
+def ramp_capacitance(cell, folder, plan):
+    """Charge over swing of each input of the pair under straight ramps."""
+    (true, complement), = CELLS[cell]["pairs"]
+    low, high = plan["levels"]
+    moved = high - low
+    charges = {true: [], complement: []}
+    for index, (k, rising) in enumerate(ramp_points()):
+        start, stop = window(RAMP_SLEWS_NS[k])
+        path = os.path.join(folder, f"ramp{index}.txt")
+        wave = waveform(path, plan["columns"])
+        time = wave["time"]
+        if time[-1] < stop:
+            raise BenchError(f"{path}: the run ends at {time[-1]:.4g} s, before {stop:.4g} s")
+        switch = start + ramp_of(RAMP_SLEWS_NS[k]) / 2
+        for name, sign in ((true, 1 if rising else -1), (complement, -1 if rising else 1)):
+            charge = -measure.step_charge(time, wave[f"iv{name.lower()}"], switch, start, stop)
+            charges[name].append(charge / (sign * moved))
+    return {name: sum(values) / len(values) for name, values in charges.items()}
 
 
 def collect_bias(cell, corner, folder, plan):

@@ -2,14 +2,35 @@
 # cells.py  characterised cells, their grids and arcs
 # ==============================================================================
 
-SLEWS_NS = (0.005, 0.010, 0.020, 0.040, 0.080)
 LOADS_PF = (0.002, 0.005, 0.010, 0.020, 0.050)
 
 THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_low": 0.2, "slew_high": 0.8}
 
-# The specify delays of the Verilog models come from this grid point, the one
-# nearest a DLYE_X1 output driving one DLYE_X1 input through row wiring.
-SPECIFY_POINT = (1, 2)
+# ---- driver stage ------------------------------------------------------------
+
+# Every ECL input is driven by an emitter follower, so each input pair is
+# driven by a DLYE_X1 whose own inputs are straight ramps. The capacitor on
+# both driver outputs, added to the cell's own input, sets the input slew of
+# each table row, and the row's index is the slew measured at the cell's input.
+# The driver's ramps are fast, so that its rising output at light load is as
+# fast as that of a DLYE_X1 in a line; slower ramps make it slower than any
+# line and no longer rising with the driver's load.
+DRIVER = "DLYE_X1"
+DRIVER_SLEW_NS = 0.005
+DRIVER_LOADS_PF = (0.0, 0.015, 0.035, 0.080, 0.160)
+
+# Largest spread of one row's input slews across the loads, as a share of
+# the row's mean, which becomes the row's index.
+SLEW_SPREAD = 0.03
+
+# The specify delays of the Verilog models come from this grid point, the
+# one nearest a DLYE_X1 that drives one DLYE_X1 input through row wiring and
+# is driven the same way.
+SPECIFY_POINT = (0, 2)
+
+# Pin capacitance is the charge over swing of straight ramps on the cell's
+# own inputs, as signoff's arcs check measures it, at the smallest load.
+RAMP_SLEWS_NS = (0.005, 0.020, 0.080)
 
 START_NS = 0.1
 SETTLE_NS = 2.0
@@ -23,6 +44,8 @@ CONTROL_HOLD_NS = 20.0
 
 # ---- cells -------------------------------------------------------------------
 
+# max_capacitance_pf is the largest load at which both signoff's arcs check
+# and the line row hold.
 CELLS = {
     "DLYE_X1": {
         "kind":     "pair",
@@ -31,6 +54,7 @@ CELLS = {
         "arcs":     [("A", "Y"), ("AN", "YN")],
         "function": {"Y": "A", "YN": "AN"},
         "bias":     ["VBN", "VBP"],
+        "max_capacitance_pf": 0.050,
     },
     "ITAIL_PD": {
         "kind":     "bias",

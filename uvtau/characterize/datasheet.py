@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 from uvtau.characterize import config, liberty
-from uvtau.characterize.cells import SPECIFY_POINT, SLEWS_NS, LOADS_PF
+from uvtau.characterize.cells import DRIVER, LOADS_PF, SPECIFY_POINT
 
 GENERATOR = "python -m uvtau.characterize.datasheet"
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
@@ -119,7 +119,7 @@ def dlye_x1(context):
     libraries, run, corners = context["libraries"], context["run"], context["corners"]
     cell = "DLYE_X1"
     i, j = SPECIFY_POINT
-    slew, load = SLEWS_NS[i], LOADS_PF[j]
+    load = LOADS_PF[j]
     settings = config.cell_settings(context["config"], cell)
     levels = settings["levels"]
     lines = rule(cell, "datasheet of the ECL delay stage")
@@ -152,17 +152,19 @@ def dlye_x1(context):
     lines += table(["figure"] + corners, rows) + [""]
 
     lines += ["## 3 Delay and slew", "",
-              f"Delay and output slew of A to Y are given at an input slew of {slew * 1e3:g} ps and a load "
-              f"of {load * 1e3:g} fF, the table point nearest one DLYE_X1 driving another through row "
-              "wiring. Delays are taken at 50 % of the input levels and of the output's own swing, "
-              "slews from 20 % to 80 %. AN to YN agrees within 0.1 ps.", ""]
+              f"The inputs are driven by a {DRIVER} stage, as in a line, so each edge has its own input "
+              f"slew. Delay and output slew of A to Y are given on table row {i + 1}, where the driver "
+              f"carries this cell's input alone, and at a load of {load * 1e3:g} fF, the point nearest "
+              "one DLYE_X1 driving another through row wiring. Each net is judged on its own settled "
+              "swing, delays at 50 % and slews from 20 % to 80 %.", ""]
     rows = []
     for corner in corners:
-        found = liberty.cell_delay(libraries[corner], cell, "Y", "A", slew, load)
-        rows.append([corner, ps(found["cell_rise"]), ps(found["cell_fall"]),
+        found = liberty.row_point(libraries[corner], cell, "Y", "A", i, load)
+        rows.append([corner, ps(found["rise_slew"]), ps(found["fall_slew"]),
+                     ps(found["cell_rise"]), ps(found["cell_fall"]),
                      ps(found["rise_transition"]), ps(found["fall_transition"])])
-    lines += table(["corner", "rise delay (ps)", "fall delay (ps)", "rise slew (ps)", "fall slew (ps)"],
-                   rows) + [""]
+    lines += table(["corner", "input slew rising (ps)", "input slew falling (ps)", "rise delay (ps)",
+                    "fall delay (ps)", "rise slew (ps)", "fall slew (ps)"], rows) + [""]
 
     lines += ["## 4 Against the kit's delay gate", "",
               f"The kit's {KIT_CELL} is listed beside it at its own corners (1.20 V, 25 C and 1.08 V, "
@@ -175,8 +177,8 @@ def dlye_x1(context):
         ours = libraries[corner]
         kit = context["kit"][corner]
         static = float(ours.one("cell", cell).value("cell_leakage_power")) * 1e-9
-        energy = liberty.switching_energy(ours, cell, "Y", "A", slew, load) * 1e-12
-        delay = liberty.cell_delay(ours, cell, "Y", "A", slew, load)
+        delay = liberty.row_point(ours, cell, "Y", "A", i, load)
+        energy = delay["energy"] * 1e-12
         rows.append([corner, cell, f"{context['area'][cell]:.1f}",
                      f"{ps(delay['cell_rise'])} / {ps(delay['cell_fall'])}",
                      f"{(static + energy * TOGGLE_HZ) * 1e3:.2f}"])

@@ -5,7 +5,7 @@
 import os
 import re
 
-from uvtau.characterize.cells import CELLS, LOADS_PF, SLEWS_NS, THRESHOLDS
+from uvtau.characterize.cells import CELLS, DRIVER, LOADS_PF, THRESHOLDS
 
 
 class LibertyError(RuntimeError):
@@ -46,10 +46,13 @@ def numbers(values, scale):
     return ", ".join(f"{v * scale:.5f}" for v in values)
 
 
-def table(name, template, rows, scale, indent):
+def table(name, template, rows, scale, indent, index_1=None):
     pad = " " * indent
     body = f",\\\n{pad}  ".join(f'"{numbers(row, scale)}"' for row in rows)
-    return [f"{pad}{name} ({template}) {{", f"{pad}  values ({body});", f"{pad}}}"]
+    lines = [f"{pad}{name} ({template}) {{"]
+    if index_1 is not None:
+        lines.append(f'{pad}  index_1 ("{numbers(index_1, 1e9)}");')
+    return lines + [f"{pad}  values ({body});", f"{pad}}}"]
 
 
 def leakage_lines(result, when):
@@ -92,11 +95,11 @@ def cell_text(root, cell, result):
     for name in spec.get("outputs", []):
         lines += [f"    pin ({name}) {{", "      direction : output;", "    }"]
     for source, output in spec.get("arcs", []):
-        tables = result["tables"]
+        tables, index = result["tables"], result["index"]
         arc = (source, output)
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "{spec["function"][output]}";',
-                  f"      max_capacitance : {LOADS_PF[-1]:.4f};",
+                  f"      max_capacitance : {spec['max_capacitance_pf']:.4f};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   "      timing () {", f'        related_pin : "{source}";',
                   "        timing_sense : positive_unate;"]
@@ -104,23 +107,28 @@ def cell_text(root, cell, result):
                                    ("rise_transition", "slew", "rise"),
                                    ("cell_fall", "delay", "fall"),
                                    ("fall_transition", "slew", "fall")):
-            lines += table(group, "delay_5x5", tables[(arc, kind, sense)], 1e9, 8)
+            lines += table(group, "delay_5x5", tables[(arc, kind, sense)], 1e9, 8,
+                           index[(arc, sense)])
         lines += ["      }", "      internal_power () {", f'        related_pin : "{source}";']
         for group, sense in (("rise_power", "rise"), ("fall_power", "fall")):
-            lines += table(group, "energy_5x5", tables[(arc, "energy", sense)], 1e12, 8)
+            lines += table(group, "energy_5x5", tables[(arc, "energy", sense)], 1e12, 8,
+                           index[(arc, sense)])
         lines += ["      }", "    }"]
     lines.append("  }")
     return lines
 
 
 def text(root, corner, cells):
+    # The templates give no index_1, so that a reader which ignores a table's
+    # own index fails instead of reading another edge's slews.
     name = file_name(corner)[:-4]
     vdd = float(corner["vdd"])
-    index_1 = ", ".join(f"{s:g}" for s in SLEWS_NS)
     index_2 = ", ".join(f"{c:g}" for c in LOADS_PF)
     pct = {k: f"{v * 100:g}" for k, v in THRESHOLDS.items()}
     lines = [f"/* {name}.lib  uvtau cells at {corner['name']}, {vdd:g} V, {corner['temp']:g} C",
-             f"   Written by {GENERATOR} from ngspice runs on the klayout-pex netlists. */",
+             f"   Written by {GENERATOR} from ngspice runs on the klayout-pex netlists.",
+             f"   ECL inputs are driven by a {DRIVER} stage, and each table's index_1 is the",
+             "   input slew measured at the pin for that edge. */",
              "", f"library ({name}) {{",
              "  delay_model : table_lookup;",
              "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";",
@@ -145,11 +153,11 @@ def text(root, corner, cells):
              "  lu_table_template (delay_5x5) {",
              "    variable_1 : input_net_transition;",
              "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }",
+             f'    index_2 ("{index_2}");', "  }",
              "  power_lut_template (energy_5x5) {",
              "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{index_1}");', f'    index_2 ("{index_2}");', "  }"]
+             f'    index_2 ("{index_2}");', "  }"]
     for cell in sorted(cells):
         lines += cell_text(root, cell, cells[cell])
     lines.append("}")
@@ -268,31 +276,49 @@ def read(path):
         return parse(handle.read())
 
 
-def lookup(group):
-    """Index and value lists of one table group."""
-    def floats(items):
-        try:
-            return [[float(v) for v in item.split(",")] for item in items]
-        except ValueError:
-            raise LibertyError(f"{group.kind}: a value is no number") from None
+def floats(group, items):
+    try:
+        return [[float(v) for v in item.split(",")] for item in items]
+    except ValueError:
+        raise LibertyError(f"{group.kind}: a value is no number") from None
 
-    rows = floats(group.value("values"))
-    return rows
+
+def lookup(group):
+    """Value rows of one table group."""
+    return floats(group, group.value("values"))
+
+
+def indices(library, group, template_kind):
+    """index_1 and index_2 of a table, its own where given, else its template's."""
+    template = library.one(template_kind, group.name)
+    found = []
+    for key in ("index_1", "index_2"):
+        source = group if key in group.attributes else template
+        items = source.value(key)
+        if len(items) != 1:
+            raise LibertyError(f"{group.kind} ({group.name}): {key} holds {len(items)} lists")
+        found.append(floats(group, items)[0])
+    return found
+
+
+def fitted(library, group, template_kind, label):
+    """Indices and rows of one table, checked against each other."""
+    index_1, index_2 = indices(library, group, template_kind)
+    rows = lookup(group)
+    if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
+        raise LibertyError(f"{label}: table does not fit its template")
+    if any(b <= a for index in (index_1, index_2) for a, b in zip(index, index[1:])):
+        raise LibertyError(f"{label}: an index does not increase")
+    return index_1, index_2, rows
 
 
 def arc_table(library, cell, output, related, group_kind):
-    """The 5 x 5 table of one arc, with the template's indices."""
+    """The table of one arc with its own indices."""
     pin = library.one("cell", cell).one("pin", output)
     for timing in pin.find("timing"):
         if timing.value("related_pin") == related:
-            found = timing.one(group_kind)
-            template = library.one("lu_table_template", found.name)
-            index_1 = [float(v) for v in template.value("index_1")[0].split(",")]
-            index_2 = [float(v) for v in template.value("index_2")[0].split(",")]
-            rows = lookup(found)
-            if len(rows) != len(index_1) or any(len(r) != len(index_2) for r in rows):
-                raise LibertyError(f"{cell} {output} {group_kind}: table does not fit its template")
-            return index_1, index_2, rows
+            return fitted(library, timing.one(group_kind), "lu_table_template",
+                          f"{cell} {output} {group_kind}")
     raise LibertyError(f"{cell} {output}: no timing from {related}")
 
 
@@ -320,19 +346,47 @@ def switching_energy(library, cell, output, related, slew, load):
             continue
         total = 0.0
         for kind in ("rise_power", "fall_power"):
-            table = group.one(kind)
-            template = library.one("power_lut_template", table.name)
-            index_1 = [float(v) for v in template.value("index_1")[0].split(",")]
-            index_2 = [float(v) for v in template.value("index_2")[0].split(",")]
-            total += interpolate(index_1, index_2, lookup(table), slew, load)
+            index_1, index_2, rows = fitted(library, group.one(kind), "power_lut_template",
+                                            f"{cell} {output} {kind}")
+            total += interpolate(index_1, index_2, rows, slew, load)
         return total
     raise LibertyError(f"{cell} {output}: no internal power from {related}")
 
 
+def table_value(library, cell, output, related, kind, slew, load):
+    """One timing table of an arc at one slew and load."""
+    return interpolate(*arc_table(library, cell, output, related, kind), slew, load)
+
+
 def cell_delay(library, cell, output, related, slew, load):
-    """Rise and fall delay and slew of one arc at one slew and load."""
+    """Rise and fall delay and slew of one arc at one slew and load.
+
+    Every table is read at the same slew, which suits a library whose tables
+    share one index.
+    """
+    return {kind: table_value(library, cell, output, related, kind, slew, load)
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def row_point(library, cell, output, related, row, load):
+    """Delays, slews and energy of one arc on one table row at one load.
+
+    Each table is read at its own index_1 of that row, the input slew of its
+    own edge, and the energy is rise plus fall.
+    """
     found = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+    for kind, sense in (("cell_rise", "rise"), ("rise_transition", "rise"),
+                        ("cell_fall", "fall"), ("fall_transition", "fall")):
         index_1, index_2, rows = arc_table(library, cell, output, related, kind)
-        found[kind] = interpolate(index_1, index_2, rows, slew, load)
+        found[kind] = interpolate(index_1, index_2, rows, index_1[row], load)
+        found[f"{sense}_slew"] = index_1[row]
+    pin = library.one("cell", cell).one("pin", output)
+    groups = [g for g in pin.find("internal_power") if g.value("related_pin") == related]
+    if len(groups) != 1:
+        raise LibertyError(f"{cell} {output}: {len(groups)} internal power groups from {related}")
+    found["energy"] = 0.0
+    for kind in ("rise_power", "fall_power"):
+        index_1, index_2, rows = fitted(library, groups[0].one(kind), "power_lut_template",
+                                        f"{cell} {output} {kind}")
+        found["energy"] += interpolate(index_1, index_2, rows, index_1[row], load)
     return found

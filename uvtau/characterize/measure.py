@@ -52,29 +52,38 @@ def settled(time, value, at):
     return float(numpy.interp(at, time, value))
 
 
-def edge(time, signal, output, input_levels, start, stop, thresholds):
-    """Delay and slew of one output edge against an input edge.
-
-    The input threshold lies between its stated levels, the output's between
-    its values before the edge and at the end of the run.
-    """
-    low, high = input_levels
-    before_in = settled(time, signal, start)
-    in_rising = before_in < (low + high) / 2
-    level_in = low + thresholds["input"] * (high - low)
-    t_in = crossing(time, signal, level_in, in_rising, start)
-
-    before = settled(time, output, start)
-    after = settled(time, output, stop)
+def own_edge(time, value, start, stop, thresholds, middle="output"):
+    """Sense, delay crossing and slew of a net, each on its own settled swing."""
+    before = settled(time, value, start)
+    after = settled(time, value, stop)
     swing = after - before
     if abs(swing) < 1e-3:
-        raise MeasureError(f"the output moved by {swing * 1e3:.3g} mV only")
+        raise MeasureError(f"the net moved by {swing * 1e3:.3g} mV only")
     rising = swing > 0
-    t_out = crossing(time, output, before + thresholds["output"] * swing, rising, start)
-    t_low = crossing(time, output, before + thresholds["slew_low"] * swing, rising, start)
-    t_high = crossing(time, output, before + thresholds["slew_high"] * swing, rising, t_low)
-    return {"rising": rising, "delay": t_out - t_in, "slew": t_high - t_low,
-            "t_input": t_in, "swing": abs(swing)}
+    at = crossing(time, value, before + thresholds[middle] * swing, rising, start)
+    low = crossing(time, value, before + thresholds["slew_low"] * swing, rising, start)
+    high = crossing(time, value, before + thresholds["slew_high"] * swing, rising, low)
+    return {"rising": rising, "time": at, "slew": high - low, "swing": abs(swing)}
+
+
+def driven_edge(time, signal, output, start, stop, thresholds):
+    """Delay and slews of one output edge against an input that a driver stage moves.
+
+    Both nets are judged on their own settled swings, and the input's slew is
+    the one that the cell sees.
+    """
+    try:
+        source = own_edge(time, signal, start, stop, thresholds, "input")
+    except MeasureError as error:
+        raise MeasureError(f"input: {error}") from None
+    try:
+        result = own_edge(time, output, start, stop, thresholds)
+    except MeasureError as error:
+        raise MeasureError(f"output: {error}") from None
+    return {"rising": result["rising"], "input_rising": source["rising"],
+            "delay": result["time"] - source["time"], "slew": result["slew"],
+            "input_slew": source["slew"], "t_input": source["time"],
+            "swing": result["swing"], "input_swing": source["swing"]}
 
 
 def integral(time, value, start, stop):

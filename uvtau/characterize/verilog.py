@@ -17,16 +17,19 @@ def text(cell, library, lib_name):
             inputs.append(pin.name)
     i, j = SPECIFY_POINT
     paths = []
+    points = []
     for source, output in spec["arcs"]:
-        index_1, index_2, rise = liberty.arc_table(library, cell, output, source, "cell_rise")
-        _, _, fall = liberty.arc_table(library, cell, output, source, "cell_fall")
+        rise_slews, loads, rise = liberty.arc_table(library, cell, output, source, "cell_rise")
+        fall_slews, _, fall = liberty.arc_table(library, cell, output, source, "cell_fall")
         paths.append(f"    ({source} => {output}) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});")
+        points.append(f"//   {source} to {output}: input slew {rise_slews[i]:g} ns rising, "
+                      f"{fall_slews[i]:g} ns falling")
     rule = "// " + "=" * 78
     lines = [rule, f"// {cell}.v  {spec['about']}", rule,
              f"// Written by {liberty.GENERATOR} from {lib_name}.",
-             f"// Specify delays are the table entries at input slew {index_1[i]:g} ns "
-             f"and load {index_2[j]:g} pF.",
-             "", "`timescale 1ns/1ps", "",
+             f"// Specify delays are the table entries of row {i + 1} at load {loads[j]:g} pF:"]
+    lines += points
+    lines += ["", "`timescale 1ns/1ps", "",
              f"module {cell} ({', '.join(inputs + outputs)});",
              f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};", ""]
     for output in outputs:
