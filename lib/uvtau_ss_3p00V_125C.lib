@@ -43,32 +43,32 @@ library (uvtau_ss_3p00V_125C) {
   }
   cell (DLYE_X1) {
     area : 1016.0640;
-    cell_leakage_power : 8084383.425;
+    cell_leakage_power : 7940408.760;
     leakage_power () {
       when : "!A & AN";
-      value : 8084383.440;
+      value : 7940408.760;
     }
     leakage_power () {
       when : "A & !AN";
-      value : 8084383.410;
+      value : 7940408.760;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (A) {
       direction : input;
-      capacitance : 0.00815;
+      capacitance : 0.00811;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00815;
+      capacitance : 0.00811;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.41591;
+      capacitance : 0.47475;
     }
     pin (VBP) {
       direction : input;
@@ -76,139 +76,153 @@ library (uvtau_ss_3p00V_125C) {
     }
     pin (Y) {
       direction : output;
-      function : "A";
-      max_capacitance : 0.0500;
+      function : "A & !AN";
+      max_capacitance : 0.0200;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-          index_1 ("0.00901, 0.00950, 0.01049, 0.01303, 0.01787");
-          values ("0.00819, 0.00845, 0.00886, 0.00964, 0.01170",\
-          "0.00858, 0.00883, 0.00924, 0.01002, 0.01209",\
-          "0.00952, 0.00976, 0.01015, 0.01092, 0.01298",\
-          "0.01241, 0.01261, 0.01294, 0.01361, 0.01553",\
-          "0.01720, 0.01742, 0.01778, 0.01845, 0.02029");
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.00901, 0.00950, 0.01049, 0.01303, 0.01787");
-          values ("0.00923, 0.00930, 0.00950, 0.00994, 0.01156",\
-          "0.01061, 0.01066, 0.01079, 0.01113, 0.01256",\
-          "0.01266, 0.01266, 0.01271, 0.01291, 0.01400",\
-          "0.01680, 0.01676, 0.01673, 0.01672, 0.01716",\
-          "0.02184, 0.02177, 0.02168, 0.02152, 0.02151");
-        }
         cell_fall (delay_5x5) {
-          index_1 ("0.00863, 0.01303, 0.01853, 0.03054, 0.05193");
-          values ("0.00720, 0.00775, 0.00871, 0.01074, 0.01727",\
-          "0.00526, 0.00579, 0.00672, 0.00869, 0.01507",\
-          "0.00270, 0.00320, 0.00408, 0.00597, 0.01217",\
-          "-0.00297, -0.00251, -0.00170, 0.00003, 0.00590",\
-          "-0.01306, -0.01262, -0.01187, -0.01029, -0.00497");
+          index_1 ("0.00693, 0.00753, 0.00843, 0.00952, 0.01072");
+          values ("0.00673, 0.00717, 0.00796, 0.00976, 0.01623",\
+          "0.00647, 0.00689, 0.00769, 0.00948, 0.01595",\
+          "0.00614, 0.00658, 0.00737, 0.00914, 0.01560",\
+          "0.00579, 0.00621, 0.00700, 0.00877, 0.01519",\
+          "0.00539, 0.00581, 0.00659, 0.00834, 0.01474");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00863, 0.01303, 0.01853, 0.03054, 0.05193");
-          values ("0.00712, 0.00778, 0.00900, 0.01164, 0.02013",\
-          "0.00730, 0.00791, 0.00902, 0.01153, 0.01982",\
-          "0.00768, 0.00822, 0.00925, 0.01159, 0.01957",\
-          "0.00889, 0.00933, 0.01014, 0.01213, 0.01950",\
-          "0.01204, 0.01228, 0.01280, 0.01417, 0.02019");
+          index_1 ("0.00693, 0.00753, 0.00843, 0.00952, 0.01072");
+          values ("0.00756, 0.00766, 0.00811, 0.00992, 0.01839",\
+          "0.00753, 0.00764, 0.00809, 0.00989, 0.01838",\
+          "0.00754, 0.00763, 0.00809, 0.00988, 0.01837",\
+          "0.00757, 0.00767, 0.00811, 0.00988, 0.01835",\
+          "0.00764, 0.00773, 0.00817, 0.00991, 0.01833");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.00901, 0.00950, 0.01049, 0.01303, 0.01787");
-          values ("-0.01071, -0.01064, -0.01051, -0.01025, -0.00951",\
-          "-0.01048, -0.01041, -0.01029, -0.01004, -0.00929",\
-          "-0.01018, -0.01012, -0.01001, -0.00977, -0.00903",\
-          "-0.00957, -0.00953, -0.00945, -0.00926, -0.00857",\
-          "-0.00850, -0.00848, -0.00843, -0.00831, -0.00778");
-        }
         fall_power (energy_5x5) {
-          index_1 ("0.00863, 0.01303, 0.01853, 0.03054, 0.05193");
-          values ("-0.01059, -0.01052, -0.01039, -0.01013, -0.00939",\
-          "-0.01036, -0.01029, -0.01017, -0.00992, -0.00917",\
-          "-0.01005, -0.01000, -0.00989, -0.00965, -0.00891",\
-          "-0.00944, -0.00940, -0.00932, -0.00914, -0.00845",\
-          "-0.00838, -0.00835, -0.00831, -0.00819, -0.00766");
+          index_1 ("0.00693, 0.00753, 0.00843, 0.00952, 0.01072");
+          values ("-0.01070, -0.01069, -0.01065, -0.01051, -0.00977",\
+          "-0.01066, -0.01064, -0.01061, -0.01046, -0.00973",\
+          "-0.01061, -0.01059, -0.01055, -0.01041, -0.00968",\
+          "-0.01055, -0.01054, -0.01049, -0.01035, -0.00962",\
+          "-0.01049, -0.01047, -0.01043, -0.01028, -0.00956");
+        }
+      }
+      timing () {
+        related_pin : "AN";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.00686, 0.00746, 0.00838, 0.00948, 0.01069");
+          values ("0.00430, 0.00457, 0.00503, 0.00592, 0.00821",\
+          "0.00409, 0.00435, 0.00481, 0.00570, 0.00798",\
+          "0.00381, 0.00407, 0.00452, 0.00540, 0.00768",\
+          "0.00347, 0.00372, 0.00417, 0.00504, 0.00730",\
+          "0.00308, 0.00334, 0.00378, 0.00464, 0.00690");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.00686, 0.00746, 0.00838, 0.00948, 0.01069");
+          values ("0.00956, 0.00943, 0.00927, 0.00931, 0.01066",\
+          "0.00979, 0.00966, 0.00949, 0.00952, 0.01082",\
+          "0.01007, 0.00994, 0.00979, 0.00977, 0.01104",\
+          "0.01040, 0.01027, 0.01010, 0.01008, 0.01127",\
+          "0.01072, 0.01059, 0.01042, 0.01039, 0.01152");
+        }
+      }
+      internal_power () {
+        related_pin : "AN";
+        rise_power (energy_5x5) {
+          index_1 ("0.00686, 0.00746, 0.00838, 0.00948, 0.01069");
+          values ("-0.01081, -0.01080, -0.01076, -0.01061, -0.00987",\
+          "-0.01077, -0.01075, -0.01071, -0.01057, -0.00983",\
+          "-0.01072, -0.01070, -0.01066, -0.01051, -0.00978",\
+          "-0.01066, -0.01064, -0.01060, -0.01045, -0.00973",\
+          "-0.01060, -0.01058, -0.01053, -0.01039, -0.00966");
         }
       }
     }
     pin (YN) {
       direction : output;
-      function : "AN";
-      max_capacitance : 0.0500;
+      function : "AN & !A";
+      max_capacitance : 0.0200;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
         related_pin : "AN";
         timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-          index_1 ("0.00896, 0.00946, 0.01046, 0.01299, 0.01784");
-          values ("0.00820, 0.00846, 0.00887, 0.00965, 0.01171",\
-          "0.00858, 0.00884, 0.00925, 0.01003, 0.01209",\
-          "0.00951, 0.00975, 0.01015, 0.01091, 0.01297",\
-          "0.01239, 0.01259, 0.01292, 0.01359, 0.01552",\
-          "0.01718, 0.01740, 0.01775, 0.01842, 0.02026");
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.00896, 0.00946, 0.01046, 0.01299, 0.01784");
-          values ("0.00919, 0.00926, 0.00946, 0.00991, 0.01153",\
-          "0.01057, 0.01062, 0.01075, 0.01109, 0.01252",\
-          "0.01261, 0.01261, 0.01266, 0.01286, 0.01395",\
-          "0.01675, 0.01672, 0.01668, 0.01667, 0.01712",\
-          "0.02182, 0.02175, 0.02165, 0.02149, 0.02148");
-        }
         cell_fall (delay_5x5) {
-          index_1 ("0.00861, 0.01302, 0.01854, 0.03055, 0.05194");
-          values ("0.00721, 0.00776, 0.00871, 0.01074, 0.01728",\
-          "0.00527, 0.00580, 0.00673, 0.00870, 0.01508",\
-          "0.00271, 0.00321, 0.00409, 0.00598, 0.01218",\
-          "-0.00296, -0.00250, -0.00169, 0.00004, 0.00591",\
-          "-0.01305, -0.01261, -0.01186, -0.01028, -0.00496");
+          index_1 ("0.00686, 0.00746, 0.00838, 0.00948, 0.01069");
+          values ("0.00672, 0.00716, 0.00795, 0.00975, 0.01622",\
+          "0.00647, 0.00689, 0.00769, 0.00948, 0.01595",\
+          "0.00614, 0.00658, 0.00737, 0.00914, 0.01560",\
+          "0.00580, 0.00622, 0.00700, 0.00877, 0.01520",\
+          "0.00539, 0.00582, 0.00659, 0.00835, 0.01475");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00861, 0.01302, 0.01854, 0.03055, 0.05194");
-          values ("0.00711, 0.00777, 0.00899, 0.01164, 0.02014",\
-          "0.00728, 0.00789, 0.00901, 0.01152, 0.01983",\
-          "0.00767, 0.00821, 0.00923, 0.01159, 0.01957",\
-          "0.00888, 0.00931, 0.01013, 0.01212, 0.01950",\
-          "0.01202, 0.01226, 0.01278, 0.01414, 0.02018");
+          index_1 ("0.00686, 0.00746, 0.00838, 0.00948, 0.01069");
+          values ("0.00750, 0.00761, 0.00807, 0.00988, 0.01838",\
+          "0.00747, 0.00759, 0.00805, 0.00986, 0.01837",\
+          "0.00748, 0.00758, 0.00804, 0.00985, 0.01836",\
+          "0.00752, 0.00762, 0.00806, 0.00985, 0.01834",\
+          "0.00759, 0.00768, 0.00813, 0.00988, 0.01832");
         }
       }
       internal_power () {
         related_pin : "AN";
-        rise_power (energy_5x5) {
-          index_1 ("0.00896, 0.00946, 0.01046, 0.01299, 0.01784");
-          values ("-0.01059, -0.01052, -0.01039, -0.01013, -0.00939",\
-          "-0.01036, -0.01029, -0.01017, -0.00992, -0.00917",\
-          "-0.01005, -0.01000, -0.00989, -0.00965, -0.00891",\
-          "-0.00944, -0.00940, -0.00932, -0.00914, -0.00845",\
-          "-0.00838, -0.00835, -0.00831, -0.00819, -0.00766");
-        }
         fall_power (energy_5x5) {
-          index_1 ("0.00861, 0.01302, 0.01854, 0.03055, 0.05194");
-          values ("-0.01071, -0.01064, -0.01051, -0.01025, -0.00951",\
-          "-0.01048, -0.01041, -0.01029, -0.01004, -0.00929",\
-          "-0.01018, -0.01012, -0.01001, -0.00977, -0.00903",\
-          "-0.00957, -0.00953, -0.00945, -0.00926, -0.00857",\
-          "-0.00850, -0.00848, -0.00843, -0.00831, -0.00778");
+          index_1 ("0.00686, 0.00746, 0.00838, 0.00948, 0.01069");
+          values ("-0.01081, -0.01080, -0.01076, -0.01061, -0.00987",\
+          "-0.01077, -0.01075, -0.01071, -0.01057, -0.00983",\
+          "-0.01072, -0.01070, -0.01066, -0.01051, -0.00978",\
+          "-0.01066, -0.01064, -0.01060, -0.01045, -0.00973",\
+          "-0.01060, -0.01058, -0.01053, -0.01039, -0.00966");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.00693, 0.00753, 0.00843, 0.00952, 0.01072");
+          values ("0.00426, 0.00453, 0.00499, 0.00588, 0.00817",\
+          "0.00404, 0.00431, 0.00477, 0.00566, 0.00794",\
+          "0.00376, 0.00403, 0.00447, 0.00535, 0.00763",\
+          "0.00342, 0.00367, 0.00412, 0.00499, 0.00726",\
+          "0.00303, 0.00329, 0.00373, 0.00459, 0.00685");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.00693, 0.00753, 0.00843, 0.00952, 0.01072");
+          values ("0.00952, 0.00939, 0.00922, 0.00927, 0.01063",\
+          "0.00974, 0.00961, 0.00944, 0.00947, 0.01079",\
+          "0.01003, 0.00988, 0.00974, 0.00972, 0.01100",\
+          "0.01035, 0.01022, 0.01005, 0.01004, 0.01123",\
+          "0.01066, 0.01054, 0.01037, 0.01034, 0.01148");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.00693, 0.00753, 0.00843, 0.00952, 0.01072");
+          values ("-0.01070, -0.01069, -0.01065, -0.01051, -0.00977",\
+          "-0.01066, -0.01064, -0.01061, -0.01046, -0.00973",\
+          "-0.01061, -0.01059, -0.01055, -0.01041, -0.00968",\
+          "-0.01055, -0.01054, -0.01049, -0.01035, -0.00962",\
+          "-0.01049, -0.01047, -0.01043, -0.01028, -0.00956");
         }
       }
     }
   }
   cell (ITAIL_PD) {
     area : 546.1344;
-    cell_leakage_power : 0.388;
+    cell_leakage_power : 0.973;
     leakage_power () {
       when : "!PD";
-      value : 0.425;
+      value : 1.010;
     }
     leakage_power () {
       when : "PD";
-      value : 0.352;
+      value : 0.937;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }

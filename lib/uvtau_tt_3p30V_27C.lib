@@ -43,32 +43,32 @@ library (uvtau_tt_3p30V_27C) {
   }
   cell (DLYE_X1) {
     area : 1016.0640;
-    cell_leakage_power : 10222196.721;
+    cell_leakage_power : 10038844.167;
     leakage_power () {
       when : "!A & AN";
-      value : 10222196.721;
+      value : 10038844.167;
     }
     leakage_power () {
       when : "A & !AN";
-      value : 10222196.721;
+      value : 10038844.167;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (A) {
       direction : input;
-      capacitance : 0.00733;
+      capacitance : 0.00730;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00733;
+      capacitance : 0.00730;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.43308;
+      capacitance : 0.50618;
     }
     pin (VBP) {
       direction : input;
@@ -76,139 +76,153 @@ library (uvtau_tt_3p30V_27C) {
     }
     pin (Y) {
       direction : output;
-      function : "A";
-      max_capacitance : 0.0500;
+      function : "A & !AN";
+      max_capacitance : 0.0200;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-          index_1 ("0.00750, 0.00777, 0.00845, 0.01027, 0.01369");
-          values ("0.00687, 0.00707, 0.00739, 0.00800, 0.00961",\
-          "0.00718, 0.00737, 0.00769, 0.00829, 0.00989",\
-          "0.00800, 0.00817, 0.00847, 0.00904, 0.01061",\
-          "0.01048, 0.01063, 0.01087, 0.01133, 0.01273",\
-          "0.01441, 0.01457, 0.01484, 0.01533, 0.01666");
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.00750, 0.00777, 0.00845, 0.01027, 0.01369");
-          values ("0.00730, 0.00737, 0.00748, 0.00781, 0.00903",\
-          "0.00835, 0.00837, 0.00845, 0.00868, 0.00971",\
-          "0.01004, 0.01003, 0.01003, 0.01014, 0.01085",\
-          "0.01330, 0.01328, 0.01323, 0.01316, 0.01331",\
-          "0.01680, 0.01674, 0.01660, 0.01636, 0.01606");
-        }
         cell_fall (delay_5x5) {
-          index_1 ("0.00736, 0.01128, 0.01608, 0.02664, 0.04546");
-          values ("0.00531, 0.00584, 0.00676, 0.00870, 0.01482",\
-          "0.00321, 0.00372, 0.00461, 0.00649, 0.01244",\
-          "0.00058, 0.00105, 0.00189, 0.00370, 0.00951",\
-          "-0.00509, -0.00466, -0.00391, -0.00224, 0.00336",\
-          "-0.01501, -0.01464, -0.01398, -0.01249, -0.00729");
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00504, 0.00538, 0.00605, 0.00770, 0.01392",\
+          "0.00486, 0.00519, 0.00587, 0.00750, 0.01373",\
+          "0.00458, 0.00492, 0.00558, 0.00720, 0.01342",\
+          "0.00421, 0.00455, 0.00520, 0.00681, 0.01302",\
+          "0.00377, 0.00412, 0.00475, 0.00635, 0.01253");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00736, 0.01128, 0.01608, 0.02664, 0.04546");
-          values ("0.00591, 0.00658, 0.00776, 0.01027, 0.01779",\
-          "0.00598, 0.00660, 0.00772, 0.01010, 0.01755",\
-          "0.00616, 0.00673, 0.00779, 0.01008, 0.01731",\
-          "0.00679, 0.00724, 0.00812, 0.01021, 0.01717",\
-          "0.00862, 0.00889, 0.00942, 0.01092, 0.01721");
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00582, 0.00588, 0.00626, 0.00803, 0.01623",\
+          "0.00575, 0.00583, 0.00621, 0.00802, 0.01623",\
+          "0.00572, 0.00579, 0.00617, 0.00799, 0.01622",\
+          "0.00575, 0.00580, 0.00620, 0.00798, 0.01621",\
+          "0.00581, 0.00587, 0.00625, 0.00799, 0.01619");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          index_1 ("0.00750, 0.00777, 0.00845, 0.01027, 0.01369");
-          values ("-0.01821, -0.01812, -0.01795, -0.01762, -0.01668",\
-          "-0.01789, -0.01780, -0.01763, -0.01730, -0.01635",\
-          "-0.01751, -0.01742, -0.01727, -0.01694, -0.01598",\
-          "-0.01672, -0.01666, -0.01653, -0.01624, -0.01528",\
-          "-0.01539, -0.01536, -0.01529, -0.01510, -0.01429");
-        }
         fall_power (energy_5x5) {
-          index_1 ("0.00736, 0.01128, 0.01608, 0.02664, 0.04546");
-          values ("-0.01808, -0.01798, -0.01782, -0.01749, -0.01655",\
-          "-0.01775, -0.01766, -0.01750, -0.01716, -0.01621",\
-          "-0.01737, -0.01728, -0.01713, -0.01680, -0.01584",\
-          "-0.01658, -0.01652, -0.01640, -0.01610, -0.01515",\
-          "-0.01525, -0.01522, -0.01515, -0.01496, -0.01415");
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("-0.01739, -0.01738, -0.01736, -0.01718, -0.01621",\
+          "-0.01734, -0.01733, -0.01730, -0.01712, -0.01616",\
+          "-0.01727, -0.01726, -0.01723, -0.01705, -0.01608",\
+          "-0.01719, -0.01718, -0.01715, -0.01697, -0.01600",\
+          "-0.01711, -0.01709, -0.01705, -0.01687, -0.01590");
+        }
+      }
+      timing () {
+        related_pin : "AN";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00311, 0.00332, 0.00367, 0.00436, 0.00614",\
+          "0.00295, 0.00316, 0.00351, 0.00420, 0.00596",\
+          "0.00268, 0.00289, 0.00324, 0.00391, 0.00568",\
+          "0.00231, 0.00251, 0.00285, 0.00352, 0.00528",\
+          "0.00189, 0.00209, 0.00242, 0.00308, 0.00482");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00755, 0.00743, 0.00728, 0.00728, 0.00825",\
+          "0.00775, 0.00763, 0.00747, 0.00744, 0.00835",\
+          "0.00799, 0.00787, 0.00771, 0.00766, 0.00854",\
+          "0.00823, 0.00811, 0.00794, 0.00787, 0.00873",\
+          "0.00845, 0.00833, 0.00817, 0.00808, 0.00891");
+        }
+      }
+      internal_power () {
+        related_pin : "AN";
+        rise_power (energy_5x5) {
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("-0.01751, -0.01750, -0.01748, -0.01730, -0.01633",\
+          "-0.01746, -0.01745, -0.01743, -0.01724, -0.01628",\
+          "-0.01739, -0.01738, -0.01735, -0.01717, -0.01620",\
+          "-0.01732, -0.01731, -0.01727, -0.01709, -0.01612",\
+          "-0.01723, -0.01721, -0.01717, -0.01699, -0.01602");
         }
       }
     }
     pin (YN) {
       direction : output;
-      function : "AN";
-      max_capacitance : 0.0500;
+      function : "AN & !A";
+      max_capacitance : 0.0200;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
         related_pin : "AN";
         timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-          index_1 ("0.00746, 0.00773, 0.00841, 0.01024, 0.01366");
-          values ("0.00688, 0.00708, 0.00740, 0.00801, 0.00962",\
-          "0.00718, 0.00738, 0.00769, 0.00829, 0.00989",\
-          "0.00799, 0.00817, 0.00846, 0.00903, 0.01060",\
-          "0.01046, 0.01060, 0.01084, 0.01132, 0.01272",\
-          "0.01438, 0.01455, 0.01481, 0.01531, 0.01664");
-        }
-        rise_transition (delay_5x5) {
-          index_1 ("0.00746, 0.00773, 0.00841, 0.01024, 0.01366");
-          values ("0.00726, 0.00733, 0.00745, 0.00778, 0.00900",\
-          "0.00832, 0.00832, 0.00841, 0.00864, 0.00968",\
-          "0.00999, 0.00998, 0.00999, 0.01010, 0.01081",\
-          "0.01325, 0.01323, 0.01318, 0.01311, 0.01327",\
-          "0.01679, 0.01672, 0.01659, 0.01634, 0.01604");
-        }
         cell_fall (delay_5x5) {
-          index_1 ("0.00736, 0.01129, 0.01609, 0.02665, 0.04547");
-          values ("0.00532, 0.00585, 0.00677, 0.00871, 0.01484",\
-          "0.00323, 0.00373, 0.00462, 0.00650, 0.01245",\
-          "0.00059, 0.00106, 0.00190, 0.00372, 0.00953",\
-          "-0.00507, -0.00465, -0.00390, -0.00223, 0.00337",\
-          "-0.01500, -0.01463, -0.01396, -0.01248, -0.00728");
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00502, 0.00538, 0.00605, 0.00769, 0.01391",\
+          "0.00485, 0.00519, 0.00586, 0.00750, 0.01372",\
+          "0.00458, 0.00492, 0.00559, 0.00721, 0.01343",\
+          "0.00421, 0.00455, 0.00520, 0.00681, 0.01302",\
+          "0.00377, 0.00412, 0.00476, 0.00636, 0.01254");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00736, 0.01129, 0.01609, 0.02665, 0.04547");
-          values ("0.00590, 0.00657, 0.00776, 0.01027, 0.01780",\
-          "0.00597, 0.00660, 0.00771, 0.01010, 0.01755",\
-          "0.00615, 0.00672, 0.00779, 0.01008, 0.01732",\
-          "0.00678, 0.00723, 0.00811, 0.01020, 0.01718",\
-          "0.00860, 0.00886, 0.00940, 0.01091, 0.01721");
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00577, 0.00583, 0.00622, 0.00802, 0.01623",\
+          "0.00570, 0.00578, 0.00616, 0.00800, 0.01623",\
+          "0.00566, 0.00574, 0.00614, 0.00797, 0.01622",\
+          "0.00571, 0.00576, 0.00616, 0.00796, 0.01621",\
+          "0.00576, 0.00583, 0.00621, 0.00796, 0.01619");
         }
       }
       internal_power () {
         related_pin : "AN";
-        rise_power (energy_5x5) {
-          index_1 ("0.00746, 0.00773, 0.00841, 0.01024, 0.01366");
-          values ("-0.01808, -0.01798, -0.01782, -0.01749, -0.01655",\
-          "-0.01775, -0.01766, -0.01750, -0.01716, -0.01621",\
-          "-0.01737, -0.01728, -0.01713, -0.01680, -0.01584",\
-          "-0.01658, -0.01652, -0.01640, -0.01610, -0.01515",\
-          "-0.01525, -0.01522, -0.01515, -0.01496, -0.01415");
-        }
         fall_power (energy_5x5) {
-          index_1 ("0.00736, 0.01129, 0.01609, 0.02665, 0.04547");
-          values ("-0.01821, -0.01812, -0.01795, -0.01762, -0.01668",\
-          "-0.01789, -0.01780, -0.01763, -0.01730, -0.01635",\
-          "-0.01751, -0.01742, -0.01727, -0.01694, -0.01598",\
-          "-0.01672, -0.01666, -0.01653, -0.01624, -0.01528",\
-          "-0.01539, -0.01536, -0.01529, -0.01510, -0.01429");
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("-0.01751, -0.01750, -0.01748, -0.01730, -0.01633",\
+          "-0.01746, -0.01745, -0.01743, -0.01724, -0.01628",\
+          "-0.01739, -0.01738, -0.01735, -0.01717, -0.01620",\
+          "-0.01732, -0.01731, -0.01727, -0.01709, -0.01612",\
+          "-0.01723, -0.01721, -0.01717, -0.01699, -0.01602");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00308, 0.00329, 0.00364, 0.00433, 0.00611",\
+          "0.00292, 0.00312, 0.00348, 0.00416, 0.00593",\
+          "0.00264, 0.00285, 0.00320, 0.00387, 0.00564",\
+          "0.00227, 0.00247, 0.00281, 0.00348, 0.00524",\
+          "0.00185, 0.00204, 0.00238, 0.00303, 0.00478");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00750, 0.00739, 0.00724, 0.00723, 0.00821",\
+          "0.00770, 0.00758, 0.00742, 0.00740, 0.00832",\
+          "0.00795, 0.00782, 0.00766, 0.00761, 0.00850",\
+          "0.00818, 0.00806, 0.00789, 0.00782, 0.00869",\
+          "0.00840, 0.00827, 0.00812, 0.00803, 0.00887");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("-0.01739, -0.01738, -0.01736, -0.01718, -0.01621",\
+          "-0.01734, -0.01733, -0.01730, -0.01712, -0.01616",\
+          "-0.01727, -0.01726, -0.01723, -0.01705, -0.01608",\
+          "-0.01719, -0.01718, -0.01715, -0.01697, -0.01600",\
+          "-0.01711, -0.01709, -0.01705, -0.01687, -0.01590");
         }
       }
     }
   }
   cell (ITAIL_PD) {
     area : 546.1344;
-    cell_leakage_power : 0.006;
+    cell_leakage_power : 0.714;
     leakage_power () {
       when : "!PD";
-      value : 0.000;
+      value : 0.708;
     }
     leakage_power () {
       when : "PD";
-      value : 0.012;
+      value : 0.720;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }

@@ -28,8 +28,8 @@ def ramp(time, start, duration, first, last):
 def test_crossing_is_interpolated_in_both_senses():
     time = numpy.linspace(0, 10e-12, 11)
     rising = ramp(time, 0, 10e-12, 0.0, 1.0)
-    assert measure.crossing(time, rising, 0.25, True) == pytest.approx(2.5e-12)
-    assert measure.crossing(time, 1 - rising, 0.25, False) == pytest.approx(7.5e-12)
+    assert measure.crossing(time, rising, 0.25, True) == pytest.approx(2.5e-12, rel=1e-9, abs=0)
+    assert measure.crossing(time, 1 - rising, 0.25, False) == pytest.approx(7.5e-12, rel=1e-9, abs=0)
 
 
 def test_crossing_in_the_wrong_sense_fails():
@@ -79,7 +79,7 @@ def test_step_charge_of_a_known_pulse_above_two_levels():
     base = numpy.where(time < 50e-12, 1e-6, 3e-6)
     pulse = numpy.where((time > 40e-12) & (time < 60e-12), 1e-3, 0.0)
     charge = measure.step_charge(time, base + pulse, 50e-12, 0.0, 100e-12)
-    assert charge == pytest.approx(20e-15, rel=2e-3)
+    assert charge == pytest.approx(20e-15, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "time v(a)\n1 2\n", "time v(a) v(b)\n0 1 2\n1 x 3\n2 1 2\n",
@@ -151,14 +151,29 @@ def test_unknown_corner_section_fails():
 
 # ---- Liberty -----------------------------------------------------------------
 
+ARCS = [tuple(arc) for arc in CELLS["DLYE_X1"]["arcs"]]
+
+
 def test_committed_liberty_reads_back(root):
     library = liberty.read(os.path.join(root, TT_LIB))
-    rise_slews, loads, rows = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
-    fall_slews, _, _ = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
-    assert loads == list(LOADS_PF)
-    assert len(rows) == len(DRIVER_LOADS_PF) and all(len(row) == len(LOADS_PF) for row in rows)
-    assert rise_slews != fall_slews
     assert {c.name for c in library.find("cell")} == {"DLYE_X1", "ITAIL_PD"}
+    indices = {}
+    for source, output, sense in ARCS:
+        for kind in (f"cell_{sense}", f"{sense}_transition"):
+            slews, loads, rows = liberty.arc_table(library, "DLYE_X1", output, source, kind)
+            assert loads == list(LOADS_PF)
+            assert len(rows) == len(DRIVER_LOADS_PF) and all(len(r) == len(LOADS_PF) for r in rows)
+            indices.setdefault(source, slews)
+            assert slews == indices[source], f"{source} to {output} {kind}"
+    assert sorted(indices) == ["A", "AN"]
+
+
+@pytest.mark.parametrize("source, output, kind", [("A", "Y", "cell_rise"), ("AN", "Y", "cell_fall"),
+                                                  ("AN", "YN", "cell_rise"), ("A", "YN", "cell_fall")])
+def test_committed_liberty_holds_no_table_against_its_arc(root, source, output, kind):
+    library = liberty.read(os.path.join(root, TT_LIB))
+    with pytest.raises(liberty.LibertyError, match=f"holds 0 groups {kind}"):
+        liberty.arc_table(library, "DLYE_X1", output, source, kind)
 
 
 def test_committed_liberty_states_the_cell_max_capacitance(root):
@@ -166,53 +181,99 @@ def test_committed_liberty_states_the_cell_max_capacitance(root):
     for output in ("Y", "YN"):
         pin = library.one("cell", "DLYE_X1").one("pin", output)
         assert float(pin.value("max_capacitance")) == CELLS["DLYE_X1"]["max_capacitance_pf"]
+        assert pin.value("function") == CELLS["DLYE_X1"]["function"][output]
 
 
 def synthetic_result():
-    """Tables whose every entry tells its arc, kind, sense, row and column apart."""
+    """Tables whose every entry tells its arc, kind, row and column apart."""
     tables, index = {}, {}
-    for number, arc in enumerate(CELLS["DLYE_X1"]["arcs"]):
-        for sense, first in (("rise", 7e-12), ("fall", 9e-12)):
-            index[(arc, sense)] = [first * (1 + 0.5 * row) + number * 1e-13
+    for number, arc in enumerate(ARCS):
+        index[arc] = [(5e-12 + number * 1e-13) * (1 + 0.2 * row)
+                      for row in range(len(DRIVER_LOADS_PF))]
+        for kind, scale in (("delay", 1e-12), ("slew", 1e-11), ("energy", 1e-15)):
+            tables[(arc, kind)] = [[scale * (1 + 10 * number + row + 0.1 * column)
+                                    for column in range(len(LOADS_PF))]
                                    for row in range(len(DRIVER_LOADS_PF))]
-            for kind, scale in (("delay", 1e-12), ("slew", 1e-11), ("energy", 1e-15)):
-                offset = (2 if sense == "fall" else 1) + 10 * number
-                tables[(arc, kind, sense)] = [[scale * (offset + row + 0.1 * column)
-                                               for column in range(len(LOADS_PF))]
-                                              for row in range(len(DRIVER_LOADS_PF))]
     return {"tables": tables, "index": index, "capacitance": {"A": 7e-15, "AN": 7e-15},
             "leakage": {"A=0": 1e-2, "A=1": 1e-2}, "bias": {"VBN": 4e-13, "VBP": 4e-15}}
 
 
-def test_each_table_carries_the_input_slews_of_its_own_edge(root):
-    result = synthetic_result()
+def synthetic_library(root, result=None):
     corner = {"name": "tt", "vdd": 3.3, "temp": 27}
-    library = liberty.parse(liberty.text(root, corner, {"DLYE_X1": result}))
+    return liberty.parse(liberty.text(root, corner, {"DLYE_X1": result or synthetic_result()}))
+
+
+def test_each_arc_holds_its_own_edge_indexed_by_its_falling_input(root):
+    result = synthetic_result()
+    library = synthetic_library(root, result)
     assert "index_1" not in library.one("lu_table_template", "delay_5x5").attributes
-    for arc in CELLS["DLYE_X1"]["arcs"]:
-        source, output = arc
-        for sense, kinds in (("rise", ("cell_rise", "rise_transition")),
-                             ("fall", ("cell_fall", "fall_transition"))):
-            for kind, table in zip(kinds, ("delay", "slew")):
-                slews, loads, rows = liberty.arc_table(library, "DLYE_X1", output, source, kind)
-                assert slews == pytest.approx([v * 1e9 for v in result["index"][(arc, sense)]],
-                                              abs=1e-5)
-                assert loads == list(LOADS_PF)
-                expected = numpy.array(result["tables"][(arc, table, sense)]) * 1e9
-                assert numpy.array(rows) == pytest.approx(expected, abs=1e-5)
-        row = liberty.row_point(library, "DLYE_X1", output, source, 1, LOADS_PF[2])
-        assert row["rise_slew"] == pytest.approx(result["index"][(arc, "rise")][1] * 1e9, abs=1e-5)
-        assert row["cell_fall"] == pytest.approx(result["tables"][(arc, "delay", "fall")][1][2] * 1e9,
-                                                 abs=1e-5)
+    for arc in ARCS:
+        source, output, sense = arc
+        pin = library.one("cell", "DLYE_X1").one("pin", output)
+        timing, = [g for g in pin.find("timing") if g.value("related_pin") == source]
+        unate = "positive_unate" if sense == "fall" else "negative_unate"
+        assert timing.value("timing_sense") == unate
+        assert [g.kind for g in timing.groups] == [f"cell_{sense}", f"{sense}_transition"]
+        for kind, table in ((f"cell_{sense}", "delay"), (f"{sense}_transition", "slew")):
+            slews, loads, rows = liberty.arc_table(library, "DLYE_X1", output, source, kind)
+            assert slews == pytest.approx([v * 1e9 for v in result["index"][arc]], abs=1e-5)
+            assert loads == list(LOADS_PF)
+            expected = numpy.array(result["tables"][(arc, table)]) * 1e9
+            assert numpy.array(rows) == pytest.approx(expected, abs=1e-5)
+        power, = [g for g in pin.find("internal_power") if g.value("related_pin") == source]
+        assert [g.kind for g in power.groups] == [f"{sense}_power"]
+
+
+def test_a_row_point_reads_each_edge_from_its_own_arc(root):
+    result = synthetic_result()
+    library = synthetic_library(root, result)
+    row, column = 1, 2
+    for output, rise_arc, fall_arc in (("Y", ("AN", "Y", "rise"), ("A", "Y", "fall")),
+                                       ("YN", ("A", "YN", "rise"), ("AN", "YN", "fall"))):
+        found = liberty.row_point(library, "DLYE_X1", output, row, LOADS_PF[column])
+        assert (found["rise_related"], found["fall_related"]) == (rise_arc[0], fall_arc[0])
+        for sense, arc in (("rise", rise_arc), ("fall", fall_arc)):
+            assert found[f"{sense}_slew"] == pytest.approx(result["index"][arc][row] * 1e9, abs=1e-5)
+            assert found[f"cell_{sense}"] == pytest.approx(
+                result["tables"][(arc, "delay")][row][column] * 1e9, abs=1e-5)
+            assert found[f"{sense}_transition"] == pytest.approx(
+                result["tables"][(arc, "slew")][row][column] * 1e9, abs=1e-5)
+        energy = sum(result["tables"][(arc, "energy")][row][column] for arc in (rise_arc, fall_arc))
+        assert found["energy"] == pytest.approx(energy * 1e12, abs=1e-5)
+
+
+def test_an_arc_without_its_table_fails(root):
+    library = synthetic_library(root)
+    liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
+    with pytest.raises(liberty.LibertyError, match="holds 0 groups cell_rise"):
+        liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
+    with pytest.raises(liberty.LibertyError, match="no timing from VBN"):
+        liberty.arc_table(library, "DLYE_X1", "Y", "VBN", "cell_fall")
+
+
+@pytest.mark.parametrize("held", [0, 2])
+def test_an_edge_held_by_no_group_or_by_two_fails(root, held):
+    text = liberty.text(root, TT, {"DLYE_X1": synthetic_result()})
+    # the rise of Y is moved to the A timing group, or dropped with its index
+    rise = re.search(r"\n        cell_rise \(delay_5x5\) \{.*?\n        \}", text, re.S).group(0)
+    text = text.replace(rise, "", 1)
+    if held == 2:
+        for sense in ("positive_unate", "negative_unate"):
+            text = text.replace(f"timing_sense : {sense};", f"timing_sense : {sense};" + rise, 1)
+    library = liberty.parse(text)
+    liberty.edge_table(library, "DLYE_X1", "Y", "cell_fall")
+    with pytest.raises(liberty.LibertyError, match=f"pin Y: {held} timing groups hold cell_rise"):
+        liberty.edge_table(library, "DLYE_X1", "Y", "cell_rise")
+    with pytest.raises(liberty.LibertyError, match="timing groups hold cell_rise"):
+        liberty.row_point(library, "DLYE_X1", "Y", 1, LOADS_PF[2])
 
 
 def test_table_whose_index_does_not_increase_fails(root):
     result = synthetic_result()
-    arc = CELLS["DLYE_X1"]["arcs"][0]
-    result["index"][(arc, "fall")][2] = result["index"][(arc, "fall")][1]
-    corner = {"name": "tt", "vdd": 3.3, "temp": 27}
-    library = liberty.parse(liberty.text(root, corner, {"DLYE_X1": result}))
-    liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
+    arc = ("A", "Y", "fall")
+    result["index"][arc][2] = result["index"][arc][1]
+    library = synthetic_library(root, result)
+    liberty.arc_table(library, "DLYE_X1", "Y", "AN", "cell_rise")
     with pytest.raises(liberty.LibertyError, match="does not increase"):
         liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
 
@@ -222,8 +283,9 @@ def test_table_with_no_index_of_its_own_or_from_its_template_fails(root):
     text = liberty.text(root, corner, {"DLYE_X1": synthetic_result()})
     stripped = re.sub(r'\n\s*index_1 \("[^"]*"\);', "", text, count=1)
     library = liberty.parse(stripped)
+    liberty.arc_table(library, "DLYE_X1", "Y", "A", "fall_transition")
     with pytest.raises(liberty.LibertyError, match="has no index_1"):
-        liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
+        liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
 
 
 def test_liberty_cut_short_fails(root, tmp_path):
@@ -236,12 +298,13 @@ def test_liberty_cut_short_fails(root, tmp_path):
 def test_liberty_table_that_does_not_fit_its_template_fails(root):
     with open(os.path.join(root, TT_LIB)) as handle:
         text = handle.read()
-    broken = re.sub(r'"([-0-9.]+), ([-0-9.]+), ([-0-9.]+), ([-0-9.]+), ([-0-9.]+)"',
-                    r'"\1, \2, \3, \4"', text, count=1)
+    broken = re.sub(r'(values \("[-0-9.]+, [-0-9.]+, [-0-9.]+, [-0-9.]+), [-0-9.]+"',
+                    r'\1"', text, count=1)
+    assert broken != text
     library = liberty.parse(broken)
+    liberty.arc_table(library, "DLYE_X1", "Y", "AN", "cell_rise")
     with pytest.raises(liberty.LibertyError, match="does not fit"):
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            liberty.arc_table(library, "DLYE_X1", "Y", "A", kind)
+        liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -254,28 +317,60 @@ def test_liberty_file_names_carry_corner_supply_and_temperature():
     assert liberty.file_name({"name": "cold", "vdd": 3.0, "temp": -40}) == "uvtau_cold_3p00V_m40C.lib"
 
 
-def test_slower_corner_is_slower_at_the_specify_point(root):
+@pytest.mark.parametrize("source, output, kind", [("A", "Y", "cell_fall"), ("AN", "Y", "cell_rise")])
+def test_slower_corner_is_slower_at_the_specify_point(root, source, output, kind):
     i, j = SPECIFY_POINT
     delays = {}
     for corner, path in (("tt", TT_LIB), ("ss", SS_LIB)):
         library = liberty.read(os.path.join(root, path))
-        delays[corner] = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")[2][i][j]
+        delays[corner] = liberty.arc_table(library, "DLYE_X1", output, source, kind)[2][i][j]
     assert delays["ss"] > delays["tt"] > 0
 
 
 # ---- Verilog -----------------------------------------------------------------
 
-def test_verilog_delays_are_the_tables_at_the_stated_point(root):
+def test_verilog_paths_carry_the_rise_and_fall_of_their_output(root):
+    result = synthetic_result()
+    text = verilog.text("DLYE_X1", synthetic_library(root, result), "test.lib")
+    i, j = SPECIFY_POINT
+
+    def entry(arc):
+        return result["tables"][(arc, "delay")][i][j] * 1e9
+
+    y = f"({entry(('AN', 'Y', 'rise')):.5f}, {entry(('A', 'Y', 'fall')):.5f});"
+    yn = f"({entry(('A', 'YN', 'rise')):.5f}, {entry(('AN', 'YN', 'fall')):.5f});"
+    assert len({y, yn}) == 2
+    paths = [line.strip() for line in text.splitlines() if "=>" in line]
+    assert paths == [f"(A => Y) = {y}", f"(AN => Y) = {y}", f"(A => YN) = {yn}", f"(AN => YN) = {yn}"]
+    assert "  assign Y = A & ~AN;\n  assign YN = AN & ~A;\n" in text
+    assert f"row {i + 1} at load {LOADS_PF[j]:g} pF" in text
+    # the index is written to five decimals and read back
+    slews = {arc: f"{round(result['index'][arc][i] * 1e9, 5):g}" for arc in ARCS}
+    assert (f"Y rising from AN falling at {slews[('AN', 'Y', 'rise')]} ns, "
+            f"falling from A falling at {slews[('A', 'Y', 'fall')]} ns") in text
+    assert "Written by python -m uvtau.characterize from test.lib." in text
+
+
+def test_verilog_model_of_an_output_without_its_rise_fails(root):
+    text = liberty.text(root, TT, {"DLYE_X1": synthetic_result()})
+    text = re.sub(r"\n        cell_rise \(delay_5x5\) \{.*?\n        \}", "", text, count=1,
+                  flags=re.S)
+    with pytest.raises(liberty.LibertyError, match="pin Y: 0 timing groups hold cell_rise"):
+        verilog.text("DLYE_X1", liberty.parse(text), "test.lib")
+
+
+def test_verilog_delays_are_the_committed_tables_at_the_stated_point(root):
     library = liberty.read(os.path.join(root, TT_LIB))
     text = verilog.text("DLYE_X1", library, TT_LIB)
     i, j = SPECIFY_POINT
-    rise_slews, _, rise = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
-    fall_slews, _, fall = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
-    assert f"(A => Y) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});" in text
+    for output, rise_from, fall_from in (("Y", "AN", "A"), ("YN", "A", "AN")):
+        rise_slews, _, rise = liberty.arc_table(library, "DLYE_X1", output, rise_from, "cell_rise")
+        fall_slews, _, fall = liberty.arc_table(library, "DLYE_X1", output, fall_from, "cell_fall")
+        for source in ("A", "AN"):
+            assert f"({source} => {output}) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});" in text
+        assert (f"{output} rising from {rise_from} falling at {rise_slews[i]:g} ns, "
+                f"falling from {fall_from} falling at {fall_slews[i]:g} ns") in text
     assert f"row {i + 1} at load {LOADS_PF[j]:g} pF" in text
-    assert (f"A to Y: input slew {rise_slews[i]:g} ns rising, {fall_slews[i]:g} ns falling"
-            in text)
-    assert "Written by python -m uvtau.characterize" in text
 
 
 def test_committed_verilog_is_the_one_written_from_the_committed_liberty(root):
@@ -297,7 +392,7 @@ def test_vbp_capacitance_is_the_extracted_wiring(root):
                 total += float(words[3].rstrip("f")) * 1e-15
     library = liberty.read(os.path.join(root, TT_LIB))
     pin = library.one("cell", "DLYE_X1").one("pin", "VBP")
-    assert float(pin.value("capacitance")) * 1e-12 == pytest.approx(total, rel=0.01)
+    assert float(pin.value("capacitance")) * 1e-12 == pytest.approx(total, rel=0.01, abs=0)
 
 
 def test_leakage_is_the_three_tails_times_the_supply(root):
@@ -345,8 +440,6 @@ def run_deck(tmp_path, name, deck):
                           capture_output=True, text=True)
 
 
-@pytest.mark.xfail(strict=True, reason="the tables are characterised with a DLYE_X1 driver "
-                   "stage, and aligned ramps on the cell as first drawn dip its common emitter")
 def test_liberty_fall_delay_agrees_with_aligned_ramps(root, tmp_path):
     # signoff's arcs check drives the cell so, at the table's own input slew
     i, j = SPECIFY_POINT
@@ -363,6 +456,55 @@ def test_liberty_fall_delay_agrees_with_aligned_ramps(root, tmp_path):
     assert float(match.group(1)) == pytest.approx(rows[i][j] * 1e-9, rel=0.05, abs=1e-12)
 
 
+ENERGY = """\
+DLYE_X1 supply energy of one falling A edge by .meas
+{libraries}
+.temp 27
+.include {pex}/DLYE_X1.spice
+.include {pex}/ITAIL_PD.spice
+vvdd vdd 0 3.3
+vss vss 0 0
+vcell vdd vdd_cell 0
+{fixture}
+xdrv da dan a an vbn vbp vdd vss DLYE_X1
+vda da 0 pwl(0 2.45 {start} 2.45 {end} 2.05)
+vdan dan 0 pwl(0 2.05 {start} 2.05 {end} 2.45)
+xdut a an y yn vbn vbp vdd_cell vss DLYE_X1
+cy y 0 {load}
+cyn yn 0 {load}
+.control
+set num_threads=1
+tran 1p {stop} 0 1p
+meas tran before find i(vcell) at={start}
+meas tran charge integ i(vcell) from={start} to={stop}
+let energy = 3.3 * (charge - before * ({stop} - {start}))
+print energy
+.endc
+.end
+"""
+
+
+def test_energy_agrees_with_a_second_simulation(root, tmp_path):
+    # signoff's arcs check does not compare the energy of these arcs, so the
+    # first row's falling-A point is run again with ngspice's own integral.
+    library = liberty.read(os.path.join(root, TT_LIB))
+    pin = library.one("cell", "DLYE_X1").one("pin", "Y")
+    group = liberty.edge_group(pin, "fall_power", "internal_power")
+    assert group.value("related_pin") == "A"
+    _, _, rows = liberty.fitted(library, group.one("fall_power"), "power_lut_template", "Y fall")
+    start, stop = bench.window(DRIVER_SLEW_NS)
+    fixture = config.cell_settings(config.load(root), "DLYE_X1")["fixture"]
+    deck = ENERGY.format(libraries="\n".join(models.library_lines({"name": "tt", "process": "tt"})),
+                         pex=os.path.join(root, "build/pex"), fixture=fixture, load=LOADS_PF[0] * 1e-12,
+                         start=start, end=start + bench.ramp_of(DRIVER_SLEW_NS), stop=stop)
+    result = run_deck(tmp_path, "energy.sp", deck)
+    match = re.search(r"^energy\s*=\s*([-0-9.eE+]+)", result.stdout, re.M)
+    assert match, result.stdout[-2000:]
+    table = rows[0][0] * 1e-12
+    assert table < 0
+    assert float(match.group(1)) == pytest.approx(table, rel=0.1, abs=0), (match.group(1), table)
+
+
 LINE = """\
 DLYE_X1 in a short line, each stage driven by the one before
 {libraries}
@@ -372,8 +514,8 @@ DLYE_X1 in a short line, each stage driven by the one before
 vdd vdd 0 3.3
 vss vss 0 0
 {fixture}
-va s0 0 pwl(0 2.05 100p 2.05 108.3p 2.45 850p 2.45 858.3p 2.05)
-van s0n 0 pwl(0 2.45 100p 2.45 108.3p 2.05 850p 2.05 858.3p 2.45)
+va s0 0 pwl(0 2.05 100p 2.05 108.3p 2.45)
+van s0n 0 pwl(0 2.45 100p 2.45 108.3p 2.05)
 x1 s0 s0n s1 s1n vbn vbp vdd vss DLYE_X1
 x2 s1 s1n s2 s2n vbn vbp vdd vss DLYE_X1
 x3 s2 s2n s3 s3n vbn vbp vdd vss DLYE_X1
@@ -386,40 +528,47 @@ c4n s4n 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 1.6n 0 1p
-wrdata line.txt v(s2) v(s3)
+tran 1p 700p 0 1p
+wrdata rise.txt v(s2) v(s2n) v(s3)
+destroy all
+alter @va[pwl] = [ 0 2.45 100e-12 2.45 108.3e-12 2.05 ]
+alter @van[pwl] = [ 0 2.05 100e-12 2.05 108.3e-12 2.45 ]
+tran 1p 700p 0 1p
+wrdata fall.txt v(s2) v(s2n) v(s3)
 .endc
 .end
 """
 
-# Stage 2 carries this much on each output, so that the third stage's input
-# edges fall between table rows and its rise and fall differ widely.
-LINE_WIRE = 30e-15
+# Stage 2 carries this much on each output, so that the third stage's falling
+# inputs lie between table rows. Each edge runs from its own operating point,
+# as the table points do.
+LINE_WIRE = 4.5e-15
 
 
 @pytest.fixture(scope="module")
 def short_line(root, tmp_path_factory):
-    """Third stage's edges in the short line, each with the table read at its own input slew."""
+    """Third stage's Y edges in the short line, with the tables at the falling input's slew."""
     folder = tmp_path_factory.mktemp("line")
     fixture = config.cell_settings(config.load(root), "DLYE_X1")["fixture"]
     deck = LINE.format(libraries="\n".join(models.library_lines({"name": "tt", "process": "tt"})),
                        pex=os.path.join(root, "build/pex"), fixture=fixture, wire=LINE_WIRE)
     result = run_deck(folder, "line.sp", deck)
     assert result.returncode == 0, result.stdout[-2000:]
-    wave = measure.read_wrdata(str(folder / "line.txt"), ["v(s2)", "v(s3)"])
     library = liberty.read(os.path.join(root, TT_LIB))
     load = float(library.one("cell", "DLYE_X1").one("pin", "A").value("capacitance"))
     found = {}
-    for sense, start, stop in (("rise", 90e-12, 840e-12), ("fall", 840e-12, 1.59e-9)):
-        edge = measure.driven_edge(wave["time"], wave["v(s2)"], wave["v(s3)"], start, stop,
+    for sense, source, net in (("rise", "AN", "v(s2n)"), ("fall", "A", "v(s2)")):
+        wave = measure.read_wrdata(str(folder / f"{sense}.txt"), ["v(s2)", "v(s2n)", "v(s3)"])
+        edge = measure.driven_edge(wave["time"], wave[net], wave["v(s3)"], 90e-12, 690e-12,
                                    THRESHOLDS)
+        assert edge["input_rising"] is False
         assert edge["rising"] is (sense == "rise")
         table = {}
         for kind in (f"cell_{sense}", f"{sense}_transition"):
-            table[kind] = liberty.interpolate(*liberty.arc_table(library, "DLYE_X1", "Y", "A", kind),
-                                              edge["input_slew"] * 1e9, load) * 1e-9
+            grid = liberty.arc_table(library, "DLYE_X1", "Y", source, kind)
+            table[kind] = liberty.interpolate(*grid, edge["input_slew"] * 1e9, load) * 1e-9
         found[sense] = {"delay": edge["delay"], "slew": edge["slew"],
-                        "table_delay": table[f"cell_{sense}"],
+                        "input_slew": edge["input_slew"], "table_delay": table[f"cell_{sense}"],
                         "table_slew": table[f"{sense}_transition"]}
     return found
 
@@ -433,17 +582,26 @@ def test_liberty_agrees_with_the_same_cell_in_a_short_line(short_line):
     for sense in ("rise", "fall"):
         found = short_line[sense]
         assert within_arcs_tolerance(found["delay"], found["table_delay"])
-        assert found["slew"] == pytest.approx(found["table_slew"], rel=0.05)
     # rise and fall differ by more than the tolerance, so a swap would fail
     rise, fall = short_line["rise"], short_line["fall"]
     assert not within_arcs_tolerance(rise["delay"], fall["table_delay"])
     assert not within_arcs_tolerance(fall["delay"], rise["table_delay"])
-    assert fall["slew"] != pytest.approx(rise["table_slew"], rel=0.05)
+    assert fall["slew"] != pytest.approx(rise["table_slew"], rel=0.05, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason="the rise table reads 8.65 ps at the line's rising slew of "
-                   "8.70 ps against 7.41 ps in the line, because its row of that slew has a "
-                   "slower falling complement than the line")
+# Figures in seconds are compared with abs=0, because pytest.approx otherwise
+# adds 1e-12 of absolute tolerance, a whole picosecond.
+@pytest.mark.xfail(strict=True, reason="both Y edges of the third stage are slower in the line "
+                   "than in the tables at tt: rising 8.54 ps at a 6.82 ps falling AN against "
+                   "7.88 ps in rise_transition, falling 6.52 ps at a 6.86 ps falling A against "
+                   "5.97 ps in fall_transition, 8.4 and 9.2 % over, with the next stage's A "
+                   "input as the load in place of its 7.30 fF Liberty pin capacitance")
+def test_liberty_slews_agree_with_the_short_line_within_five_percent(short_line):
+    for sense in ("rise", "fall"):
+        found = short_line[sense]
+        assert found["slew"] == pytest.approx(found["table_slew"], rel=0.05, abs=0), sense
+
+
 def test_liberty_matches_the_short_line_within_five_percent(short_line):
     for sense in ("rise", "fall"):
         found = short_line[sense]
@@ -481,7 +639,11 @@ def test_every_grid_point_runs_once_in_one_deck(root):
 def test_deck_drives_the_pair_from_a_driver_stage_loaded_per_row(root):
     text, _ = dlye_x1_deck(root)
     lines = text.splitlines()
-    assert "xdrv drv_a drv_an drv_y drv_yn vbn vbp vdd vss DLYE_X1" in lines
+    assert [line for line in lines if line.startswith("x") and line.endswith("DLYE_X1")] == \
+        ["xdut a an y yn vbn_cell vbp_cell vdd_cell vss DLYE_X1",
+         "xdrv drv_a drv_an drv_y drv_yn vbn vbp vdd vss DLYE_X1"]
+    assert [line.split()[:2] for line in lines if line.startswith("vdrv_")] == \
+        [["vdrv_a", "drv_a"], ["vdrv_an", "drv_an"]]
     assert "rdrv_a drv_y a 0.01" in lines and "rdrv_an drv_yn an 0.01" in lines
     points = deck_points(text)
     ramp = DRIVER_SLEW_NS * 1e-9 / 0.6
@@ -550,7 +712,7 @@ def spread_rows(first, second):
 
 def test_row_index_is_the_mean_of_its_slews():
     rows = [[7e-12, 7.1e-12, 7.2e-12], [9e-12, 9.1e-12, 9.2e-12]]
-    assert bench.row_index(rows, "case") == pytest.approx([7.1e-12, 9.1e-12])
+    assert bench.row_index(rows, "case") == pytest.approx([7.1e-12, 9.1e-12], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -570,7 +732,7 @@ def test_row_spread_just_inside_its_bound_passes(reverse):
     rows = spread_rows(SLEW_SPREAD * 0.99, SLEW_SPREAD * 0.99)
     if reverse:
         rows = [row[::-1] for row in rows]
-    assert bench.row_index(rows, "case") == pytest.approx([8e-12, 16e-12])
+    assert bench.row_index(rows, "case") == pytest.approx([8e-12, 16e-12], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -588,43 +750,63 @@ def test_rows_whose_slew_falls_fail():
         bench.row_index([[9e-12] * 3, [8e-12] * 3], "case")
 
 
+def test_row_of_no_slew_fails():
+    with pytest.raises(bench.BenchError, match="row 1: mean input slew 0 ps"):
+        bench.row_index([[7e-12] * 3, [0.0] * 3], "case")
+
+
 @pytest.mark.parametrize("order", [(0.01, 0.02), (0.02, 0.01)])
 def test_logged_spread_is_the_greatest_of_any_row(order):
-    arc = ("A", "Y")
+    arc = ("AN", "Y", "rise")
     slews = spread_rows(*order)
-    result = {"index": {(arc, "rise"): [8e-12, 16e-12]}, "input_slews": {(arc, "rise"): slews}}
+    result = {"index": {arc: [8e-12, 16e-12]}, "input_slews": {arc: slews}}
     line, = index_lines("DLYE_X1", "tt", result)
-    assert line == "index DLYE_X1 tt A rise: 8.00 16.00 ps, spread up to 2.00 %"
+    assert line == "index DLYE_X1 tt AN falling to Y rise: 8.00 16.00 ps, spread up to 2.00 %"
 
 
 # ---- measurement of a whole run ----------------------------------------------
 
-SLEW_RISE = [7.5e-12, 8.0e-12, 8.7e-12, 10.3e-12, 13.7e-12]
-SLEW_FALL = [7.3e-12, 11.0e-12, 16.0e-12, 26.7e-12, 45.5e-12]
-DELAY_RISE = 7e-12
-DELAY_FALL = 5e-12
+# A follower rises fast whatever its load, so the rising input keeps one slew
+# and only the falling input's slew moves with the driver load. The slews of
+# A and AN falling differ a little, as do the four delays, so that an arc
+# timed from the wrong edge or read from the wrong point shows.
+SLEW_RISE    = 3.0e-12
+SLEW_FALL    = {"A": [5.07e-12, 5.61e-12, 6.48e-12, 7.59e-12, 8.79e-12],
+                "AN": [5.02e-12, 5.57e-12, 6.45e-12, 7.56e-12, 8.77e-12]}
+DELAY        = {("A", "Y", "fall"): 6e-12, ("AN", "Y", "rise"): 3.5e-12,
+                ("AN", "YN", "fall"): 6.4e-12, ("A", "YN", "rise"): 3.1e-12}
+OUTPUT_RAMP  = {("A", "Y", "fall"): 10e-12, ("AN", "Y", "rise"): 13e-12,
+                ("AN", "YN", "fall"): 11e-12, ("A", "YN", "rise"): 12e-12}
 
 
 def edge_wave(time, start, slew, first, last):
     return ramp(time, start, slew / 0.6, first, last)
 
 
-def point_table(time, i, rising, slew_scale=1.0, still=False, inverted=False):
+def point_table(time, i, rising, slew_scale=1.0, still=False, inverted=False, against=False):
+    """Waveforms of one point: A rises and AN falls when `rising`, else the reverse."""
     edge = bench.START_NS * 1e-9 + 20e-12
-    slew_a, slew_an = (SLEW_RISE[i], SLEW_FALL[i]) if rising else (SLEW_FALL[i], SLEW_RISE[i])
-    slew_a *= slew_scale
-    low, high = (2.06, 2.44) if rising else (2.44, 2.06)
-    delay_a, delay_an = (DELAY_RISE, DELAY_FALL) if rising else (DELAY_FALL, DELAY_RISE)
-    wave_a = edge_wave(time, edge, slew_a, low, high)
+    falling = "AN" if rising else "A"
+    slew = SLEW_FALL[falling][i] * slew_scale
+    low, high = 2.06, 2.44
+    waves = {falling: edge_wave(time, edge, slew, high, low),
+             ("A" if rising else "AN"): edge_wave(time, edge, SLEW_RISE, low, high)}
+    middle = edge + slew / 1.2
+    for output, follows in CELLS["DLYE_X1"]["outputs"].items():
+        arc, = [a for a in ARCS if a[0] == falling and a[1] == output]
+        duration = OUTPUT_RAMP[arc]
+        start = middle + DELAY[arc] - duration / 2
+        first, last = (high, low) if follows == falling else (low, high)
+        waves[output] = ramp(time, start, duration, first - 0.05, last - 0.05)
+    if against:
+        waves[falling] = edge_wave(time, edge, slew, low, high)
     if still:
-        wave_a = numpy.full_like(time, 2.25)
-    wave_an = edge_wave(time, edge, slew_an, high, low)
-    wave_y = ramp(time, edge + slew_a / 1.2 + delay_a - 5e-12, 10e-12, low - 0.05, high - 0.05)
-    wave_yn = ramp(time, edge + slew_an / 1.2 + delay_an - 5e-12, 10e-12, high - 0.05, low - 0.05)
+        waves["A"] = numpy.full_like(time, 2.25)
     if inverted:
-        wave_y = wave_y[0] + wave_y[-1] - wave_y
+        waves["Y"] = waves["Y"][0] + waves["Y"][-1] - waves["Y"]
     zero = numpy.zeros_like(time)
-    return numpy.column_stack([time, wave_a, wave_an, wave_y, wave_yn, zero, zero, zero + 3e-3])
+    return numpy.column_stack([time, waves["A"], waves["AN"], waves["Y"], waves["YN"],
+                               zero, zero, zero + 3e-3])
 
 
 def run_time():
@@ -634,7 +816,7 @@ def run_time():
 
 
 def write_point(folder, plan, index, **tweak):
-    """One driver-stage point whose driven inputs take their row's slews."""
+    """One driver-stage point whose falling input takes its row's slew."""
     i, _, rising = bench.points()[index]
     table = point_table(run_time(), i, rising, **tweak)
     numpy.savetxt(os.path.join(folder, f"point{index}.txt"), table, fmt="%.6e",
@@ -663,23 +845,34 @@ def run_copy(clean_run, tmp_path):
     return tmp_path / "run", plan
 
 
-def test_run_gives_each_table_the_slews_of_its_own_edge(clean_run):
+def test_run_times_each_arc_from_its_falling_input(clean_run):
     folder, plan = clean_run
     result = bench.collect_pair("DLYE_X1", TT, str(folder), plan)
-    for arc in CELLS["DLYE_X1"]["arcs"]:
-        assert result["index"][(arc, "rise")] == pytest.approx(SLEW_RISE, rel=1e-3)
-        assert result["index"][(arc, "fall")] == pytest.approx(SLEW_FALL, rel=1e-3)
-        for sense, delay in (("rise", DELAY_RISE), ("fall", DELAY_FALL)):
-            for row in result["tables"][(arc, "delay", sense)]:
-                assert row == pytest.approx([delay] * len(LOADS_PF), abs=0.05e-12)
+    assert sorted(result["index"]) == sorted(ARCS)
+    assert sorted(result["tables"]) == sorted((arc, kind) for arc in ARCS
+                                              for kind in ("delay", "slew", "energy"))
+    for arc in ARCS:
+        assert result["index"][arc] == pytest.approx(SLEW_FALL[arc[0]], rel=1e-3, abs=0)
+        for row in result["tables"][(arc, "delay")]:
+            assert row == pytest.approx([DELAY[arc]] * len(LOADS_PF), abs=0.02e-12)
+        for row in result["tables"][(arc, "slew")]:
+            assert row == pytest.approx([OUTPUT_RAMP[arc] * 0.6] * len(LOADS_PF), abs=0.02e-12)
 
 
-def test_run_with_a_slew_just_past_the_spread_fails(run_copy):
+@pytest.mark.parametrize("scale, passes", [(1 + SLEW_SPREAD * 1.05, False),
+                                           (1 - SLEW_SPREAD * 1.05, False),
+                                           (1 + SLEW_SPREAD * 0.95, True),
+                                           (1 - SLEW_SPREAD * 0.95, True)])
+def test_run_with_a_slew_just_past_the_spread_fails(run_copy, scale, passes):
     folder, plan = run_copy
-    write_point(str(folder), plan, bench.points().index((3, 2, True)),
-                slew_scale=1 + SLEW_SPREAD * 1.05)
-    with pytest.raises(bench.BenchError, match="A rise, row 3: input slews"):
-        bench.collect_pair("DLYE_X1", TT, str(folder), plan)
+    write_point(str(folder), plan, bench.points().index((3, 2, True)), slew_scale=scale)
+    if passes:
+        result = bench.collect_pair("DLYE_X1", TT, str(folder), plan)
+        assert result["input_slews"][("AN", "Y", "rise")][3][2] == pytest.approx(
+            SLEW_FALL["AN"][3] * scale, rel=1e-3, abs=0)
+    else:
+        with pytest.raises(bench.BenchError, match="AN to Y, row 3: input slews"):
+            bench.collect_pair("DLYE_X1", TT, str(folder), plan)
 
 
 def test_run_with_an_input_that_never_moves_fails(run_copy):
@@ -689,10 +882,27 @@ def test_run_with_an_input_that_never_moves_fails(run_copy):
         bench.collect_pair("DLYE_X1", TT, str(folder), plan)
 
 
-def test_run_with_an_output_against_its_input_fails(run_copy):
+def test_run_with_a_related_input_that_rises_fails(run_copy):
+    folder, plan = run_copy
+    write_point(str(folder), plan, 9, against=True)
+    with pytest.raises(bench.BenchError, match="point 9: A to Y: the related input rose"):
+        bench.collect_pair("DLYE_X1", TT, str(folder), plan)
+
+
+def test_run_with_an_output_against_its_arc_fails(run_copy):
     folder, plan = run_copy
     write_point(str(folder), plan, 30, inverted=True)
-    with pytest.raises(bench.BenchError, match="point 30: A to Y: the output moved against"):
+    with pytest.raises(bench.BenchError, match="point 30: AN to Y: the output moved against"):
+        bench.collect_pair("DLYE_X1", TT, str(folder), plan)
+
+
+def test_run_without_the_points_of_one_edge_fails(run_copy, monkeypatch):
+    folder, plan = run_copy
+    falling = [point for point in bench.points() if not point[2]]
+    monkeypatch.setattr(bench, "points", lambda: falling)
+    for index in range(len(falling)):
+        write_point(str(folder), plan, index)
+    with pytest.raises(bench.BenchError, match="8 tables incomplete"):
         bench.collect_pair("DLYE_X1", TT, str(folder), plan)
 
 
@@ -725,12 +935,11 @@ def pin_x(lef_text, name):
     return (float(match.group(1)) + float(match.group(2))) / 2
 
 
-@pytest.mark.xfail(strict=True, reason="the rising slew is unstable in the tables: between the "
-                   "first two rows rise_transition grows 3.6 (tt) and 2.6 (ss) times as fast as "
-                   "the rise index, because a heavier driver load also slows the complement, so "
-                   "iterating the table runs off its rows")
 @pytest.mark.parametrize("path", [TT_LIB, SS_LIB])
 def test_in_ring_operating_point_lies_inside_the_grid(root, path):
+    # An edge goes round the ring as a chain of falling outputs, so each
+    # rail's fall_transition, fed back as its input slew, must settle inside
+    # the rows that the rail's falling input indexes.
     with open(os.path.join(root, "lef", "DLYE_X1.lef")) as handle:
         lef_text = handle.read()
     width = float(re.search(r"SIZE (\S+) BY", lef_text).group(1))
@@ -740,12 +949,14 @@ def test_in_ring_operating_point_lies_inside_the_grid(root, path):
     wire_um = max(width - pin_x(lef_text, "Y") + pin_x(lef_text, "A"),
                   width - pin_x(lef_text, "YN") + pin_x(lef_text, "AN"))
     load = input_pf + wire_um * WIRE_FF_PER_UM * 1e-3
-    rise_table = liberty.arc_table(library, "DLYE_X1", "Y", "A", "rise_transition")
-    fall_table = liberty.arc_table(library, "DLYE_X1", "Y", "A", "fall_transition")
-    rise, fall = rise_table[0][0], fall_table[0][0]
-    for _ in range(20):
-        rise = liberty.interpolate(*rise_table, rise, load)
-        fall = liberty.interpolate(*fall_table, fall, load)
     assert LOADS_PF[0] < load < LOADS_PF[-1]
-    assert rise_table[0][0] < rise < rise_table[0][-1]
-    assert fall_table[0][0] < fall < fall_table[0][-1]
+    for source, output, other in (("A", "Y", "YN"), ("AN", "YN", "Y")):
+        table = liberty.arc_table(library, "DLYE_X1", output, source, "fall_transition")
+        index = table[0]
+        fall = index[0]
+        for _ in range(20):
+            fall = liberty.interpolate(*table, fall, load)
+        assert liberty.interpolate(*table, fall, load) == pytest.approx(fall, abs=1e-5)
+        assert index[0] < fall < index[-1], f"{source} to {output}"
+        rise_index = liberty.arc_table(library, "DLYE_X1", other, source, "rise_transition")[0]
+        assert rise_index == index

@@ -71,11 +71,12 @@ def test_frequency_after_start_up():
     signal = numpy.where(time < 2e-9, numpy.clip(start_up, -0.4, 0.4), steady)
     measured = ring.frequency(time, signal, STAGES)
     assert measured == pytest.approx(known, rel=0.005)
-    assert ring.gate_delay(measured, STAGES) == pytest.approx(1 / (2 * STAGES * known), rel=0.005)
+    assert ring.gate_delay(measured, STAGES) == pytest.approx(1 / (2 * STAGES * known), rel=0.005,
+                                                              abs=0)
 
 
 def test_gate_delay():
-    assert ring.gate_delay(2e9, 24) == pytest.approx(1 / 96e9)
+    assert ring.gate_delay(2e9, 24) == pytest.approx(1 / 96e9, rel=1e-6, abs=0)
     with pytest.raises(RingError):
         ring.gate_delay(0.0, 24)
 
@@ -177,8 +178,8 @@ def test_garbled_waveform():
 def test_slews_of_trapezoid():
     time, node, _, _ = ring_columns()
     rise, fall = ring.slews(time, node)
-    assert rise == pytest.approx(0.6 * RISE_RAMP, rel=1e-6)
-    assert fall == pytest.approx(0.6 * FALL_RAMP, rel=1e-6)
+    assert rise == pytest.approx(0.6 * RISE_RAMP, rel=1e-6, abs=0)
+    assert fall == pytest.approx(0.6 * FALL_RAMP, rel=1e-6, abs=0)
 
 
 def test_slews_ignore_overshoot():
@@ -187,8 +188,8 @@ def test_slews_ignore_overshoot():
     spike = (phase > RISE_RAMP + 5e-12) & (phase < RISE_RAMP + 10e-12)
     node = node + numpy.where(spike & (time > 1.5e-9), 0.05, 0.0)
     rise, fall = ring.slews(time, node)
-    assert rise == pytest.approx(0.6 * RISE_RAMP, rel=1e-6)
-    assert fall == pytest.approx(0.6 * FALL_RAMP, rel=1e-6)
+    assert rise == pytest.approx(0.6 * RISE_RAMP, rel=1e-6, abs=0)
+    assert fall == pytest.approx(0.6 * FALL_RAMP, rel=1e-6, abs=0)
 
 
 def test_slews_of_still_node():
@@ -218,10 +219,10 @@ def test_supply_power_fails():
 
 def test_net_capacitance():
     cell = read_case("ring24/DLYE_X1.spice")
-    assert ring.net_capacitance(cell, "A") == pytest.approx(2.25e-15)
-    assert ring.net_capacitance(cell, "an") == pytest.approx(2.75e-15)
-    assert ring.net_capacitance(cell, "Y") == pytest.approx(4.25e-15)
-    assert ring.net_capacitance(cell, "YN") == pytest.approx(3.75e-15)
+    assert ring.net_capacitance(cell, "A") == pytest.approx(2.25e-15, rel=1e-6, abs=0)
+    assert ring.net_capacitance(cell, "an") == pytest.approx(2.75e-15, rel=1e-6, abs=0)
+    assert ring.net_capacitance(cell, "Y") == pytest.approx(4.25e-15, rel=1e-6, abs=0)
+    assert ring.net_capacitance(cell, "YN") == pytest.approx(3.75e-15, rel=1e-6, abs=0)
 
 
 def test_net_capacitance_fails():
@@ -233,28 +234,30 @@ def test_net_capacitance_fails():
     two = read_case("pex_two_subckts.spice")
     with pytest.raises(RingError, match="2 subcircuits"):
         ring.net_capacitance(two, "Y")
-    assert ring.net_capacitance(two, "Y", "RING24") == pytest.approx(12e-15)
+    assert ring.net_capacitance(two, "Y", "RING24") == pytest.approx(12e-15, rel=1e-6, abs=0)
 
 
 def test_link_load():
     cell = read_case("ring24/DLYE_X1.spice")
     ring_text = read_case("ring24/RING24.spice")
-    assert ring.link_load(ring_text, cell, ["S1", "S7"]) == pytest.approx(1.0e-15)
-    assert ring.link_load(ring_text, cell, ["S1N", "S2N"], "YN", "AN") == pytest.approx(1.2e-15)
-    assert ring.link_load(ring_text, cell, ["S3", "Y"]) == pytest.approx((1.0 + 5.5) / 2 * 1e-15)
+    assert ring.link_load(ring_text, cell, ["S1", "S7"]) == pytest.approx(1.0e-15, rel=1e-6, abs=0)
+    assert ring.link_load(ring_text, cell, ["S1N", "S2N"], "YN", "AN") == pytest.approx(
+        1.2e-15, rel=1e-6, abs=0)
+    assert ring.link_load(ring_text, cell, ["S3", "Y"]) == pytest.approx(
+        (1.0 + 5.5) / 2 * 1e-15, rel=1e-6, abs=0)
 
 
 def test_coupling_to_the_complement_counts_twice():
     cell = read_case("ring24/DLYE_X1.spice")
-    assert ring.net_capacitance(cell, "A", opposite="AN") == pytest.approx(2.75e-15)
-    assert ring.net_capacitance(cell, "A", opposite="Y") == pytest.approx(2.5e-15)
+    assert ring.net_capacitance(cell, "A", opposite="AN") == pytest.approx(2.75e-15, rel=1e-6, abs=0)
+    assert ring.net_capacitance(cell, "A", opposite="Y") == pytest.approx(2.5e-15, rel=1e-6, abs=0)
     assert [ring.complement(n) for n in ("S5", "S5N", "Y", "YN", "A", "AN")] == \
         ["S5N", "S5", "YN", "Y", "AN", "A"]
 
     # S1 and S1N couple by 2 fF here against 0.5 fF between A and AN in the cell:
     # (2 x 2 + 6.7 + 0.3) - (3 + 0.25 + 1) - (2 x 0.5 + 1.5 + 0.25) = 4.0 fF
     coupled = read_case("ring24/RING24_coupled.spice")
-    assert ring.link_load(coupled, cell, ["S1"]) == pytest.approx(4.0e-15)
+    assert ring.link_load(coupled, cell, ["S1"]) == pytest.approx(4.0e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("nets", [["S1", "S2"], ["S2", "S1"]])
@@ -282,53 +285,50 @@ def library(root):
     return liberty.read(os.path.join(root, "tests", "cases", "ring24", "uvtau_tt_ramps.lib"))
 
 
-def test_liberty_delay_reads_each_edge_at_its_own_table_row(root):
+def test_liberty_delay_reads_the_fall_tables_at_their_own_row(root):
     library = liberty.read(os.path.join(root, "lib", "uvtau_tt_3p30V_27C.lib"))
-    rise_slews, loads, rise = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
-    fall_slews, _, fall = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
-    expected = (rise[1][2] + fall[3][2]) / 2 * 1e-9
-    found = ring.liberty_delay(library, rise_slews[1] * 1e-9, fall_slews[3] * 1e-9, loads[2] * 1e-12)
-    assert found == pytest.approx(expected, rel=1e-9)
+    slews, loads, fall = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
+    bar_slews, _, fall_bar = liberty.arc_table(library, "DLYE_X1", "YN", "AN", "cell_fall")
+    found = ring.liberty_delay(library, slews[3] * 1e-9, loads[2] * 1e-12)
+    bar = liberty.interpolate(bar_slews, loads, fall_bar, slews[3], loads[2])
+    assert found == pytest.approx((fall[3][2] + bar) / 2 * 1e-9, rel=1e-9, abs=0)
 
 
 def test_liberty_table_corners(library):
-    """Rows of slews 10, 20, 40 ps and columns of loads 5, 10 fF of the A to Y arc."""
-    _, _, rise = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_rise")
+    """Rows of slews 20, 40 ps and columns of loads 5, 10 fF of both fall arcs."""
     _, _, fall = liberty.arc_table(library, "DLYE_X1", "Y", "A", "cell_fall")
-    assert [rise[1][1:3], rise[2][1:3]] == [[0.00195, 0.00231], [0.00485, 0.00501]]
+    _, _, fall_bar = liberty.arc_table(library, "DLYE_X1", "YN", "AN", "cell_fall")
     assert [fall[2][1:3], fall[3][1:3]] == [[0.00766, 0.00840], [0.00822, 0.00877]]
+    assert [fall_bar[2][1:3], fall_bar[3][1:3]] == [[0.00764, 0.00838], [0.00820, 0.00874]]
 
 
 def test_liberty_delay_by_hand(library):
-    slew_weight = 0.25
-    load_weight = 0.6
-    rise = ((1 - slew_weight) * (1 - load_weight) * 0.00195 + slew_weight * (1 - load_weight) * 0.00485
-            + (1 - slew_weight) * load_weight * 0.00231 + slew_weight * load_weight * 0.00501)
-    slew_weight = 0.5
-    fall = ((1 - slew_weight) * (1 - load_weight) * 0.00766 + slew_weight * (1 - load_weight) * 0.00822
-            + (1 - slew_weight) * load_weight * 0.00840 + slew_weight * load_weight * 0.00877)
-    expected = (rise + fall) / 2 * 1e-9
-    assert ring.liberty_delay(library, 12.5e-12, 30e-12, 8e-15) == pytest.approx(expected, rel=1e-9)
+    # 30 ps lies halfway from 20 to 40 ps, 8 fF at 0.6 of 5 to 10 fF.
+    def bilinear(corners):
+        (a, b), (c, d) = corners
+        return 0.5 * 0.4 * a + 0.5 * 0.4 * c + 0.5 * 0.6 * b + 0.5 * 0.6 * d
+    fall = bilinear([[0.00766, 0.00840], [0.00822, 0.00877]])
+    fall_bar = bilinear([[0.00764, 0.00838], [0.00820, 0.00874]])
+    expected = (fall + fall_bar) / 2 * 1e-9
+    assert ring.liberty_delay(library, 30e-12, 8e-15) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
-def test_liberty_delay_edges_not_swapped(library):
-    right = ring.liberty_delay(library, 12.5e-12, 30e-12, 8e-15)
-    swapped = ring.liberty_delay(library, 30e-12, 12.5e-12, 8e-15)
-    assert abs(swapped - right) > 0.2 * right
+def test_liberty_delay_takes_the_fall_and_not_the_rise_table(library):
+    fall = ring.liberty_delay(library, 30e-12, 8e-15)
+    rise = liberty.table_value(library, "DLYE_X1", "Y", "A", "cell_rise", 0.030, 0.008) * 1e-9
+    assert abs(fall - rise) > 0.2 * fall
 
 
 def test_liberty_delay_outside_grid(library):
-    assert ring.liberty_delay(library, 80e-12, 80e-12, 50e-15) > 0
+    assert ring.liberty_delay(library, 80e-12, 50e-15) > 0
     with pytest.raises(liberty.LibertyError, match="slew"):
-        ring.liberty_delay(library, 80.1e-12, 30e-12, 8e-15)
-    with pytest.raises(liberty.LibertyError, match="slew"):
-        ring.liberty_delay(library, 12.5e-12, 80.1e-12, 8e-15)
+        ring.liberty_delay(library, 80.1e-12, 8e-15)
     with pytest.raises(liberty.LibertyError, match="load"):
-        ring.liberty_delay(library, 12.5e-12, 30e-12, 50.1e-15)
+        ring.liberty_delay(library, 30e-12, 50.1e-15)
 
 
 def test_pin_capacitance(library):
-    assert ring.pin_capacitance(library) == pytest.approx(7.35e-15)
+    assert ring.pin_capacitance(library) == pytest.approx(7.35e-15, rel=1e-6, abs=0)
 
 
 # ---- post script -------------------------------------------------------------
@@ -381,7 +381,7 @@ def test_post_end_to_end(root, project, library):
     assert 1 < found["yparam_delay_ps"] < 30
 
     link = (23 * 1.0 + 23 * 1.2 + 5.0 + 5.0) / 48
-    expected = ring.liberty_delay(library, 15e-12, 21e-12, (7.35 + link) * 1e-15) * 1e12
+    expected = ring.liberty_delay(library, 21e-12, (7.35 + link) * 1e-15) * 1e12
     assert found["delay_ps"] == pytest.approx(10.0, rel=1e-4)
     assert found["frequency_ghz"] == pytest.approx(1 / 0.48, rel=1e-4)
     assert found["power_mw"] == pytest.approx(3.3 * 72, rel=1e-5)

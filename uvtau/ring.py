@@ -28,6 +28,8 @@ BAND            = 0.05
 CELL    = "DLYE_X1"
 INPUT   = "A"
 OUTPUT  = "Y"
+INPUT_BAR  = "AN"
+OUTPUT_BAR = "YN"
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 
@@ -297,9 +299,15 @@ def pin_capacitance(library, pin=INPUT, cell=CELL):
         raise RingError(f"{cell} pin {pin}: capacitance {text!r} is not a number") from None
 
 
-def liberty_delay(library, slew_rise, slew_fall, load):
-    """Mean of the A to Y rise and fall delays, each at its own input slew."""
+def liberty_delay(library, slew_fall, load):
+    """Mean fall delay of the two outputs at the ring's falling slew.
+
+    An edge goes round the ring as a chain of falling outputs, each driven by
+    the falling input before it, so half a period is the sum of the stages'
+    fall delays and the gate delay is their mean.
+    """
     check_units(library)
-    rise = liberty.table_value(library, CELL, OUTPUT, INPUT, "cell_rise", slew_rise * 1e9, load * 1e12)
-    fall = liberty.table_value(library, CELL, OUTPUT, INPUT, "cell_fall", slew_fall * 1e9, load * 1e12)
-    return (rise + fall) / 2 * 1e-9
+    delays = [liberty.table_value(library, CELL, output, source, "cell_fall", slew_fall * 1e9,
+                                  load * 1e12)
+              for source, output in ((INPUT, OUTPUT), (INPUT_BAR, OUTPUT_BAR))]
+    return sum(delays) / len(delays) * 1e-9

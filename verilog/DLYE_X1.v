@@ -2,22 +2,31 @@
 // DLYE_X1.v  ECL delay stage model with Liberty delays
 // ==============================================================================
 // Written by python -m uvtau.characterize from lib/uvtau_tt_3p30V_27C.lib.
-// Specify delays are the table entries of row 1 at load 0.01 pF:
-//   A to Y: input slew 0.0075 ns rising, 0.00736 ns falling
-//   AN to YN: input slew 0.00746 ns rising, 0.00736 ns falling
+// Specify delays are the table entries of row 3 at load 0.01 pF:
+//   Y rising from AN falling at 0.00645 ns, falling from A falling at 0.00648 ns
+//   YN rising from A falling at 0.00648 ns, falling from AN falling at 0.00645 ns
 
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
-module DLYE_X1 (A, AN, VBN, VBP, Y, YN);
+module DLYE_X1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  A, AN, VBN, VBP, Y, YN);
   input A, AN, VBN, VBP;
   output Y, YN;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
 
-  buf (Y, A);
-  buf (YN, AN);
+  assign Y = A & ~AN;
+  assign YN = AN & ~A;
 
   specify
-    (A => Y) = (0.00739, 0.00676);
-    (AN => YN) = (0.00740, 0.00677);
+    (A => Y) = (0.00324, 0.00558);
+    (AN => Y) = (0.00324, 0.00558);
+    (A => YN) = (0.00320, 0.00559);
+    (AN => YN) = (0.00320, 0.00559);
   endspecify
 
 endmodule

@@ -4,10 +4,17 @@
 // Written by python -m uvtau.characterize from lib/uvtau_tt_3p30V_27C.lib.
 // The cell has no logic, so its outputs are left undriven and read z.
 
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
-module ITAIL_PD (PD, IREF, VBP, VBN);
+module ITAIL_PD (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  PD, IREF, VBP, VBN);
   input PD, IREF, VBP;
   output VBN;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
 
 endmodule

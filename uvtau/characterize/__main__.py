@@ -25,11 +25,12 @@ def netlists(root, cell, pex):
 def index_lines(cell, corner, result):
     """The measured input slews of each table row, for the log."""
     lines = []
-    for (arc, sense), index in result.get("index", {}).items():
-        slews = result["input_slews"][(arc, sense)]
+    for arc, index in result.get("index", {}).items():
+        source, output, sense = arc
+        slews = result["input_slews"][arc]
         spread = max((max(row) - min(row)) / (sum(row) / len(row)) for row in slews)
         rows = " ".join(f"{value * 1e12:.2f}" for value in index)
-        lines.append(f"index {cell} {corner} {arc[0]} {sense}: {rows} ps, "
+        lines.append(f"index {cell} {corner} {source} falling to {output} {sense}: {rows} ps, "
                      f"spread up to {spread * 100:.2f} %")
     return lines
 

@@ -19,7 +19,9 @@ class BenchError(RuntimeError):
     pass
 
 
-OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
+# The 1 Tohm shunts let the operating points of the idle-driver points
+# converge at ss, where every gmin and source step failed without them.
+OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12 rshunt=1e12"
 
 # The driver and the straight ramps each reach the cell's inputs through a
 # resistor that is switched between these values from run to run, so that
@@ -127,7 +129,7 @@ def driver_lines(root, data, vdd):
     spec = CELLS[DRIVER]
     (true, complement), = spec["pairs"]
     low, high = input_levels(config.cell_settings(data, DRIVER), DRIVER, true, vdd)
-    follows = {spec["function"][out]: out for _, out in spec["arcs"]}
+    follows = {source: output for output, source in spec["outputs"].items()}
     nodes = {true: "drv_a", complement: "drv_an", follows[true]: "drv_y",
              follows[complement]: "drv_yn", "VDD": "vdd", "VSS": "vss"}
     nodes.update({pin: pin.lower() for pin in spec.get("bias", [])})
@@ -155,7 +157,7 @@ def pair_deck(root, cell, corner, netlists):
     vdd = float(corner["vdd"])
     (true, complement), = spec["pairs"]
     low, high = input_levels(settings, cell, true, vdd)
-    outputs = [out for _, out in spec["arcs"]]
+    outputs = list(spec["outputs"])
     names = {pin: pin.lower() for pin in (true, complement)}
     columns = ([f"v({names[true]})", f"v({names[complement]})"]
                + [f"v({out.lower()})" for out in outputs]
@@ -310,7 +312,11 @@ def row_index(slews, label):
 
 
 def collect_pair(cell, corner, folder, plan):
-    """Tables of one differential stage from the waveforms of its run."""
+    """Tables of one differential stage from the waveforms of its run.
+
+    Each arc is timed from its related input's falling edge, and its table
+    row is indexed by that edge's slew.
+    """
     spec = CELLS[cell]
     vdd = float(corner["vdd"])
     shape = (len(DRIVER_LOADS_PF), len(LOADS_PF))
@@ -318,10 +324,9 @@ def collect_pair(cell, corner, folder, plan):
     def empty():
         return [[None] * shape[1] for _ in range(shape[0])]
 
-    senses = [(arc, sense) for arc in spec["arcs"] for sense in ("rise", "fall")]
-    tables = {(arc, kind, sense): empty() for arc, sense in senses
-              for kind in ("delay", "slew", "energy")}
-    slews = {key: empty() for key in senses}
+    arcs = [tuple(arc) for arc in spec["arcs"]]
+    tables = {(arc, kind): empty() for arc in arcs for kind in ("delay", "slew", "energy")}
+    slews = {arc: empty() for arc in arcs}
     (true, complement), = spec["pairs"]
     static = {}
 
@@ -336,28 +341,31 @@ def collect_pair(cell, corner, folder, plan):
         before = measure.settled(time, power, start)
         static.setdefault(f"{true}={0 if rising else 1}", before)
         energy = measure.integral(time, power - before, start, stop)
-        for source, output in spec["arcs"]:
+        falling = complement if rising else true
+        for arc in arcs:
+            source, output, sense = arc
+            if source != falling:
+                continue
             label = f"{cell} at {corner['name']}, point {index}: {source} to {output}"
             try:
                 result = measure.driven_edge(time, wave["v" + source.lower()],
                                              wave["v" + output.lower()], start, stop, THRESHOLDS)
             except measure.MeasureError as error:
                 raise BenchError(f"{label}: {error}") from None
-            if result["rising"] != result["input_rising"]:
-                raise BenchError(f"{label}: the output moved against its input")
-            arc = (source, output)
-            sense = "rise" if result["rising"] else "fall"
-            tables[(arc, "delay", sense)][i][j] = result["delay"]
-            tables[(arc, "slew", sense)][i][j] = result["slew"]
-            tables[(arc, "energy", sense)][i][j] = energy
-            slews[(arc, sense)][i][j] = result["input_slew"]
+            if result["input_rising"]:
+                raise BenchError(f"{label}: the related input rose where it should fall")
+            if result["rising"] != (sense == "rise"):
+                raise BenchError(f"{label}: the output moved against its arc")
+            tables[(arc, "delay")][i][j] = result["delay"]
+            tables[(arc, "slew")][i][j] = result["slew"]
+            tables[(arc, "energy")][i][j] = energy
+            slews[arc][i][j] = result["input_slew"]
     missing = [key for key, table in list(tables.items()) + list(slews.items())
                if any(value is None for row in table for value in row)]
     if missing:
         raise BenchError(f"{cell} at {corner['name']}: {len(missing)} tables incomplete")
-    index = {(arc, sense): row_index(slews[(arc, sense)],
-                                     f"{cell} at {corner['name']}, {arc[0]} {sense}")
-             for arc, sense in senses}
+    index = {arc: row_index(slews[arc], f"{cell} at {corner['name']}, {arc[0]} to {arc[1]}")
+             for arc in arcs}
     return {"tables": tables, "index": index, "input_slews": slews,
             "capacitance": ramp_capacitance(cell, folder, plan), "leakage": static}
 

@@ -12,21 +12,27 @@ THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_low": 0.2, "slew_high": 0.8}
 # driven by a DLYE_X1 whose own inputs are straight ramps. The capacitor on
 # both driver outputs, added to the cell's own input, sets the input slew of
 # each table row, and the row's index is the slew measured at the cell's input.
-# The driver's ramps are fast, so that its rising output at light load is as
-# fast as that of a DLYE_X1 in a line; slower ramps make it slower than any
-# line and no longer rising with the driver's load.
+# A follower's output rises fast whatever its load and falls on its tail
+# current, so the driver's load moves the falling input of the pair and
+# hardly the rising one. Each arc is therefore timed from the input that
+# falls, whose slew sets how fast the pair switches. The driver's ramps are
+# fast, so the first row is faster than any line, and the last row's driver
+# carries more than max_capacitance, so the rows span the slews of a line
+# loaded anywhere up to it. A DLYE_X1 between the ramps and the driver gave
+# a first row slower than a line with the next input as load, which timed
+# that line 10 % slow from outside the table.
 DRIVER = "DLYE_X1"
 DRIVER_SLEW_NS = 0.005
-DRIVER_LOADS_PF = (0.0, 0.015, 0.035, 0.080, 0.160)
+DRIVER_LOADS_PF = (0.0, 0.004, 0.008, 0.012, 0.016)
 
 # Largest spread of one row's input slews across the loads, as a share of
 # the row's mean, which becomes the row's index.
 SLEW_SPREAD = 0.03
 
-# The specify delays of the Verilog models come from this grid point, the
-# one nearest a DLYE_X1 that drives one DLYE_X1 input through row wiring and
-# is driven the same way.
-SPECIFY_POINT = (0, 2)
+# The specify delays of the Verilog models come from this grid point: the
+# row whose falling input slew is nearest that of a DLYE_X1 in a line (6.5 ps
+# at tt) and the load nearest one DLYE_X1 input with its row wiring.
+SPECIFY_POINT = (2, 2)
 
 # Pin capacitance is the charge over swing of straight ramps on the cell's
 # own inputs, as signoff's arcs check measures it, at the smallest load.
@@ -51,15 +57,18 @@ CELLS = {
         "kind":     "pair",
         "about":    "ECL delay stage model with Liberty delays",
         "pairs":    [("A", "AN")],
-        "arcs":     [("A", "Y"), ("AN", "YN")],
-        "function": {"Y": "A", "YN": "AN"},
+        "outputs":  {"Y": "A", "YN": "AN"},
+        "function": {"Y": "A & !AN", "YN": "AN & !A"},
+        # related input (falling), output, output edge
+        "arcs":     [("A", "Y", "fall"), ("AN", "Y", "rise"),
+                     ("AN", "YN", "fall"), ("A", "YN", "rise")],
         "bias":     ["VBN", "VBP"],
-        "max_capacitance_pf": 0.050,
+        "max_capacitance_pf": 0.020,
     },
     "ITAIL_PD": {
         "kind":     "bias",
         "controls": ["PD"],
         "bias":     ["IREF", "VBP"],
-        "outputs":  ["VBN"],
+        "outputs":  {"VBN": None},
     },
 }

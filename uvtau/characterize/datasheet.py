@@ -125,7 +125,8 @@ def dlye_x1(context):
     lines = rule(cell, "datasheet of the ECL delay stage")
     lines += [f"# {cell} ECL delay stage", "",
               f"{cell} is a non-inverting ECL delay stage: an npn13G2 switching pair with rppd "
-              "loads, an emitter follower on each output and three hv NMOS tails mirrored from VBN. "
+              "loads, an emitter follower on each output and three hv NMOS tails mirrored from VBN, "
+              "each tail behind a series rppd (500 ohm at each follower, 250 ohm at the pair). "
               "Y follows A and YN follows AN. The inputs must be driven by an emitter follower, "
               "such as another DLYE_X1, and a ring closes with one crossed pair. The stage draws "
               "a constant current, so its power is the static figure below at any toggle rate.", ""]
@@ -152,18 +153,20 @@ def dlye_x1(context):
     lines += table(["figure"] + corners, rows) + [""]
 
     lines += ["## 3 Delay and slew", "",
-              f"The inputs are driven by a {DRIVER} stage, as in a line, so each edge has its own input "
-              f"slew. Delay and output slew of A to Y are given on table row {i + 1}, where the driver "
-              f"carries this cell's input alone, and at a load of {load * 1e3:g} fF, the point nearest "
-              "one DLYE_X1 driving another through row wiring. Each net is judged on its own settled "
-              "swing, delays at 50 % and slews from 20 % to 80 %.", ""]
+              f"The inputs are driven by a {DRIVER} stage, as in a line. Each edge of Y is timed from "
+              "the input that falls, AN for a rising Y and A for a falling one, because a follower's "
+              "falling output sets how fast the pair switches. Delay and output slew of Y are given "
+              f"on table row {i + 1}, whose falling input slew is nearest that of a stage in a line, "
+              f"and at a load of {load * 1e3:g} fF, the point nearest one DLYE_X1 driving another "
+              "through row wiring. Each net is judged on its own settled swing, delays at 50 % and "
+              "slews from 20 % to 80 %.", ""]
     rows = []
     for corner in corners:
-        found = liberty.row_point(libraries[corner], cell, "Y", "A", i, load)
+        found = liberty.row_point(libraries[corner], cell, "Y", i, load)
         rows.append([corner, ps(found["rise_slew"]), ps(found["fall_slew"]),
                      ps(found["cell_rise"]), ps(found["cell_fall"]),
                      ps(found["rise_transition"]), ps(found["fall_transition"])])
-    lines += table(["corner", "input slew rising (ps)", "input slew falling (ps)", "rise delay (ps)",
+    lines += table(["corner", "AN falling slew (ps)", "A falling slew (ps)", "rise delay (ps)",
                     "fall delay (ps)", "rise slew (ps)", "fall slew (ps)"], rows) + [""]
 
     lines += ["## 4 Against the kit's delay gate", "",
@@ -177,7 +180,7 @@ def dlye_x1(context):
         ours = libraries[corner]
         kit = context["kit"][corner]
         static = float(ours.one("cell", cell).value("cell_leakage_power")) * 1e-9
-        delay = liberty.row_point(ours, cell, "Y", "A", i, load)
+        delay = liberty.row_point(ours, cell, "Y", i, load)
         energy = delay["energy"] * 1e-12
         rows.append([corner, cell, f"{context['area'][cell]:.1f}",
                      f"{ps(delay['cell_rise'])} / {ps(delay['cell_fall'])}",

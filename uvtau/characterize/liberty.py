@@ -72,6 +72,24 @@ def input_pin(name, farad, related=True):
     return lines + ["    }"]
 
 
+def arc_lines(arc, tables, index_1):
+    """Timing and internal power of one arc, which its related input's fall drives.
+
+    A falling input that makes the output fall is a positive-unate arc, one
+    that makes it rise a negative-unate one, and each holds only that edge.
+    """
+    source, _, sense = arc
+    arc = tuple(arc)
+    unate = "positive_unate" if sense == "fall" else "negative_unate"
+    lines = ["      timing () {", f'        related_pin : "{source}";',
+             f"        timing_sense : {unate};"]
+    lines += table(f"cell_{sense}", "delay_5x5", tables[(arc, "delay")], 1e9, 8, index_1)
+    lines += table(f"{sense}_transition", "delay_5x5", tables[(arc, "slew")], 1e9, 8, index_1)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{source}";']
+    lines += table(f"{sense}_power", "energy_5x5", tables[(arc, "energy")], 1e12, 8, index_1)
+    return lines + ["      }"]
+
+
 def cell_text(root, cell, result):
     spec = CELLS[cell]
     lines = [f"  cell ({cell}) {{", f"    area : {lef_area(root, cell):.4f};"]
@@ -92,28 +110,19 @@ def cell_text(root, cell, result):
         lines += input_pin(name, result["capacitance"][name])
     for name in sorted(result.get("bias", {})):
         lines += input_pin(name, result["bias"][name], related=False)
-    for name in spec.get("outputs", []):
-        lines += [f"    pin ({name}) {{", "      direction : output;", "    }"]
-    for source, output in spec.get("arcs", []):
-        tables, index = result["tables"], result["index"]
-        arc = (source, output)
+    outputs = spec["outputs"] if spec["kind"] == "pair" else {}
+    for name in spec.get("outputs", {}):
+        if name not in outputs:
+            lines += [f"    pin ({name}) {{", "      direction : output;", "    }"]
+    for output in outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "{spec["function"][output]}";',
                   f"      max_capacitance : {spec['max_capacitance_pf']:.4f};",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  "      timing () {", f'        related_pin : "{source}";',
-                  "        timing_sense : positive_unate;"]
-        for group, kind, sense in (("cell_rise", "delay", "rise"),
-                                   ("rise_transition", "slew", "rise"),
-                                   ("cell_fall", "delay", "fall"),
-                                   ("fall_transition", "slew", "fall")):
-            lines += table(group, "delay_5x5", tables[(arc, kind, sense)], 1e9, 8,
-                           index[(arc, sense)])
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{source}";']
-        for group, sense in (("rise_power", "rise"), ("fall_power", "fall")):
-            lines += table(group, "energy_5x5", tables[(arc, "energy", sense)], 1e12, 8,
-                           index[(arc, sense)])
-        lines += ["      }", "    }"]
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        for arc in spec["arcs"]:
+            if arc[1] == output:
+                lines += arc_lines(arc, result["tables"], result["index"][tuple(arc)])
+        lines.append("    }")
     lines.append("  }")
     return lines
 
@@ -368,25 +377,41 @@ def cell_delay(library, cell, output, related, slew, load):
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-def row_point(library, cell, output, related, row, load):
-    """Delays, slews and energy of one arc on one table row at one load.
+def edge_group(pin, group_kind, kind="timing"):
+    """The one timing or internal power group of a pin that holds a table kind."""
+    found = [g for g in pin.find(kind) if g.find(group_kind)]
+    if len(found) != 1:
+        raise LibertyError(f"pin {pin.name}: {len(found)} {kind} groups hold {group_kind}")
+    return found[0]
 
-    Each table is read at its own index_1 of that row, the input slew of its
-    own edge, and the energy is rise plus fall.
+
+def edge_table(library, cell, output, group_kind):
+    """The table of one output edge, whichever input it is related to, and that input."""
+    pin = library.one("cell", cell).one("pin", output)
+    group = edge_group(pin, group_kind)
+    table = fitted(library, group.one(group_kind), "lu_table_template",
+                   f"{cell} {output} {group_kind}")
+    return group.value("related_pin"), table
+
+
+def row_point(library, cell, output, row, load):
+    """Delays, slews and energy of one output on one table row at one load.
+
+    Each table is read at its own index_1 of that row, the slew of the input
+    edge that drives it, and the energy is rise plus fall.
     """
     found = {}
+    pin = library.one("cell", cell).one("pin", output)
     for kind, sense in (("cell_rise", "rise"), ("rise_transition", "rise"),
                         ("cell_fall", "fall"), ("fall_transition", "fall")):
-        index_1, index_2, rows = arc_table(library, cell, output, related, kind)
+        related, (index_1, index_2, rows) = edge_table(library, cell, output, kind)
         found[kind] = interpolate(index_1, index_2, rows, index_1[row], load)
         found[f"{sense}_slew"] = index_1[row]
-    pin = library.one("cell", cell).one("pin", output)
-    groups = [g for g in pin.find("internal_power") if g.value("related_pin") == related]
-    if len(groups) != 1:
-        raise LibertyError(f"{cell} {output}: {len(groups)} internal power groups from {related}")
+        found[f"{sense}_related"] = related
     found["energy"] = 0.0
     for kind in ("rise_power", "fall_power"):
-        index_1, index_2, rows = fitted(library, groups[0].one(kind), "power_lut_template",
+        group = edge_group(pin, kind, "internal_power")
+        index_1, index_2, rows = fitted(library, group.one(kind), "power_lut_template",
                                         f"{cell} {output} {kind}")
         found["energy"] += interpolate(index_1, index_2, rows, index_1[row], load)
     return found

@@ -17,6 +17,17 @@ def modelled(data, cell):
     return bool(path)
 
 
+# A netlist that wires the supplies, as a placed block's does, compiles with
+# USE_POWER_PINS defined; the models have no supply behaviour.
+SUPPLIES = ("VDD", "VSS")
+SUPPLY_DECLARATION = ["`ifdef USE_POWER_PINS", f"  inout {', '.join(SUPPLIES)};", "`endif"]
+
+
+def header(cell, ports):
+    return [f"module {cell} (", "`ifdef USE_POWER_PINS", f"  {', '.join(SUPPLIES)},", "`endif",
+            f"  {', '.join(ports)});"]
+
+
 def ports_text(cell, library, lib_name):
     """A cell with no logic: its Liberty pins and nothing behind them."""
     group = library.one("cell", cell)
@@ -32,13 +43,18 @@ def ports_text(cell, library, lib_name):
     lines = [rule, f"// {cell}.v  bias cell model, ports only", rule,
              f"// Written by {liberty.GENERATOR} from {lib_name}.",
              "// The cell has no logic, so its outputs are left undriven and read z.",
-             "", "`timescale 1ns/1ps", "",
-             f"module {cell} ({', '.join(pins['input'] + pins['output'])});"]
+             "", "`timescale 1ns/1fs", ""]
+    lines += header(cell, pins["input"] + pins["output"])
     for direction in ("input", "output"):
         if pins[direction]:
             lines.append(f"  {direction} {', '.join(pins[direction])};")
-    lines += ["", "endmodule"]
+    lines += SUPPLY_DECLARATION + ["", "endmodule"]
     return "\n".join(lines) + "\n"
+
+
+def expression(function):
+    """A Liberty function such as 'A & !AN' in Verilog."""
+    return function.replace("!", "~")
 
 
 def text(cell, library, lib_name):
@@ -46,7 +62,7 @@ def text(cell, library, lib_name):
     if not spec.get("arcs"):
         return ports_text(cell, library, lib_name)
     group = library.one("cell", cell)
-    outputs = [out for _, out in spec["arcs"]]
+    outputs = list(spec["outputs"])
     inputs = [name for pair in spec["pairs"] for name in pair]
     for pin in group.find("pin"):
         if pin.value("direction") == "input" and pin.name not in inputs:
@@ -54,22 +70,26 @@ def text(cell, library, lib_name):
     i, j = SPECIFY_POINT
     paths = []
     points = []
-    for source, output in spec["arcs"]:
-        rise_slews, loads, rise = liberty.arc_table(library, cell, output, source, "cell_rise")
-        fall_slews, _, fall = liberty.arc_table(library, cell, output, source, "cell_fall")
-        paths.append(f"    ({source} => {output}) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});")
-        points.append(f"//   {source} to {output}: input slew {rise_slews[i]:g} ns rising, "
-                      f"{fall_slews[i]:g} ns falling")
+    for output in outputs:
+        # A simultaneous edge on both inputs of the pair takes the shorter of
+        # two equal paths, so both carry the output's rise and fall delay.
+        rise_from, (rise_slews, loads, rise) = liberty.edge_table(library, cell, output, "cell_rise")
+        fall_from, (fall_slews, _, fall) = liberty.edge_table(library, cell, output, "cell_fall")
+        for source in sorted({rise_from, fall_from}):
+            paths.append(f"    ({source} => {output}) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});")
+        points.append(f"//   {output} rising from {rise_from} falling at {rise_slews[i]:g} ns, "
+                      f"falling from {fall_from} falling at {fall_slews[i]:g} ns")
     rule = "// " + "=" * 78
     lines = [rule, f"// {cell}.v  {spec['about']}", rule,
              f"// Written by {liberty.GENERATOR} from {lib_name}.",
              f"// Specify delays are the table entries of row {i + 1} at load {loads[j]:g} pF:"]
     lines += points
-    lines += ["", "`timescale 1ns/1ps", "",
-             f"module {cell} ({', '.join(inputs + outputs)});",
-             f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};", ""]
+    lines += ["", "`timescale 1ns/1fs", ""]
+    lines += header(cell, inputs + outputs)
+    lines += [f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};"]
+    lines += SUPPLY_DECLARATION + [""]
     for output in outputs:
-        lines.append(f"  buf ({output}, {spec['function'][output]});")
+        lines.append(f"  assign {output} = {expression(spec['function'][output])};")
     lines += ["", "  specify"] + paths + ["  endspecify", "", "endmodule"]
     return "\n".join(lines) + "\n"
 
