@@ -28,14 +28,17 @@ NETS      = range(1, 8)
 OUTPUTS   = range(1, 9)
 LINES     = ("next", "max")
 
-# name, input pin, output pin, net prefix, deck edge, output rises
+# Every arc of the Liberty is driven by a falling input, so a path falls
+# along one rail through stages 2 to 6 and ends on either output of stage 7.
+# name, input pin, output pin, rail of the falling chain, deck edge, output rises
 EDGES = (
-    ("a_y_rise",   "A",  "Y",  "y",  1, True),
     ("a_y_fall",   "A",  "Y",  "y",  2, False),
-    ("an_yn_rise", "AN", "YN", "yn", 2, True),
     ("an_yn_fall", "AN", "YN", "yn", 1, False),
+    ("an_y_rise",  "AN", "Y",  "yn", 1, True),
+    ("a_yn_rise",  "A",  "YN", "y",  2, True),
 )
 NEXT_INPUT = {"Y": "A", "YN": "AN"}
+RAIL = {"Y": "y", "YN": "yn"}
 
 THRESHOLD_KEYS = {
     "threshold_delay": ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -78,8 +81,8 @@ def capacitor(net):
 def net_edge(table, line, net, edge, where):
     """Time at the delay threshold, slew and sense of one net on one edge."""
     node = f"{line}_{net}"
-    before = value(table, f"{node}_level{edge - 1}", where)
-    after = value(table, f"{node}_level{edge}", where)
+    before = value(table, f"{node}_e{edge}_before", where)
+    after = value(table, f"{node}_e{edge}_after", where)
     low, middle, high = (value(table, f"{node}_e{edge}_{point}", where)
                          for point in ("low", "delay", "high"))
     start = value(table, "edge_first" if edge == 1 else "edge_second", where)
@@ -138,14 +141,18 @@ def check_loads(table, library, where):
 
 
 def line_edges(table, where):
-    """Stage delays and the input slew of stage 2, per line and edge."""
+    """Stage delays and the falling input slew of stage 2, per line and edge."""
     found = {}
     for line in LINES:
-        for name, _, _, prefix, edge, rising in EDGES:
-            nets = {index: net_edge(table, line, f"{prefix}{index}", edge, where) for index in NETS}
-            wrong = [index for index, result in nets.items() if result["rising"] != rising]
+        for name, _, output, chain, edge, rising in EDGES:
+            nets = {index: net_edge(table, line, f"{chain}{index}", edge, where)
+                    for index in NETS[:-1]}
+            nets[NETS[-1]] = net_edge(table, line, f"{RAIL[output]}{NETS[-1]}", edge, where)
+            expected = {index: index == NETS[-1] and rising for index in NETS}
+            wrong = [index for index, result in nets.items() if result["rising"] != expected[index]]
             if wrong:
-                raise LineError(f"{where}: {line}_{prefix}{wrong[0]} goes the wrong way on edge {edge}")
+                net = RAIL[output] if wrong[0] == NETS[-1] else chain
+                raise LineError(f"{where}: {line}_{net}{wrong[0]} goes the wrong way on edge {edge}")
             delays = {stage: nets[stage]["time"] - nets[stage - 1]["time"] for stage in STAGES}
             found[(line, name)] = {"delays": delays, "slew": nets[STAGES[0] - 1]["slew"],
                                    "line": nets[STAGES[-1]]["time"] - nets[STAGES[0] - 1]["time"]}
@@ -185,14 +192,15 @@ def script(lib_path, edges, loads):
                 wire = loads[f"{prefix}{stage}"] if line == "max" else 0.0
                 lines.append(f"set_load {wire * 1e12:.8f} [get_nets {net_name(prefix, stage)}]")
         for name, source, _, _, _, rising in EDGES:
-            sense = "-rise" if rising else "-fall"
+            if rising:
+                continue
             slew = edges[(line, name)]["slew"]
-            lines.append(f"set_input_transition {sense} {slew * 1e9:.8f} [get_ports {source.lower()}]")
+            lines.append(f"set_input_transition -fall {slew * 1e9:.8f} [get_ports {source.lower()}]")
         for name, source, output, _, _, rising in EDGES:
-            sense = "-rise_from" if rising else "-fall_from"
+            sense = "-rise_to" if rising else "-fall_to"
             lines += [f'puts "@@ {line} {name}"',
-                      f"report_checks -unconstrained {sense} [get_ports {source.lower()}] "
-                      f"-to [get_ports {output.lower()}] -format full -fields {{slew cap}} "
+                      f"report_checks -unconstrained -fall_from [get_ports {source.lower()}] "
+                      f"{sense} [get_ports {output.lower()}] -format full -fields {{slew cap}} "
                       f"-digits {DIGITS}"]
     return "\n".join(lines) + "\n"
 
@@ -223,8 +231,12 @@ RULE   = re.compile(r"^-{20,}$")
 HEADER = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
 
 
-def parse_path(lines, source, output, rising, where):
-    """Stage delays and arrival of one full path report."""
+def parse_path(lines, source, output, chain, rising, where):
+    """Stage delays and arrival of one full path report.
+
+    The path falls from its input port along the chain's pin of every stage
+    but the last, whose output pin ends it.
+    """
     expected = [f"Startpoint: {source} (input port)", f"Endpoint: {output} (output port)",
                 "Path Group: unconstrained", "Path Type: max"]
     text = [line.rstrip() for line in lines]
@@ -238,7 +250,7 @@ def parse_path(lines, source, output, rising, where):
     if (len(body) < 6 or body[0] or not HEADER.match(body[1]) or not RULE.match(body[2])
             or not RULE.match(body[-2]) or body[-1] != "(Path is unconstrained)"):
         raise LineError(f"{where}: the path table is not framed as a full report")
-    mark = "^" if rising else "v"
+    end = "^" if rising else "v"
     rows = body[3:-2]
     arrival = ARRIVE.match(rows[-1]) if rows else None
     if not arrival:
@@ -249,19 +261,27 @@ def parse_path(lines, source, output, rising, where):
         if not match:
             raise LineError(f"{where}: unparsed report line '{row.strip()[:80]}'")
         numbers = [float(word) for word in match.group(1).split()]
-        if match.group(2) != mark:
-            raise LineError(f"{where}: {match.group(3)} switches the other way")
         description = match.group(3)
         delay = numbers[-2]
         total += delay
-        pin = re.fullmatch(rf"u(\d+)/{output.upper()} \({CELL}\)", description)
+        pin = re.fullmatch(rf"u(\d+)/(\w+) \({CELL}\)", description)
         if pin:
             stage = int(pin.group(1))
+            last = stage == STAGES[-1]
+            if pin.group(2) != (output if last else chain).upper():
+                raise LineError(f"{where}: the path leaves stage {stage} on {pin.group(2)}")
+            mark = end if last else "v"
             delays[stage] = delay * 1e-9
             slews[stage] = numbers[-3] * 1e-9
-        elif description not in ("input external delay", f"{source} (in)", f"{output} (out)"):
+        elif description == f"{output} (out)":
+            mark = end
+        elif description in ("input external delay", f"{source} (in)"):
+            mark = "v"
+        else:
             raise LineError(f"{where}: unexpected report line '{row.strip()[:80]}'")
-        elif delay != 0:
+        if match.group(2) != mark:
+            raise LineError(f"{where}: {description} switches the other way")
+        if not pin and delay != 0:
             raise LineError(f"{where}: {description} adds {delay:g} ns")
     if sorted(delays) != list(STAGES):
         raise LineError(f"{where}: the path passes stages {sorted(delays)}, not {list(STAGES)}")
@@ -291,11 +311,11 @@ def read_sta(path):
             sections[current].append(line)
     paths = {}
     for line in LINES:
-        for name, source, output, _, _, rising in EDGES:
+        for name, source, output, chain, _, rising in EDGES:
             if (line, name) not in sections:
                 raise LineError(f"{path}: no report of {line} {name}")
             paths[(line, name)] = parse_path(sections.pop((line, name)), source.lower(),
-                                             output.lower(), rising, f"{path}: {line} {name}")
+                                             output.lower(), chain, rising, f"{path}: {line} {name}")
     if sections:
         raise LineError(f"{path}: unexpected reports {sorted(sections)}")
     return paths

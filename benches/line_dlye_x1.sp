@@ -12,6 +12,9 @@ DLYE_X1 delay line against the OpenSTA path
 .csparam edge_first={edge_first}
 .csparam edge_second={edge_second}
 .csparam stop={stop}
+.csparam ramp={ramp}
+.csparam a_high={vdd-0.85}
+.csparam a_low={vdd-1.25}
 
 * ---- loads of line max -------------------------------------------------------
 * Each output carries max_capacitance of DLYE_X1 pin Y (YN) less the pin
@@ -19,9 +22,9 @@ DLYE_X1 delay line against the OpenSTA path
 * next input the total is max_capacitance. signoff gives a deck no corner
 * name, so the supply selects the corner. The post script checks every
 * capacitor against the Liberty file and fails on any difference.
-.param max_cap = 50f
-.param pin_a  = {vdd > 3.15 ? 7.35f : 8.16f}
-.param pin_an = {vdd > 3.15 ? 7.34f : 8.16f}
+.param max_cap = 20f
+.param pin_a  = {vdd > 3.15 ? 7.30f : 8.11f}
+.param pin_an = {vdd > 3.15 ? 7.30f : 8.11f}
 
 * ---- supply ------------------------------------------------------------------
 vsup VDD 0 {vdd}
@@ -83,7 +86,6 @@ cmax_yn8 max_yn8 0 {max_cap - pin_an}
 
 .control
 set num_threads=1
-tran 1p $&stop 0 1p
 
 * ---- thresholds and loads ----------------------------------------------------
 let threshold_delay = 0.5
@@ -95,29 +97,40 @@ foreach net y1 y2 y3 y4 y5 y6 y7 y8 yn1 yn2 yn3 yn4 yn5 yn6 yn7 yn8
   print @cmax_{$net}[capacitance] >> line.txt
 end
 
+* ---- edges -------------------------------------------------------------------
+* Each edge starts from the operating point of its input state, as the
+* Liberty's points do, because an edge that follows another within a
+* nanosecond meets tails and npn that have not settled.
+let edge_end = edge_second + ramp
+foreach edge 1 2
+  if $edge = 1
+    let from = edge_first
+    let until = edge_second
+    tran 1p $&until 0 1p
+  else
+    alter @va[pwl]  = [ 0 $&a_high $&edge_second $&a_high $&edge_end $&a_low ]
+    alter @van[pwl] = [ 0 $&a_low $&edge_second $&a_low $&edge_end $&a_high ]
+    let from = edge_second
+    let until = stop
+    tran 1p $&until 0 1p
+  end
+
 * ---- levels and crossings ----------------------------------------------------
-* Each net's levels are its values where an input edge starts and at the end,
-* and each edge is timed at fractions of the net's own step.
-foreach line next max
-  foreach net y1 y2 y3 y4 y5 y6 y7 yn1 yn2 yn3 yn4 yn5 yn6 yn7
-    set node = {$line}_{$net}
-    meas tran {$node}_level0 find v($node) at=$&edge_first >> line.txt
-    meas tran {$node}_level1 find v($node) at=$&edge_second >> line.txt
-    meas tran {$node}_level2 find v($node) at=$&stop >> line.txt
-    let step1 = {$node}_level1 - {$node}_level0
-    let step2 = {$node}_level2 - {$node}_level1
-    let at = {$node}_level0 + threshold_low * step1
-    meas tran {$node}_e1_low when v($node)=$&at cross=1 td=$&edge_first >> line.txt
-    let at = {$node}_level0 + threshold_delay * step1
-    meas tran {$node}_e1_delay when v($node)=$&at cross=1 td=$&edge_first >> line.txt
-    let at = {$node}_level0 + threshold_high * step1
-    meas tran {$node}_e1_high when v($node)=$&at cross=1 td=$&edge_first >> line.txt
-    let at = {$node}_level1 + threshold_low * step2
-    meas tran {$node}_e2_low when v($node)=$&at cross=1 td=$&edge_second >> line.txt
-    let at = {$node}_level1 + threshold_delay * step2
-    meas tran {$node}_e2_delay when v($node)=$&at cross=1 td=$&edge_second >> line.txt
-    let at = {$node}_level1 + threshold_high * step2
-    meas tran {$node}_e2_high when v($node)=$&at cross=1 td=$&edge_second >> line.txt
+* Each net's levels are its values where the input edge starts and where
+* the run ends, and the edge is timed at fractions of the net's own step.
+  foreach line next max
+    foreach net y1 y2 y3 y4 y5 y6 y7 yn1 yn2 yn3 yn4 yn5 yn6 yn7
+      set node = {$line}_{$net}
+      meas tran {$node}_e{$edge}_before find v($node) at=$&from >> line.txt
+      meas tran {$node}_e{$edge}_after find v($node) at=$&until >> line.txt
+      let step = {$node}_e{$edge}_after - {$node}_e{$edge}_before
+      let at = {$node}_e{$edge}_before + threshold_low * step
+      meas tran {$node}_e{$edge}_low when v($node)=$&at cross=1 td=$&from >> line.txt
+      let at = {$node}_e{$edge}_before + threshold_delay * step
+      meas tran {$node}_e{$edge}_delay when v($node)=$&at cross=1 td=$&from >> line.txt
+      let at = {$node}_e{$edge}_before + threshold_high * step
+      meas tran {$node}_e{$edge}_high when v($node)=$&at cross=1 td=$&from >> line.txt
+    end
   end
 end
 .endc

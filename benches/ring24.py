@@ -111,7 +111,7 @@ def measure(folder, corner, vdd):
     lib_path = os.path.join(LIB_DIR, liberty.file_name(corner))
     library = tagged(lib_path, liberty.read, lib_path)
     load = tagged(lib_path, ring.pin_capacitance, library) + link
-    expected = tagged(lib_path, ring.liberty_delay, library, rise, fall, load)
+    expected = tagged(lib_path, ring.liberty_delay, library, fall, load)
     return {
         "delay_ps":         delay * 1e12,
         "frequency_ghz":    frequency * 1e-9,

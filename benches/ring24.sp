@@ -3,6 +3,10 @@ RING24 free-running oscillation
 * ring24.sp  24-stage DLYE_X1 ring, frequency and supply current
 * ==============================================================================
 
+* The 1 Tohm shunts let the operating point converge at tt; without them
+* every gmin and source step failed on the ring of the redrawn stage.
+.option rshunt=1e12
+
 * ---- supply ------------------------------------------------------------------
 vsup VDD 0 {vdd}
 vss  VSS 0 0

@@ -1,5 +1,7 @@
 /* uvtau_tt_3p30V_27C.lib  uvtau cells at tt, 3.3 V, 27 C
-   Written by python -m uvtau.characterize from ngspice runs on the klayout-pex netlists. */
+   Written by python -m uvtau.characterize from ngspice runs on the klayout-pex netlists.
+   ECL inputs are driven by a DLYE_X1 stage, and each table's index_1 is the
+   input slew measured at the pin for that edge. */
 
 library (uvtau_tt_3p30V_27C) {
   delay_model : table_lookup;
@@ -32,43 +34,41 @@ library (uvtau_tt_3p30V_27C) {
   lu_table_template (delay_5x5) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08");
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.05");
   }
   power_lut_template (energy_5x5) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08");
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.05");
   }
   cell (DLYE_X1) {
     area : 1016.0640;
-    cell_leakage_power : 10226888.034;
+    cell_leakage_power : 10038844.167;
     leakage_power () {
       when : "!A & AN";
-      value : 10226888.034;
+      value : 10038844.167;
     }
     leakage_power () {
       when : "A & !AN";
-      value : 10226888.034;
+      value : 10038844.167;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (A) {
       direction : input;
-      capacitance : 0.00735;
+      capacitance : 0.00730;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00734;
+      capacitance : 0.00730;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.43216;
+      capacitance : 0.50618;
     }
     pin (VBP) {
       direction : input;
@@ -76,127 +76,153 @@ library (uvtau_tt_3p30V_27C) {
     }
     pin (Y) {
       direction : output;
-      function : "A";
-      max_capacitance : 0.0500;
+      function : "A & !AN";
+      max_capacitance : 0.0200;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-          values ("0.00302, 0.00323, 0.00356, 0.00419, 0.00583",\
-          "0.00173, 0.00195, 0.00231, 0.00298, 0.00471",\
-          "0.00475, 0.00485, 0.00501, 0.00534, 0.00641",\
-          "0.00675, 0.00693, 0.00722, 0.00778, 0.00922",\
-          "0.00786, 0.00804, 0.00835, 0.00894, 0.01058");
-        }
-        rise_transition (delay_5x5) {
-          values ("0.00701, 0.00704, 0.00714, 0.00745, 0.00862",\
-          "0.01024, 0.01021, 0.01019, 0.01030, 0.01109",\
-          "0.01885, 0.01880, 0.01875, 0.01865, 0.01857",\
-          "0.01748, 0.01754, 0.01773, 0.01828, 0.02027",\
-          "0.02377, 0.02378, 0.02379, 0.02384, 0.02424");
-        }
         cell_fall (delay_5x5) {
-          values ("0.00757, 0.00819, 0.00923, 0.01129, 0.01724",\
-          "0.00731, 0.00785, 0.00877, 0.01072, 0.01684",\
-          "0.00725, 0.00766, 0.00840, 0.01006, 0.01569",\
-          "0.00791, 0.00822, 0.00877, 0.00996, 0.01441",\
-          "0.00913, 0.00938, 0.00981, 0.01072, 0.01386");
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00504, 0.00538, 0.00605, 0.00770, 0.01392",\
+          "0.00486, 0.00519, 0.00587, 0.00750, 0.01373",\
+          "0.00458, 0.00492, 0.00558, 0.00720, 0.01342",\
+          "0.00421, 0.00455, 0.00520, 0.00681, 0.01302",\
+          "0.00377, 0.00412, 0.00475, 0.00635, 0.01253");
         }
         fall_transition (delay_5x5) {
-          values ("0.00595, 0.00672, 0.00799, 0.01045, 0.01750",\
-          "0.00573, 0.00646, 0.00772, 0.01026, 0.01756",\
-          "0.00681, 0.00728, 0.00819, 0.01031, 0.01747",\
-          "0.01054, 0.01071, 0.01108, 0.01220, 0.01777",\
-          "0.01979, 0.01982, 0.01990, 0.02017, 0.02227");
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00582, 0.00588, 0.00626, 0.00803, 0.01623",\
+          "0.00575, 0.00583, 0.00621, 0.00802, 0.01623",\
+          "0.00572, 0.00579, 0.00617, 0.00799, 0.01622",\
+          "0.00575, 0.00580, 0.00620, 0.00798, 0.01621",\
+          "0.00581, 0.00587, 0.00625, 0.00799, 0.01619");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_5x5) {
-          values ("-0.01681, -0.01673, -0.01660, -0.01633, -0.01549",\
-          "-0.01713, -0.01703, -0.01685, -0.01653, -0.01568",\
-          "-0.01806, -0.01796, -0.01778, -0.01749, -0.01653",\
-          "-0.01963, -0.01960, -0.01955, -0.01942, -0.01865",\
-          "-0.02235, -0.02234, -0.02232, -0.02228, -0.02204");
-        }
         fall_power (energy_5x5) {
-          values ("-0.01669, -0.01660, -0.01647, -0.01621, -0.01537",\
-          "-0.01701, -0.01690, -0.01672, -0.01641, -0.01555",\
-          "-0.01793, -0.01783, -0.01766, -0.01736, -0.01641",\
-          "-0.01949, -0.01947, -0.01942, -0.01929, -0.01852",\
-          "-0.02222, -0.02221, -0.02219, -0.02215, -0.02190");
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("-0.01739, -0.01738, -0.01736, -0.01718, -0.01621",\
+          "-0.01734, -0.01733, -0.01730, -0.01712, -0.01616",\
+          "-0.01727, -0.01726, -0.01723, -0.01705, -0.01608",\
+          "-0.01719, -0.01718, -0.01715, -0.01697, -0.01600",\
+          "-0.01711, -0.01709, -0.01705, -0.01687, -0.01590");
+        }
+      }
+      timing () {
+        related_pin : "AN";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00311, 0.00332, 0.00367, 0.00436, 0.00614",\
+          "0.00295, 0.00316, 0.00351, 0.00420, 0.00596",\
+          "0.00268, 0.00289, 0.00324, 0.00391, 0.00568",\
+          "0.00231, 0.00251, 0.00285, 0.00352, 0.00528",\
+          "0.00189, 0.00209, 0.00242, 0.00308, 0.00482");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00755, 0.00743, 0.00728, 0.00728, 0.00825",\
+          "0.00775, 0.00763, 0.00747, 0.00744, 0.00835",\
+          "0.00799, 0.00787, 0.00771, 0.00766, 0.00854",\
+          "0.00823, 0.00811, 0.00794, 0.00787, 0.00873",\
+          "0.00845, 0.00833, 0.00817, 0.00808, 0.00891");
+        }
+      }
+      internal_power () {
+        related_pin : "AN";
+        rise_power (energy_5x5) {
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("-0.01751, -0.01750, -0.01748, -0.01730, -0.01633",\
+          "-0.01746, -0.01745, -0.01743, -0.01724, -0.01628",\
+          "-0.01739, -0.01738, -0.01735, -0.01717, -0.01620",\
+          "-0.01732, -0.01731, -0.01727, -0.01709, -0.01612",\
+          "-0.01723, -0.01721, -0.01717, -0.01699, -0.01602");
         }
       }
     }
     pin (YN) {
       direction : output;
-      function : "AN";
-      max_capacitance : 0.0500;
+      function : "AN & !A";
+      max_capacitance : 0.0200;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
         related_pin : "AN";
         timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-          values ("0.00301, 0.00322, 0.00355, 0.00418, 0.00581",\
-          "0.00171, 0.00193, 0.00229, 0.00296, 0.00469",\
-          "0.00473, 0.00483, 0.00499, 0.00532, 0.00639",\
-          "0.00672, 0.00691, 0.00720, 0.00775, 0.00920",\
-          "0.00782, 0.00801, 0.00831, 0.00891, 0.01055");
-        }
-        rise_transition (delay_5x5) {
-          values ("0.00697, 0.00700, 0.00711, 0.00741, 0.00860",\
-          "0.01020, 0.01017, 0.01015, 0.01026, 0.01106",\
-          "0.01883, 0.01878, 0.01873, 0.01863, 0.01854",\
-          "0.01742, 0.01749, 0.01768, 0.01822, 0.02021",\
-          "0.02376, 0.02376, 0.02378, 0.02383, 0.02423");
-        }
         cell_fall (delay_5x5) {
-          values ("0.00755, 0.00817, 0.00921, 0.01127, 0.01722",\
-          "0.00729, 0.00783, 0.00875, 0.01070, 0.01682",\
-          "0.00723, 0.00764, 0.00838, 0.01004, 0.01566",\
-          "0.00789, 0.00820, 0.00874, 0.00993, 0.01439",\
-          "0.00910, 0.00935, 0.00978, 0.01068, 0.01383");
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00502, 0.00538, 0.00605, 0.00769, 0.01391",\
+          "0.00485, 0.00519, 0.00586, 0.00750, 0.01372",\
+          "0.00458, 0.00492, 0.00559, 0.00721, 0.01343",\
+          "0.00421, 0.00455, 0.00520, 0.00681, 0.01302",\
+          "0.00377, 0.00412, 0.00476, 0.00636, 0.01254");
         }
         fall_transition (delay_5x5) {
-          values ("0.00594, 0.00672, 0.00799, 0.01046, 0.01750",\
-          "0.00573, 0.00646, 0.00772, 0.01026, 0.01757",\
-          "0.00680, 0.00728, 0.00819, 0.01031, 0.01747",\
-          "0.01052, 0.01070, 0.01107, 0.01219, 0.01777",\
-          "0.01978, 0.01981, 0.01988, 0.02016, 0.02226");
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("0.00577, 0.00583, 0.00622, 0.00802, 0.01623",\
+          "0.00570, 0.00578, 0.00616, 0.00800, 0.01623",\
+          "0.00566, 0.00574, 0.00614, 0.00797, 0.01622",\
+          "0.00571, 0.00576, 0.00616, 0.00796, 0.01621",\
+          "0.00576, 0.00583, 0.00621, 0.00796, 0.01619");
         }
       }
       internal_power () {
         related_pin : "AN";
-        rise_power (energy_5x5) {
-          values ("-0.01669, -0.01660, -0.01647, -0.01621, -0.01537",\
-          "-0.01701, -0.01690, -0.01672, -0.01641, -0.01555",\
-          "-0.01793, -0.01783, -0.01766, -0.01736, -0.01641",\
-          "-0.01949, -0.01947, -0.01942, -0.01929, -0.01852",\
-          "-0.02222, -0.02221, -0.02219, -0.02215, -0.02190");
-        }
         fall_power (energy_5x5) {
-          values ("-0.01681, -0.01673, -0.01660, -0.01633, -0.01549",\
-          "-0.01713, -0.01703, -0.01685, -0.01653, -0.01568",\
-          "-0.01806, -0.01796, -0.01778, -0.01749, -0.01653",\
-          "-0.01963, -0.01960, -0.01955, -0.01942, -0.01865",\
-          "-0.02235, -0.02234, -0.02232, -0.02228, -0.02204");
+          index_1 ("0.00502, 0.00557, 0.00645, 0.00756, 0.00877");
+          values ("-0.01751, -0.01750, -0.01748, -0.01730, -0.01633",\
+          "-0.01746, -0.01745, -0.01743, -0.01724, -0.01628",\
+          "-0.01739, -0.01738, -0.01735, -0.01717, -0.01620",\
+          "-0.01732, -0.01731, -0.01727, -0.01709, -0.01612",\
+          "-0.01723, -0.01721, -0.01717, -0.01699, -0.01602");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00308, 0.00329, 0.00364, 0.00433, 0.00611",\
+          "0.00292, 0.00312, 0.00348, 0.00416, 0.00593",\
+          "0.00264, 0.00285, 0.00320, 0.00387, 0.00564",\
+          "0.00227, 0.00247, 0.00281, 0.00348, 0.00524",\
+          "0.00185, 0.00204, 0.00238, 0.00303, 0.00478");
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("0.00750, 0.00739, 0.00724, 0.00723, 0.00821",\
+          "0.00770, 0.00758, 0.00742, 0.00740, 0.00832",\
+          "0.00795, 0.00782, 0.00766, 0.00761, 0.00850",\
+          "0.00818, 0.00806, 0.00789, 0.00782, 0.00869",\
+          "0.00840, 0.00827, 0.00812, 0.00803, 0.00887");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.00507, 0.00561, 0.00648, 0.00759, 0.00879");
+          values ("-0.01739, -0.01738, -0.01736, -0.01718, -0.01621",\
+          "-0.01734, -0.01733, -0.01730, -0.01712, -0.01616",\
+          "-0.01727, -0.01726, -0.01723, -0.01705, -0.01608",\
+          "-0.01719, -0.01718, -0.01715, -0.01697, -0.01600",\
+          "-0.01711, -0.01709, -0.01705, -0.01687, -0.01590");
         }
       }
     }
   }
   cell (ITAIL_PD) {
     area : 546.1344;
-    cell_leakage_power : 0.006;
+    cell_leakage_power : 0.714;
     leakage_power () {
       when : "!PD";
-      value : 0.000;
+      value : 0.708;
     }
     leakage_power () {
       when : "PD";
-      value : 0.012;
+      value : 0.720;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
