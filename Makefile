@@ -63,7 +63,7 @@ pex: $(PEX) $(BLOCK_PEX)
 build/pex/%.spice: build/.layout cells/%.cdl uvtau/pex.py
 	$(PYTHON) -m uvtau.pex $*
 
-# ---- simulation netlists ----------------------------------------------------
+# ---- simulation netlists -----------------------------------------------------
 
 spice: build/.spice
 

@@ -365,28 +365,11 @@ def measure(folder, corner, sta=run_sta, lib_dir=LIB_DIR):
 # ---- environment -------------------------------------------------------------
 
 def environment():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        raise LineError(f"environment: {error.args[0]} is not set") from None
-    except ValueError as error:
-        raise LineError(f"environment: {error}") from None
-    return folder, name, vdd, temperature
+    return tagged("environment", benchdata.run_environment)
 
 
 def corner_of(name, vdd, temperature):
-    source = config.CONFIG
-    found = {c["name"]: c for c in tagged(source, lambda: config.corners(config.load(os.getcwd())))}
-    if name not in found:
-        raise LineError(f"{source}: no corner {name}")
-    corner = found[name]
-    if abs(float(corner["vdd"]) - vdd) > 1e-3 or abs(float(corner["temp"]) - temperature) > 1e-3:
-        raise LineError(f"{source}: corner {name} is {corner['vdd']} V, {corner['temp']} C, "
-                        f"but the run is at {vdd:g} V, {temperature:g} C")
-    return corner
+    return tagged(config.CONFIG, benchdata.run_corner, name, vdd, temperature)
 
 
 # ---- main --------------------------------------------------------------------

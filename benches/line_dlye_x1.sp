@@ -22,7 +22,7 @@ DLYE_X1 delay line against the OpenSTA path
 * next input the total is max_capacitance. signoff gives a deck no corner
 * name, so the supply selects the corner. The post script checks every
 * capacitor against the Liberty file and fails on any difference.
-.param max_cap = 20f
+.param max_cap = 30f
 .param pin_a  = {vdd > 3.15 ? 7.30f : 8.11f}
 .param pin_an = {vdd > 3.15 ? 7.30f : 8.11f}
 

@@ -49,28 +49,11 @@ def tagged(path, action, *arguments):
 # ---- environment -------------------------------------------------------------
 
 def environment():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as error:
-        raise PostError(f"environment: {error.args[0]} is not set") from None
-    except ValueError as error:
-        raise PostError(f"environment: {error}") from None
-    return folder, name, vdd, temperature
+    return tagged("environment", benchdata.run_environment)
 
 
 def corner_of(name, vdd, temperature):
-    source = config.CONFIG
-    found = {c["name"]: c for c in tagged(source, lambda: config.corners(config.load(os.getcwd())))}
-    if name not in found:
-        raise PostError(f"{source}: no corner {name}")
-    corner = found[name]
-    if abs(float(corner["vdd"]) - vdd) > 1e-3 or abs(float(corner["temp"]) - temperature) > 1e-3:
-        raise PostError(f"{source}: corner {name} is {corner['vdd']} V, {corner['temp']} C, "
-                        f"but the run is at {vdd:g} V, {temperature:g} C")
-    return corner
+    return tagged(config.CONFIG, benchdata.run_corner, name, vdd, temperature)
 
 
 # ---- figures -----------------------------------------------------------------

@@ -122,3 +122,38 @@ The fixes of the second review changed the plan, and one more reading of the cha
      - EFOUT with a 0.40 V buffer swing gives 0.296 to 0.312 V into 50 ohm legs, missing 0.30 V at -40 C.
      - The buffer swings 0.50 V, and the loaded row runs at -40 C too.
      - Bench swing_efout into the extracted TERM50 (row swing_efout). Not built yet, because EFOUT and TERM50 are not drawn; pending rows uvtau:spec:swing_efout and review:efout_term50_loaded.
+
+Review of the follower and tail resistors
+-----------------------------------------
+
+A delay line of the extracted DLYE_X1 as first drawn showed that its timing view misled every user of a line, and a reading of the first fix, on schematic decks with real hv NMOS tails, raised three more cases. The table gives each case with the fix now drawn and the run that covers it.
+
+.. list-table:: Cases of the review of the follower and tail resistors
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V0
+     - high
+     - Under aligned complementary ramps, the waveform of the first Liberty files, the extracted stage gave 2.4 ps rising and 8.0 ps falling, while in a line each stage took 6.4 and 6.2 ps, so an OpenSTA path through 6 stages read 14.5 and 53.6 ps against about 38 ps, and RING24 missed its row by 11.9 %.
+     - A series rppd between each follower and its tail (500 ohm) and between the pair and its tail (250 ohm), and tables taken from a DLYE_X1 driver stage, each arc timed from its falling input.
+     - Bench line_dlye_x1 (the project's row line_dlye_x1_error) and bench ring24 (row ring24_delay), {{v0}}.
+   * - V1
+     - high
+     - The follower resistor alone left the single stage 30 % fast on the rising edge against a line, because aligned ramps cross at mid-level and dip the common emitter.
+     - The pair's tail also reaches the common emitter through an rppd, and the arcs are characterised with a DLYE_X1 driver stage, the waveform that every ECL input sees in use. signoff's arcs check, which re-simulates with aligned straight ramps, still holds within its 5 % or 2 ps.
+     - Bench line_dlye_x1 at tt and ss on every path, and signoff's arcs check, {{v1}}.
+   * - V2
+     - high
+     - With 50 fF on every output, Y led YN by about 8 ps, and a line row with only the next input as load would never see it.
+     - The line row also runs with max_capacitance on every output, and max_capacitance is the largest load at which both that row and signoff's arcs check hold. A stronger follower for long wires is a drive variant.
+     - Bench line_dlye_x1, its second line with 30 fF (max_capacitance) on every output, {{v2}}.
+   * - V3
+     - medium
+     - A resistor 1 um wide carries 1.52 mA per um in DLYP4's followers, over the rppd rating of 1.2 mA/um, and its head holds one row of 3 contacts at 0.33 to 0.51 mA each against 0.3 mA.
+     - Width at least I / 1.2 mA/um and at least I / 0.3 mA square contacts at each end, drawn by devices.series_rppd from the current; DLYE_X1's resistors are 1.4 um wide with four contacts and six vias at each end.
+     - tests/test_series_rppd.py (a current just past each contact step, the density bound, the resistance against ngspice on the kit's model) and signoff's LVS of DLYE_X1. The current rows em_ring4 and em_uvblk are not built yet and stand in signoff/pending. DLYP4 keeps its followers without resistors until it is redrawn.

@@ -251,3 +251,46 @@ def test_strict_spice_number_refuses_trailing_letters():
         benchdata.spice_number("1.5q", strict=True)
     with pytest.raises(BenchDataError):
         benchdata.spice_number("3fF", strict=True)
+
+
+# ---- signoff run environment -------------------------------------------------
+
+RUN = {"SIGNOFF_DIR": "/tmp/run", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27"}
+
+
+def test_run_environment_reads_the_four_variables(monkeypatch):
+    for key, value in RUN.items():
+        monkeypatch.setenv(key, value)
+    assert benchdata.run_environment() == ("/tmp/run", "tt", 3.3, 27.0)
+
+
+@pytest.mark.parametrize("key", sorted(RUN))
+def test_run_environment_without_a_variable_fails(monkeypatch, key):
+    for name, value in RUN.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(key)
+    with pytest.raises(benchdata.BenchDataError, match=f"{key} is not set"):
+        benchdata.run_environment()
+
+
+def test_run_environment_with_a_garbled_supply_fails(monkeypatch):
+    for name, value in RUN.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
+    with pytest.raises(benchdata.BenchDataError, match="3.3V"):
+        benchdata.run_environment()
+
+
+@pytest.mark.parametrize("vdd, temperature, passes", [(3.3009, 27, True), (3.3011, 27, False),
+                                                      (3.2991, 27, True), (3.3, 27.0011, False)])
+def test_run_corner_just_past_its_supply_or_temperature_fails(root, vdd, temperature, passes):
+    if passes:
+        assert benchdata.run_corner("tt", vdd, temperature, root)["process"] == "tt"
+    else:
+        with pytest.raises(benchdata.BenchDataError, match="but the run is at"):
+            benchdata.run_corner("tt", vdd, temperature, root)
+
+
+def test_run_corner_of_an_unknown_name_fails(root):
+    with pytest.raises(benchdata.BenchDataError, match="no corner nocorner"):
+        benchdata.run_corner("nocorner", 3.3, 27, root)

@@ -329,19 +329,36 @@ def test_slower_corner_is_slower_at_the_specify_point(root, source, output, kind
 
 # ---- Verilog -----------------------------------------------------------------
 
-def test_verilog_paths_carry_the_rise_and_fall_of_their_output(root):
+def fast_rise_result():
+    """The synthetic tables with every rise twenty times shorter than any fall."""
     result = synthetic_result()
+    for arc in ARCS:
+        if arc[2] == "rise":
+            result["tables"][(arc, "delay")] = [[value / 20 for value in row]
+                                                for row in result["tables"][(arc, "delay")]]
+    return result
+
+
+def expected_paths(rise, fall):
+    """Specify lines of one output: the rising input's path and the falling one's."""
+    return {"rising": f"({rise:.5f}, {fall:.5f});", "falling": f"({fall:.5f}, {fall:.5f});"}
+
+
+def test_verilog_paths_carry_the_rise_and_fall_of_their_output(root):
+    # Both inputs switch at once and a simulator takes the shorter path of
+    # each edge, so the rise goes on the rising input's path only.
+    result = fast_rise_result()
     text = verilog.text("DLYE_X1", synthetic_library(root, result), "test.lib")
     i, j = SPECIFY_POINT
 
     def entry(arc):
         return result["tables"][(arc, "delay")][i][j] * 1e9
 
-    y = f"({entry(('AN', 'Y', 'rise')):.5f}, {entry(('A', 'Y', 'fall')):.5f});"
-    yn = f"({entry(('A', 'YN', 'rise')):.5f}, {entry(('AN', 'YN', 'fall')):.5f});"
-    assert len({y, yn}) == 2
+    y = expected_paths(entry(("AN", "Y", "rise")), entry(("A", "Y", "fall")))
+    yn = expected_paths(entry(("A", "YN", "rise")), entry(("AN", "YN", "fall")))
     paths = [line.strip() for line in text.splitlines() if "=>" in line]
-    assert paths == [f"(A => Y) = {y}", f"(AN => Y) = {y}", f"(A => YN) = {yn}", f"(AN => YN) = {yn}"]
+    assert paths == [f"(A => Y) = {y['falling']}", f"(AN => Y) = {y['rising']}",
+                     f"(A => YN) = {yn['rising']}", f"(AN => YN) = {yn['falling']}"]
     assert "  assign Y = A & ~AN;\n  assign YN = AN & ~A;\n" in text
     assert f"row {i + 1} at load {LOADS_PF[j]:g} pF" in text
     # the index is written to five decimals and read back
@@ -351,8 +368,15 @@ def test_verilog_paths_carry_the_rise_and_fall_of_their_output(root):
     assert "Written by python -m uvtau.characterize from test.lib." in text
 
 
+def test_verilog_model_with_a_rise_no_shorter_than_its_fall_fails(root):
+    # The synthetic rise entries lie 10 ps above the falls, where the
+    # shorter-path rule of a simulator would give the fall to both edges.
+    with pytest.raises(liberty.LibertyError, match="no shorter than the fall"):
+        verilog.text("DLYE_X1", synthetic_library(root, synthetic_result()), "test.lib")
+
+
 def test_verilog_model_of_an_output_without_its_rise_fails(root):
-    text = liberty.text(root, TT, {"DLYE_X1": synthetic_result()})
+    text = liberty.text(root, TT, {"DLYE_X1": fast_rise_result()})
     text = re.sub(r"\n        cell_rise \(delay_5x5\) \{.*?\n        \}", "", text, count=1,
                   flags=re.S)
     with pytest.raises(liberty.LibertyError, match="pin Y: 0 timing groups hold cell_rise"):
@@ -366,8 +390,9 @@ def test_verilog_delays_are_the_committed_tables_at_the_stated_point(root):
     for output, rise_from, fall_from in (("Y", "AN", "A"), ("YN", "A", "AN")):
         rise_slews, _, rise = liberty.arc_table(library, "DLYE_X1", output, rise_from, "cell_rise")
         fall_slews, _, fall = liberty.arc_table(library, "DLYE_X1", output, fall_from, "cell_fall")
-        for source in ("A", "AN"):
-            assert f"({source} => {output}) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});" in text
+        paths = expected_paths(rise[i][j], fall[i][j])
+        assert f"({rise_from} => {output}) = {paths['rising']}" in text
+        assert f"({fall_from} => {output}) = {paths['falling']}" in text
         assert (f"{output} rising from {rise_from} falling at {rise_slews[i]:g} ns, "
                 f"falling from {fall_from} falling at {fall_slews[i]:g} ns") in text
     assert f"row {i + 1} at load {LOADS_PF[j]:g} pF" in text
@@ -593,8 +618,8 @@ def test_liberty_agrees_with_the_same_cell_in_a_short_line(short_line):
 # adds 1e-12 of absolute tolerance, a whole picosecond.
 @pytest.mark.xfail(strict=True, reason="both Y edges of the third stage are slower in the line "
                    "than in the tables at tt: rising 8.54 ps at a 6.82 ps falling AN against "
-                   "7.88 ps in rise_transition, falling 6.52 ps at a 6.86 ps falling A against "
-                   "5.97 ps in fall_transition, 8.4 and 9.2 % over, with the next stage's A "
+                   "7.86 ps in rise_transition, falling 6.52 ps at a 6.86 ps falling A against "
+                   "5.98 ps in fall_transition, 8.6 and 8.9 % over, with the next stage's A "
                    "input as the load in place of its 7.30 fF Liberty pin capacitance")
 def test_liberty_slews_agree_with_the_short_line_within_five_percent(short_line):
     for sense in ("rise", "fall"):

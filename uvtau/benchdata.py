@@ -2,6 +2,7 @@
 # benchdata.py  readers for ngspice bench output files
 # ==============================================================================
 
+import os
 import re
 
 import numpy
@@ -319,3 +320,33 @@ def check_log_rescued(path):
         number, line = pending
         raise BenchDataError(f"{path}:{number}: ngspice reported '{line.strip()[:100]}' "
                              f"and no transient op cleared it")
+
+
+# ---- signoff run environment -------------------------------------------------
+
+def run_environment():
+    """Run folder, corner name, supply and temperature that signoff gives a post script."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        name = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        raise BenchDataError(f"{error.args[0]} is not set") from None
+    except ValueError as error:
+        raise BenchDataError(str(error)) from None
+    return folder, name, vdd, temperature
+
+
+def run_corner(name, vdd, temperature, root="."):
+    """The configuration's corner of that name, refused at another supply or temperature."""
+    from uvtau.characterize import config
+
+    found = {c["name"]: c for c in config.corners(config.load(os.path.abspath(root)))}
+    if name not in found:
+        raise BenchDataError(f"no corner {name}")
+    corner = found[name]
+    if abs(float(corner["vdd"]) - vdd) > 1e-3 or abs(float(corner["temp"]) - temperature) > 1e-3:
+        raise BenchDataError(f"corner {name} is {corner['vdd']} V, {corner['temp']} C, "
+                             f"but the run is at {vdd:g} V, {temperature:g} C")
+    return corner

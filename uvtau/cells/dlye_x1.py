@@ -59,7 +59,7 @@ HEAD         = (0.13, 0.43)
 HEAD_INSET   = 0.02
 SUPPLY_STRAP = 1.40
 
-# ---- series rppd from each tail ------------------------------------------------
+# ---- series rppd from each tail ----------------------------------------------
 # Each tail reaches what it feeds through an rppd laid along x, so that its
 # drain capacitance stays off the output and off the common emitter.
 TAIL_CURRENT  = 1.0e-3

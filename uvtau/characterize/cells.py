@@ -23,7 +23,7 @@ THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_low": 0.2, "slew_high": 0.8}
 # that line 10 % slow from outside the table.
 DRIVER = "DLYE_X1"
 DRIVER_SLEW_NS = 0.005
-DRIVER_LOADS_PF = (0.0, 0.004, 0.008, 0.012, 0.016)
+DRIVER_LOADS_PF = (0.0, 0.006, 0.012, 0.018, 0.024)
 
 # Largest spread of one row's input slews across the loads, as a share of
 # the row's mean, which becomes the row's index.
@@ -32,7 +32,7 @@ SLEW_SPREAD = 0.03
 # The specify delays of the Verilog models come from this grid point: the
 # row whose falling input slew is nearest that of a DLYE_X1 in a line (6.5 ps
 # at tt) and the load nearest one DLYE_X1 input with its row wiring.
-SPECIFY_POINT = (2, 2)
+SPECIFY_POINT = (1, 2)
 
 # Pin capacitance is the charge over swing of straight ramps on the cell's
 # own inputs, as signoff's arcs check measures it, at the smallest load.
@@ -63,7 +63,7 @@ CELLS = {
         "arcs":     [("A", "Y", "fall"), ("AN", "Y", "rise"),
                      ("AN", "YN", "fall"), ("A", "YN", "rise")],
         "bias":     ["VBN", "VBP"],
-        "max_capacitance_pf": 0.020,
+        "max_capacitance_pf": 0.030,
     },
     "ITAIL_PD": {
         "kind":     "bias",

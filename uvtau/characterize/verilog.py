@@ -71,12 +71,18 @@ def text(cell, library, lib_name):
     paths = []
     points = []
     for output in outputs:
-        # A simultaneous edge on both inputs of the pair takes the shorter of
-        # two equal paths, so both carry the output's rise and fall delay.
+        # Both inputs of the pair switch at once, and a simulator then takes
+        # the shorter of the two paths for each output edge. The rising path
+        # carries the rise delay, and the other path the fall delay on both
+        # edges, which is the longer, so each edge gets its own arc's delay.
         rise_from, (rise_slews, loads, rise) = liberty.edge_table(library, cell, output, "cell_rise")
         fall_from, (fall_slews, _, fall) = liberty.edge_table(library, cell, output, "cell_fall")
-        for source in sorted({rise_from, fall_from}):
-            paths.append(f"    ({source} => {output}) = ({rise[i][j]:.5f}, {fall[i][j]:.5f});")
+        if rise_from == fall_from or rise[i][j] > fall[i][j]:
+            raise liberty.LibertyError(f"{cell} {output}: the rise delay from {rise_from} is no "
+                                       f"shorter than the fall delay from {fall_from}")
+        for source in sorted((rise_from, fall_from)):
+            first = rise[i][j] if source == rise_from else fall[i][j]
+            paths.append(f"    ({source} => {output}) = ({first:.5f}, {fall[i][j]:.5f});")
         points.append(f"//   {output} rising from {rise_from} falling at {rise_slews[i]:g} ns, "
                       f"falling from {fall_from} falling at {fall_slews[i]:g} ns")
     rule = "// " + "=" * 78

@@ -54,9 +54,9 @@ Blocks (RING24) are assembled from the row cells as built. `python -m uvtau.buil
 
 Each cell is biased as a library user biases it, by the fixture given for it in signoff/uvtau.toml, which signoff's logic and arcs checks also use. IREF is 0.40 V across 4 kohm of the kit's rppd at the corner, copied from VDD by an hv PMOS mirror, and feeds an extracted ITAIL_PD that drives VBN. The ECL input levels are the `levels` of the same file, VDD - 0.85 V and VDD - 1.25 V. A single offset from VDD serves both corners, and 0.85 V lies between the follower's Vbe of 0.88 V at tt and 0.81 V at ss, 125 C (operating points of swing_dlye_x1 in the signoff run of commit 9269895).
 
-Every ECL input of the library is driven by an emitter follower, so the timing tables are taken as the cells are used. The input pair of each ECL arc is driven by an extracted DLYE_X1 driver stage on the same fixture, whose own inputs are straight complementary ramps of 5 ps at the configured levels. A capacitor of 0, 4, 8, 12 or 16 fF on both driver outputs, added to the cell's own input, sets the input slew of each table row, and the cell is loaded with 2, 5, 10, 20 and 50 fF. A follower's output rises fast whatever its load and falls on its tail current, so the driver's load moves the falling input of the pair and hardly the rising one, and a stage switches as fast as its falling input lets it. Each arc is therefore timed from the falling edge of its related input: A to Y and AN to YN are positive-unate arcs that hold only the falling output, and AN to Y and A to YN negative-unate arcs that hold only the rising one (Section 5.3). Each table carries its own index_1, the mean of the falling slews measured at the cell's input across the row's loads, 5.0 to 8.8 ps at tt and 6.9 to 10.7 ps at ss. The run stops if a row's slews spread by more than 3 % of their mean or overlap those of the row before. Each net is judged on its own settled swing, with delays from the input's 50 % point to the output's and slews from 20 % to 80 %.
+Every ECL input of the library is driven by an emitter follower, so the timing tables are taken as the cells are used. The input pair of each ECL arc is driven by an extracted DLYE_X1 driver stage on the same fixture, whose own inputs are straight complementary ramps of 5 ps at the configured levels. A capacitor of 0, 6, 12, 18 or 24 fF on both driver outputs, added to the cell's own input, sets the input slew of each table row, and the cell is loaded with 2, 5, 10, 20 and 50 fF. A follower's output rises fast whatever its load and falls on its tail current, so the driver's load moves the falling input of the pair and hardly the rising one, and a stage switches as fast as its falling input lets it. Each arc is therefore timed from the falling edge of its related input: A to Y and AN to YN are positive-unate arcs that hold only the falling output, and AN to Y and A to YN negative-unate arcs that hold only the rising one (Section 5.3). Each table carries its own index_1, the mean of the falling slews measured at the cell's input across the row's loads, 5.0 to 11.2 ps at tt and 6.9 to 13.3 ps at ss. The run stops if a row's slews spread by more than 3 % of their mean or overlap those of the row before. Each net is judged on its own settled swing, with delays from the input's 50 % point to the output's and slews from 20 % to 80 %.
 
-Input capacitance is the charge over swing of straight ramps of 5, 20 and 80 ps on the cell's own inputs at the smallest load, with the base current stepped out, as signoff's arcs check measures it. The driver and the ramps reach the inputs through resistors that are switched between 0.01 ohm and 1 Gohm from run to run, so that every point of a cell and corner runs in one process. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the cell's own supply energy beyond static power in the 2 ns after the driver's input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model). max_capacitance, 20 fF, is stated per cell in uvtau/characterize/cells.py as the largest load at which both signoff's arcs check and the line row hold (Section 6). Both corners took {{char_time}} on 2 cores in {{run}}.
+Input capacitance is the charge over swing of straight ramps of 5, 20 and 80 ps on the cell's own inputs at the smallest load, with the base current stepped out, as signoff's arcs check measures it. The driver and the ramps reach the inputs through resistors that are switched between 0.01 ohm and 1 Gohm from run to run, so that every point of a cell and corner runs in one process. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the cell's own supply energy beyond static power in the 2 ns after the driver's input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model). max_capacitance, 30 fF, is stated per cell in uvtau/characterize/cells.py as the largest load at which both signoff's arcs check and the line row hold (Section 6), and the driver's largest capacitor with the cell's input just passes it. Trial characterisations of this release at 40 and 50 fF held the line row but missed the arcs check at ss, where a falling input slower than 13 ps no longer switches the pair as aligned ramps do (4.91 ps in the table against 7.07 ps in ngspice at 40 fF, 4.54 against 7.93 ps at 50 fF, each `signoff run --only arcs`). Both corners took {{char_time}} on 2 cores in {{run}}.
 
 ## 4 Cells
 
@@ -140,7 +140,7 @@ PD is a CMOS input at 0 V or VDD, active high, and is held low in operation. Wit
 
 ### 5.3 Timing
 
-A follower's output rises fast whatever its load and falls on its tail current, and a stage switches as fast as its falling input lets it. The Liberty files therefore time every edge from the input that falls. A falling Y comes from A falling (a positive-unate arc A to Y with cell_fall only), and a rising Y from AN falling (a negative-unate arc AN to Y with cell_rise only), and YN the same way round. The function of Y is `A & !AN`, which is A for every legal input pair. Each table is indexed by the measured slew of its falling input, and its rows run from a lightly loaded driver to one at max_capacitance (20 fF). OpenSTA therefore carries a path down a line as a chain of falling edges on one rail, which turns onto the other output at the last stage for a rising end. The script below times six stages from A's falling edge. The input slew is the falling slew of a DLYE_X1 output that drives one input, and the load of the last output is one input.
+A follower's output rises fast whatever its load and falls on its tail current, and a stage switches as fast as its falling input lets it. The Liberty files therefore time every edge from the input that falls. A falling Y comes from A falling (a positive-unate arc A to Y with cell_fall only), and a rising Y from AN falling (a negative-unate arc AN to Y with cell_rise only), and YN the same way round. The function of Y is `A & !AN`, which is A for every legal input pair. Each table is indexed by the measured slew of its falling input, and its rows run from a lightly loaded driver to one at max_capacitance (30 fF). OpenSTA therefore carries a path down a line as a chain of falling edges on one rail, which turns onto the other output at the last stage for a rising end. The script below times six stages from A's falling edge. The input slew is the falling slew of a DLYE_X1 output that drives one input, and the load of the last output is one input.
 
 ```verilog
 module line6 (a, an, iref, pd, vbp, y, yn);
@@ -167,7 +167,7 @@ report_checks -unconstrained -fall_from [get_ports a] -fall_to [get_ports y] -di
 report_checks -unconstrained -fall_from [get_ports an] -rise_to [get_ports y] -digits 4
 ```
 
-The first report reads 32.1 ps and the second 30.0 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
+The first report reads 32.1 ps and the second 29.9 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
 
 OpenSTA's report_power takes each stage's static power, 3 mA from VDD, as its leakage, and that is the stage's power. The switching power that it adds on each net is C V^2 f at the full supply, which an ECL stage never draws, because it steers a constant tail current and its supply current does not follow the edges. VBN, which is constant, is an output of ITAIL_PD with no timing arc, so OpenSTA gives it a default activity and puts the charge of every tail gate on the row into ITAIL_PD's switching power (3.5 mW for three stages at a 5 GHz clock, tt). The activity of VBN and VBP is set to zero before report_power:
 
