@@ -141,17 +141,17 @@ A delay line of the extracted DLYE_X1 as first drawn showed that its timing view
      - high
      - Under aligned complementary ramps, the waveform of the first Liberty files, the extracted stage gave 2.4 ps rising and 8.0 ps falling, while in a line each stage took 6.4 and 6.2 ps, so an OpenSTA path through 6 stages read 14.5 and 53.6 ps against about 38 ps, and RING24 missed its row by 11.9 %.
      - A series rppd between each follower and its tail (500 ohm) and between the pair and its tail (250 ohm), and tables taken from a DLYE_X1 driver stage, each arc timed from its falling input.
-     - Bench line_dlye_x1 (the project's row line_dlye_x1_error) and bench ring24 (row ring24_delay), {{v0}}.
+     - Bench line_dlye_x1 (the project's row line_dlye_x1_error) and bench ring24 (row ring24_delay), in the clean-clone signoff run of commit f134920: six stages take 30.7 ps falling in the line at tt against 32.1 ps by OpenSTA (4.4 %), the row's worst is 4.7 % at tt and 6.4 % at ss, and RING24 meets its row by 5.8 % at tt and 6.7 % at ss.
    * - V1
      - high
      - The follower resistor alone left the single stage 30 % fast on the rising edge against a line, because aligned ramps cross at mid-level and dip the common emitter.
      - The pair's tail also reaches the common emitter through an rppd, and the arcs are characterised with a DLYE_X1 driver stage, the waveform that every ECL input sees in use. signoff's arcs check, which re-simulates with aligned straight ramps, still holds within its 5 % or 2 ps.
-     - Bench line_dlye_x1 at tt and ss on every path, and signoff's arcs check, {{v1}}.
+     - Bench line_dlye_x1 at tt and ss on every path, and signoff's arcs check, in the clean-clone signoff run of commit f134920: every path within 4.7 % at tt and 6.4 % at ss, and the arcs check's largest difference 1.78 ps (ss, A to Y falling, a 11.3 ps falling input).
    * - V2
      - high
      - With 50 fF on every output, Y led YN by about 8 ps, and a line row with only the next input as load would never see it.
      - The line row also runs with max_capacitance on every output, and max_capacitance is the largest load at which both that row and signoff's arcs check hold. A stronger follower for long wires is a drive variant.
-     - Bench line_dlye_x1, its second line with 30 fF (max_capacitance) on every output, {{v2}}.
+     - Bench line_dlye_x1, its second line with 30 fF (max_capacitance) on every output, in the clean-clone signoff run of commit f134920: within 3.5 % at tt and 4.1 % at ss. Trial characterisations at 40 and 50 fF missed the arcs check at ss.
    * - V3
      - medium
      - A resistor 1 um wide carries 1.52 mA per um in DLYP4's followers, over the rppd rating of 1.2 mA/um, and its head holds one row of 3 contacts at 0.33 to 0.51 mA each against 0.3 mA.

@@ -56,7 +56,7 @@ Each cell is biased as a library user biases it, by the fixture given for it in 
 
 Every ECL input of the library is driven by an emitter follower, so the timing tables are taken as the cells are used. The input pair of each ECL arc is driven by an extracted DLYE_X1 driver stage on the same fixture, whose own inputs are straight complementary ramps of 5 ps at the configured levels. A capacitor of 0, 6, 12, 18 or 24 fF on both driver outputs, added to the cell's own input, sets the input slew of each table row, and the cell is loaded with 2, 5, 10, 20 and 50 fF. A follower's output rises fast whatever its load and falls on its tail current, so the driver's load moves the falling input of the pair and hardly the rising one, and a stage switches as fast as its falling input lets it. Each arc is therefore timed from the falling edge of its related input: A to Y and AN to YN are positive-unate arcs that hold only the falling output, and AN to Y and A to YN negative-unate arcs that hold only the rising one (Section 5.3). Each table carries its own index_1, the mean of the falling slews measured at the cell's input across the row's loads, 5.0 to 11.2 ps at tt and 6.9 to 13.3 ps at ss. The run stops if a row's slews spread by more than 3 % of their mean or overlap those of the row before. Each net is judged on its own settled swing, with delays from the input's 50 % point to the output's and slews from 20 % to 80 %.
 
-Input capacitance is the charge over swing of straight ramps of 5, 20 and 80 ps on the cell's own inputs at the smallest load, with the base current stepped out, as signoff's arcs check measures it. The driver and the ramps reach the inputs through resistors that are switched between 0.01 ohm and 1 Gohm from run to run, so that every point of a cell and corner runs in one process. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the cell's own supply energy beyond static power in the 2 ns after the driver's input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model). max_capacitance, 30 fF, is stated per cell in uvtau/characterize/cells.py as the largest load at which both signoff's arcs check and the line row hold (Section 6), and the driver's largest capacitor with the cell's input just passes it. Trial characterisations of this release at 40 and 50 fF held the line row but missed the arcs check at ss, where a falling input slower than 13 ps no longer switches the pair as aligned ramps do (4.91 ps in the table against 7.07 ps in ngspice at 40 fF, 4.54 against 7.93 ps at 50 fF, each `signoff run --only arcs`). Both corners took {{char_time}} on 2 cores in {{run}}.
+Input capacitance is the charge over swing of straight ramps of 5, 20 and 80 ps on the cell's own inputs at the smallest load, with the base current stepped out, as signoff's arcs check measures it. The driver and the ramps reach the inputs through resistors that are switched between 0.01 ohm and 1 Gohm from run to run, so that every point of a cell and corner runs in one process. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the cell's own supply energy beyond static power in the 2 ns after the driver's input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model). max_capacitance, 30 fF, is stated per cell in uvtau/characterize/cells.py as the largest load at which both signoff's arcs check and the line row hold (Section 6), and the driver's largest capacitor with the cell's input just passes it. Trial characterisations of this release at 40 and 50 fF held the line row but missed the arcs check at ss, where a falling input slower than 13 ps no longer switches the pair as aligned ramps do (4.91 ps in the table against 7.07 ps in ngspice at 40 fF, 4.54 against 7.93 ps at 50 fF, each `signoff run --only arcs`). `make lib` took 494 s in the clean-clone signoff run of commit f134920, most of it the DLYE_X1 run of each corner, which run side by side.
 
 ## 4 Cells
 
@@ -70,7 +70,7 @@ The cells drawn so far are listed below. The rest of the plan stands in signoff/
 | RBIAS | replica bias that drives the PMOS load gate line VBP | this section |
 | RING24 | 24-stage ring of DLYE_X1 biased by ITAIL_PD, a block for gate-delay measurement | this section |
 
-DLYE_X1 is an npn13G2 switching pair on 400 ohm rppd loads with an npn13G2 follower on each output, three hv NMOS tails of 1 mA each mirrored from VBN, and a series rppd between each tail and what it feeds: 500 ohm (1.4 by 2.445 um) from each follower's emitter and 250 ohm (1.4 by 1.085 um) from the common emitter. The resistors keep each tail's drain capacitance off its output and off the common emitter, so that a falling output no longer slews on its tail current alone and the common emitter no longer steals tail current as it moves. Each resistor is drawn by devices.series_rppd from its current, at least 1 mA / 1.2 mA/um wide with one square contact per 0.3 mA in each head (four at 1.4 um), and reaches Metal2 through six vias on each head pad. uvtau/cells/dlye_x1.py draws a follower with its resistor in one routine, scaled to its tail current, for DLYP4, HOLD2 and HOLD4 to share. The resistors lie along x between the tails and the npn row, where ThickGateOx is opened, because the kit's LVS deck finds no rppd under it. The cell keeps its width of 38.40 um (1016.1 um2). At the input crossing at 3.0 V and -40 C, the least tail margin Vds - Vdsat is {{margin}} V against the 0.15 V of the uvtau architecture, Section 2 (row headroom_dlye_x1, {{run}}).
+DLYE_X1 is an npn13G2 switching pair on 400 ohm rppd loads with an npn13G2 follower on each output, three hv NMOS tails of 1 mA each mirrored from VBN, and a series rppd between each tail and what it feeds: 500 ohm (1.4 by 2.445 um) from each follower's emitter and 250 ohm (1.4 by 1.085 um) from the common emitter. The resistors keep each tail's drain capacitance off its output and off the common emitter, so that a falling output no longer slews on its tail current alone and the common emitter no longer steals tail current as it moves. Each resistor is drawn by devices.series_rppd from its current, at least 1 mA / 1.2 mA/um wide with one square contact per 0.3 mA in each head (four at 1.4 um), and reaches Metal2 through six vias on each head pad. uvtau/cells/dlye_x1.py draws a follower with its resistor in one routine, scaled to its tail current, for DLYP4, HOLD2 and HOLD4 to share. The resistors lie along x between the tails and the npn row, where ThickGateOx is opened, because the kit's LVS deck finds no rppd under it. The cell keeps its width of 38.40 um (1016.1 um2). At the input crossing at 3.0 V and -40 C, the least tail margin Vds - Vdsat is 0.362 V at both corners against the 0.15 V of the uvtau architecture, Section 2: Vds 0.74 V against Vdsat 0.38 V for the pair tail at tt, 0.73 against 0.37 V at ss (row headroom_dlye_x1, the clean-clone signoff run of commit f134920).
 
 The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3).
 
@@ -115,14 +115,14 @@ RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row
 | Y, YN | output | Metal4 | outputs of the last stage, for a probe |
 | VDD, VSS | supply | Metal4 | bars over the rails |
 
-The ring24 bench of the clean-clone signoff run of commit 45730ed gave the figures below, beside the Liberty delay at the ring's load and input slews and the Y-parameter delay of the half circuit.
+The ring24 bench of the clean-clone signoff run of commit f134920 gave the figures below, beside the Liberty delay at the ring's load and falling slew and the Y-parameter delay of the half circuit. With the stage as first drawn and straight-ramp tables, the ring ran at 3.143 GHz at tt (6.63 ps a stage) and missed its row by 11.9 % (commit 45730ed).
 
 | corner | frequency | gate delay 1/(2Nf) | Liberty delay | error | Y-parameter delay | power |
 |---|---|---|---|---|---|---|
-| tt | 3.143 GHz | 6.63 ps | 5.92 ps | 11.9 % | 2.32 ps | 246.2 mW |
-| ss | 2.439 GHz | 8.54 ps | 7.64 ps | 11.8 % | 3.01 ps | 195.0 mW |
+| tt | 3.940 GHz | 5.29 ps | 5.61 ps | 5.8 % | 2.32 ps | 241.5 mW |
+| ss | 2.981 GHz | 6.99 ps | 7.49 ps | 6.7 % | 3.01 ps | 191.4 mW |
 
-RING24 measures 481.44 by 54.92 um (26,441 um2) and draws 74.6 mA at tt. Its supply bars are 2 um of Metal4, well short of that current over their length. The ring is a simulation and test structure, and a pad ring must feed it on the top metals.
+RING24 measures 481.44 by 54.92 um (26,441 um2) and draws 73.2 mA at tt. Its supply bars are 2 um of Metal4, well short of that current over their length. The ring is a simulation and test structure, and a pad ring must feed it on the top metals.
 
 ## 5 Using the library
 
@@ -134,7 +134,7 @@ Every row cell stands on the uvtau_hv site of lef/uvtau_site.lef, 0.48 um wide a
 
 IREF is 100 uA that must track the rppd sheet, because every swing of the library is a tail current times an rppd resistance. It is made outside the library as 0.40 V across 4 kohm of the kit's rppd (2 um by 30.685 um) and copied from VDD by an hv PMOS mirror (4 um at 1 um) into the IREF pin of ITAIL_PD. The mirror must stay in saturation with IREF at 1.6 V, where ITAIL_PD's switch holds it. Every bench and the characteriser make IREF this way, from the DLYE_X1 fixture of signoff/uvtau.toml.
 
-ITAIL_PD's diode sets VBN for every tail on its row, and each DLYE_X1 adds 0.51 pF of tail gates to VBN (Liberty pin VBN at tt). RING24's 24 stages are the most that one ITAIL_PD biases in the library's benches. With 24 stages, VBN comes within 1 % of its settled value {{vbn_tt}} ns after PD falls at tt and {{vbn_ss}} ns at ss (bench vbn_recovery, {{run}}). A longer row loads VBN more and slows this recovery, and it has not been run.
+ITAIL_PD's diode sets VBN for every tail on its row, and each DLYE_X1 adds 0.51 pF of tail gates to VBN (Liberty pin VBN at tt). RING24's 24 stages are the most that one ITAIL_PD biases in the library's benches. With 24 stages, VBN comes within 1 % of its settled value 179 ns after PD falls at tt and 207 ns at ss (bench vbn_recovery, the project's stretch row vbn_recovery_settle, the clean-clone signoff run of commit f134920). A longer row loads VBN more and slows this recovery, and it has not been run.
 
 PD is a CMOS input at 0 V or VDD, active high, and is held low in operation. With PD high, ITAIL_PD opens the IREF path and clamps VBN to VSS, every tail on the row turns off, and the row draws below 10 uA (row pd_row_current). DLYE_X1 and ITAIL_PD only carry VBP along the row. On a row with no DLYP4, VBP is tied to VSS at one point; on a row with DLYP4, the RBIAS of that row drives it.
 
@@ -228,7 +228,7 @@ The headroom rules are those of the plan (Section 2), held in one table in uvtau
 
 ## 7 Routed block
 
-UVBLK is the first block placed and routed by OpenROAD from the library: one ITAIL_PD feeding one DLYE_X1, which is every row cell drawn so far. `make block` runs block/uvblk.tcl in build/block, which reads the kit's technology LEF with the project's site and cell LEFs, makes one row of uvtau_hv sites, places the two cells abutted so that the Metal3 bias tracks run on, lays the Metal1 rails and Metal4 straps (1.44 um wide, VDD and VSS alternating every 4.8 um), puts the signal pins on Metal3 at the die edges and routes them. VBN and VBP are joined by abutment alone and are kept from the router as special nets. block/uvblk_gds.py then writes build/block/uvblk.gds from the routed DEF with the drawn cells in place of their abstracts, and signoff's routed check runs DRC and LVS on it. Nothing in the flow is random: the placement is fixed and the detailed router keeps its default net order. The die is 60.00 by 28.46 um, and `make block` took 10 s in the same clean-clone run.
+UVBLK is the first block placed and routed by OpenROAD from the library: one ITAIL_PD feeding one DLYE_X1, which is every row cell drawn so far. `make block` runs block/uvblk.tcl in build/block, which reads the kit's technology LEF with the project's site and cell LEFs, makes one row of uvtau_hv sites, places the two cells abutted so that the Metal3 bias tracks run on, lays the Metal1 rails and Metal4 straps (1.44 um wide, VDD and VSS alternating every 4.8 um), puts the signal pins on Metal3 at the die edges and routes them. VBN and VBP are joined by abutment alone and are kept from the router as special nets. block/uvblk_gds.py then writes build/block/uvblk.gds from the routed DEF with the drawn cells in place of their abstracts, and signoff's routed check runs DRC and LVS on it. Nothing in the flow is random: the placement is fixed and the detailed router keeps its default net order. The die is 60.00 by 28.46 um, and `make block` took 21 s in the clean-clone signoff run of commit f134920.
 
 ## 8 Sign-off and faults
 

@@ -2,7 +2,7 @@
 
 # DLYE_X1 ECL delay stage
 
-DLYE_X1 is a non-inverting ECL delay stage: an npn13G2 switching pair with rppd loads, an emitter follower on each output and three hv NMOS tails mirrored from VBN. Y follows A and YN follows AN. The inputs must be driven by an emitter follower, such as another DLYE_X1, and a ring closes with one crossed pair. The stage draws a constant current, so its power is the static figure below at any toggle rate.
+DLYE_X1 is a non-inverting ECL delay stage: an npn13G2 switching pair with rppd loads, an emitter follower on each output and three hv NMOS tails mirrored from VBN, each tail behind a series rppd (500 ohm at each follower, 250 ohm at the pair). Y follows A and YN follows AN. The inputs must be driven by an emitter follower, such as another DLYE_X1, and a ring closes with one crossed pair. The stage draws a constant current, so its power is the static figure below at any toggle rate.
 
 ## 1 Ports
 
@@ -10,9 +10,9 @@ The ports and their input capacitance at both corners are listed below.
 
 | port | direction | level | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|
-| A, AN | input | ECL, VDD - 0.85 V high, VDD - 1.25 V low | 7.35 | 8.16 |
+| A, AN | input | ECL, VDD - 0.85 V high, VDD - 1.25 V low | 7.30 | 8.11 |
 | Y, YN | output | ECL, as the inputs |  |  |
-| VBN | bias input | from ITAIL_PD, Metal3 track | 432.16 | 414.88 |
+| VBN | bias input | from ITAIL_PD, Metal3 track | 506.18 | 474.75 |
 | VBP | pass-through | Metal3 track, not used | 3.74 | 3.74 |
 | VDD, VSS | supply | Metal1 rails |  |  |
 
@@ -22,20 +22,20 @@ The swing, tail current and load resistance come from the swing_dlye_x1 bench, t
 
 | figure | tt | ss |
 |---|---|---|
-| single-ended swing (V) | 0.401 | 0.383 |
-| tail current (mA) | 1.015 | 0.883 |
+| single-ended swing (V) | 0.396 | 0.378 |
+| tail current (mA) | 1.003 | 0.870 |
 | load resistance (ohm) | 400.1 | 441.5 |
-| static power (mW) | 10.23 | 8.08 |
-| supply current (mA) | 3.10 | 2.69 |
+| static power (mW) | 10.04 | 7.94 |
+| supply current (mA) | 3.04 | 2.65 |
 
 ## 3 Delay and slew
 
-Delay and output slew of A to Y are given at an input slew of 10 ps and a load of 10 fF, the table point nearest one DLYE_X1 driving another through row wiring. Delays are taken at 50 % of the input levels and of the output's own swing, slews from 20 % to 80 %. AN to YN agrees within 0.1 ps.
+The inputs are driven by a DLYE_X1 stage, as in a line. Each edge of Y is timed from the input that falls, AN for a rising Y and A for a falling one, because a follower's falling output sets how fast the pair switches. Delay and output slew of Y are given on table row 2, whose falling input slew is nearest that of a stage in a line, and at a load of 10 fF, the point nearest one DLYE_X1 driving another through row wiring. Each net is judged on its own settled swing, delays at 50 % and slews from 20 % to 80 %.
 
-| corner | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) |
-|---|---|---|---|---|
-| tt | 2.3 | 8.8 | 10.2 | 7.7 |
-| ss | 4.1 | 10.7 | 11.1 | 8.8 |
+| corner | AN falling slew (ps) | A falling slew (ps) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) |
+|---|---|---|---|---|---|---|
+| tt | 6.0 | 6.0 | 3.4 | 5.7 | 7.6 | 6.2 |
+| ss | 7.9 | 8.0 | 4.7 | 7.5 | 9.6 | 8.1 |
 
 ## 4 Against the kit's delay gate
 
@@ -43,9 +43,9 @@ The kit's sg13g2_dlygate4sd1_1 is listed beside it at its own corners (1.20 V, 2
 
 | corner | cell | area (um2) | rise / fall delay (ps) | power at 1 GHz (mW) |
 |---|---|---|---|---|
-| tt | DLYE_X1 | 1016.1 | 2.3 / 8.8 | 10.19 |
+| tt | DLYE_X1 | 1016.1 | 3.4 / 5.7 | 10.00 |
 | tt | sg13g2_dlygate4sd1_1 | 14.5 | 142.0 / 157.1 | 0.039 |
-| ss | DLYE_X1 | 1016.1 | 4.1 / 10.7 | 8.06 |
+| ss | DLYE_X1 | 1016.1 | 4.7 / 7.5 | 7.92 |
 | ss | sg13g2_dlygate4sd1_1 | 14.5 | 222.4 / 246.8 | 0.032 |
 
 ## 5 Headroom
@@ -62,7 +62,7 @@ Each figure on this page was made by the run named below.
 
 | figure | run |
 |---|---|
-| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 ffe977006a5b |
-| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 42136ed6d7eb |
-| bench swing_dlye_x1 | signoff run uvtau at commit 98f3fe3454, verdict OPEN |
-| bench headroom_dlye_x1 | signoff run uvtau at commit 98f3fe3454, verdict OPEN |
+| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 02b2f6059f99 |
+| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 95f54e9741f9 |
+| bench swing_dlye_x1 | signoff run uvtau at commit f134920886, verdict OPEN |
+| bench headroom_dlye_x1 | signoff run uvtau at commit f134920886, verdict OPEN |

@@ -29,8 +29,8 @@ The cell's own supply power, from the Liberty files, is listed below. The refere
 
 | corner | PD low (nW) | PD high (nW) |
 |---|---|---|
-| tt | 0 | 0.012 |
-| ss | 0.425 | 0.352 |
+| tt | 0.708 | 0.72 |
+| ss | 1.01 | 0.937 |
 
 ## 3 Headroom
 
@@ -46,7 +46,7 @@ Each figure on this page was made by the run named below.
 
 | figure | run |
 |---|---|
-| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 ffe977006a5b |
-| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 42136ed6d7eb |
-| bench pd_leak | signoff run uvtau at commit 98f3fe3454, verdict OPEN |
-| bench headroom_itail_pd | signoff run uvtau at commit 98f3fe3454, verdict OPEN |
+| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 02b2f6059f99 |
+| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 95f54e9741f9 |
+| bench pd_leak | signoff run uvtau at commit f134920886, verdict OPEN |
+| bench headroom_itail_pd | signoff run uvtau at commit f134920886, verdict OPEN |
