@@ -169,7 +169,7 @@ report_checks -unconstrained -fall_from [get_ports an] -rise_to [get_ports y] -d
 
 The first report reads 32.1 ps and the second 29.9 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
 
-OpenSTA's report_power takes each stage's static power, 3 mA from VDD, as its leakage, and that is the stage's power. The switching power that it adds on each net is C V^2 f at the full supply, which an ECL stage never draws, because it steers a constant tail current and its supply current does not follow the edges. VBN, which is constant, is an output of ITAIL_PD with no timing arc, so OpenSTA gives it a default activity and puts the charge of every tail gate on the row into ITAIL_PD's switching power (3.5 mW for three stages at a 5 GHz clock, tt). The activity of VBN and VBP is set to zero before report_power:
+OpenSTA's report_power takes each stage's static power, 3 mA from VDD, as its leakage, and that is the stage's power. The switching power that it adds on each net is C V^2 f at the full supply, which an ECL stage never draws, because it steers a constant tail current and its supply current does not follow the edges. VBN, which is constant, is an output of ITAIL_PD with no timing arc, so OpenSTA gives it a default activity and puts the charge of every tail gate on the row into ITAIL_PD's switching power (4.1 mW for a row of three stages with a 200 ps clock on the input, from report_power with the committed tt Liberty). The activity of VBN and VBP is set to zero before report_power:
 
 ```tcl
 set_power_activity -pins [get_pins bias/VBN] -activity 0
@@ -194,9 +194,9 @@ The messages below appear in the logs of good runs and are harmless.
 | message | cause |
 |---|---|
 | `Note: No compatibility mode selected!` | the kit's start-up file sets no compatibility mode |
-| `The temperature limiting function received NaN.` with `Please check your power dissipation and improve your heat sink Rth!` | the HBT model's thermal node during the first operating-point iterations |
+| `The temperature limiting function received NaN.` with `Please check your power dissipation and improve your heat sink Rth!` | printed once by the HBT model's thermal node while the first operating point iterates |
 | `Note: Starting dynamic gmin stepping` and `Warning: Dynamic gmin stepping failed`, then `Note: Starting true gmin stepping` and `Note: True gmin stepping completed` | convergence aids of the operating point, which then converges |
-| `OSDI(debug) ... WARNING: V(i1,c) voltage is greater than specified by vmax` | the r3_cmc model of rppd during operating-point iterations |
+| `OSDI(debug) ... WARNING: V(i1,c) voltage is greater than specified by vmax` | the r3_cmc model of rppd; it fills the logs of line_dlye_x1 and ring24, whose figures meet their rows |
 
 A run is void when the log holds a line that starts with `Error` or a failed measure, such as `Transient op failed, timestep too small`.
 
