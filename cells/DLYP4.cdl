@@ -105,39 +105,39 @@ QXL XL XL VSS VSS npn13G2 le=900e-9 we=70.0n Nx=1 m=1
 MXK VSS XL VSS VSS sg13_hv_nmos w=8u l=2u ng=2 m=1
 
 * ---- bit drivers -------------------------------------------------------------
-* D enters through RD. The first inverter gives DF (not D) and the second DT;
-* both pull down to XL. RB slows DF into XB, on the load switches and the
-* steering switch into VDD, and RT slows DT into XT, on the steering switch
-* into EP; both edges take at least 1 ns from 10 to 90 %. A load switch turns
-* on near the top of XB's fall, so the load group leads its tail branch on and
-* trails it off.
-RD0 D0 DI0 VSS rppd w=0.5u l=19u b=0 m=1
+* D enters through RD. The first inverter gives DF (not D) and the second DT,
+* both pulling down to XL. RB slows DF into XB (load switches, steering switch
+* into VDD) and RT slows DT into XT (steering switch into EP), so that both
+* edges take at least 1 ns from 10 to 90 %. The resistors are rhigh to keep
+* them short. A load switch turns on early in XB's fall, so the load group
+* leads its tail branch on and trails it off.
+RD0 D0 DI0 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN0 DF0 DI0 XL VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 MIP0 DF0 DI0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 MJN0 DT0 DF0 XL VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 MJP0 DT0 DF0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-RB0 DF0 XB0 VSS rppd w=0.5u l=30u b=0 m=1
-RT0 DT0 XT0 VSS rppd w=0.5u l=70u b=0 m=1
-RD1 D1 DI1 VSS rppd w=0.5u l=19u b=0 m=1
+RB0 DF0 XB0 VSS rhigh w=0.5u l=5.6u b=0 m=1
+RT0 DT0 XT0 VSS rhigh w=0.5u l=17.6u b=0 m=1
+RD1 D1 DI1 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN1 DF1 DI1 XL VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 MIP1 DF1 DI1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
 MJN1 DT1 DF1 XL VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 MJP1 DT1 DF1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
-RB1 DF1 XB1 VSS rppd w=0.5u l=15u b=0 m=1
-RT1 DT1 XT1 VSS rppd w=0.5u l=35u b=0 m=1
-RD2 D2 DI2 VSS rppd w=0.5u l=19u b=0 m=1
+RB1 DF1 XB1 VSS rhigh w=0.5u l=2.8u b=0 m=1
+RT1 DT1 XT1 VSS rhigh w=0.5u l=8.7u b=0 m=1
+RD2 D2 DI2 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN2 DF2 DI2 XL VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 MIP2 DF2 DI2 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 m=1
 MJN2 DT2 DF2 XL VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 MJP2 DT2 DF2 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 m=1
-RB2 DF2 XB2 VSS rppd w=0.5u l=7.5u b=0 m=1
-RT2 DT2 XT2 VSS rppd w=0.5u l=22u b=0 m=1
-RD3 D3 DI3 VSS rppd w=0.5u l=19u b=0 m=1
+RB2 DF2 XB2 VSS rhigh w=0.5u l=1.4u b=0 m=1
+RT2 DT2 XT2 VSS rhigh w=0.5u l=5.45u b=0 m=1
+RD3 D3 DI3 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN3 DF3 DI3 XL VSS sg13_hv_nmos w=8u l=0.6u ng=4 m=1
 MIP3 DF3 DI3 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 m=1
 MJN3 DT3 DF3 XL VSS sg13_hv_nmos w=8u l=0.6u ng=4 m=1
 MJP3 DT3 DF3 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 m=1
-RB3 DF3 XB3 VSS rppd w=0.5u l=3.75u b=0 m=1
-RT3 DT3 XT3 VSS rppd w=0.5u l=14u b=0 m=1
+RB3 DF3 XB3 VSS rhigh w=0.5u l=0.7u b=0 m=1
+RT3 DT3 XT3 VSS rhigh w=0.5u l=3.45u b=0 m=1
 
 .ENDS DLYP4
