@@ -116,28 +116,28 @@ MIN0 DF0 DI0 XL VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 MIP0 DF0 DI0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 MJN0 DT0 DF0 XL VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 MJP0 DT0 DF0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-RB0 DF0 XB0 VSS rhigh w=0.5u l=5.6u b=0 m=1
-RT0 DT0 XT0 VSS rhigh w=0.5u l=17.6u b=0 m=1
+RB0 DF0 XB0 VSS rhigh w=0.5u l=7.3u b=0 m=1
+RT0 DT0 XT0 VSS rhigh w=0.5u l=22.9u b=0 m=1
 RD1 D1 DI1 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN1 DF1 DI1 XL VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 MIP1 DF1 DI1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
 MJN1 DT1 DF1 XL VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 MJP1 DT1 DF1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 m=1
-RB1 DF1 XB1 VSS rhigh w=0.5u l=2.8u b=0 m=1
-RT1 DT1 XT1 VSS rhigh w=0.5u l=8.7u b=0 m=1
+RB1 DF1 XB1 VSS rhigh w=0.5u l=3.65u b=0 m=1
+RT1 DT1 XT1 VSS rhigh w=0.5u l=11.3u b=0 m=1
 RD2 D2 DI2 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN2 DF2 DI2 XL VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 MIP2 DF2 DI2 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 m=1
 MJN2 DT2 DF2 XL VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 MJP2 DT2 DF2 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 m=1
-RB2 DF2 XB2 VSS rhigh w=0.5u l=1.4u b=0 m=1
-RT2 DT2 XT2 VSS rhigh w=0.5u l=5.45u b=0 m=1
+RB2 DF2 XB2 VSS rhigh w=0.5u l=1.8u b=0 m=1
+RT2 DT2 XT2 VSS rhigh w=0.5u l=7.1u b=0 m=1
 RD3 D3 DI3 VSS rhigh w=0.5u l=3u b=0 m=1
 MIN3 DF3 DI3 XL VSS sg13_hv_nmos w=8u l=0.6u ng=4 m=1
 MIP3 DF3 DI3 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 m=1
 MJN3 DT3 DF3 XL VSS sg13_hv_nmos w=8u l=0.6u ng=4 m=1
 MJP3 DT3 DF3 VDD VDD sg13_hv_pmos w=16u l=0.5u ng=8 m=1
-RB3 DF3 XB3 VSS rhigh w=0.5u l=0.7u b=0 m=1
-RT3 DT3 XT3 VSS rhigh w=0.5u l=3.45u b=0 m=1
+RB3 DF3 XB3 VSS rhigh w=0.5u l=0.9u b=0 m=1
+RT3 DT3 XT3 VSS rhigh w=0.5u l=4.5u b=0 m=1
 
 .ENDS DLYP4
