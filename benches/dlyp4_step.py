@@ -14,19 +14,27 @@ from uvtau import benchdata, headroom  # noqa: E402
 
 # ---- bench -------------------------------------------------------------------
 
-CELLS     = tuple(f"x{index}" for index in range(1, 9))
-BIAS_CELL = "xrbias"
-SUPPLY    = "vdd"
-CODE      = "v(code)"
-BITS      = 4
+CELLS      = tuple(f"x{index}" for index in range(1, 9))
+BIAS_CELLS = ("xrbias", "xbias")
+SUPPLY     = "vdd"
+CODE       = "v(code)"
+BIAS       = "v(vbn)"
+BITS       = 4
 
 SWING       = 0.40
 SWING_AFTER = 5e-9
 # the settled swing is reported from this long before each step
 SETTLED_BEFORE = 1e-9
 EDGE_LOW, EDGE_HIGH = 0.1, 0.9
-# An XB edge must move at least this far, so that a stuck bit is never timed.
+# An XB or XT edge must move at least this far, so that a stuck bit is never timed.
 EDGE_FLOOR  = 1.0
+DRIVES      = ("xb", "xt")
+
+# A is held high, so CN is the conducting collector of every cell.
+LOW_LOADS  = ("mps1b", "mps10", "mps11", "mps12", "mps13")
+PAIR_TAILS = ("mcb", "mon0", "mon1", "mon2", "mon3")
+DAC_DRAINS = ("nsb", "ns0", "ns1", "ns2", "ns3")
+UNIT_SOURCE = "n.x1.xms0.nsg13_hv_nmos"
 
 # label of each step, in the order the deck makes them
 STEPS = (("up", True), ("down", False))
@@ -67,6 +75,11 @@ def windows(raw, steps):
     marks = [steps[label] for label, _ in STEPS] + [time[-1]]
     return [(f"step {label}", start, stop)
             for (label, _), start, stop in zip(STEPS, marks[:-1], marks[1:])]
+
+
+def spans(raw, steps):
+    """Label, start and stop of each step, up to the next one or the end."""
+    return [(label[len("step "):], start, stop) for label, start, stop in windows(raw, steps)]
 
 
 def settled_supply(raw, steps, supply):
@@ -130,7 +143,101 @@ def swing_error(values):
     return abs(values[key] - SWING) / SWING * 100, key
 
 
-# ---- XB edges ----------------------------------------------------------------
+def least_swings(raw, steps, cells=CELLS):
+    """Least v(CP) - v(CN) of each cell through each step, as (value, time)
+    by (step, cell)."""
+    time = vector(raw, "time", "transient")
+    values = {}
+    for label, start, stop in spans(raw, steps):
+        inside = (time >= start) & (time <= stop)
+        if numpy.count_nonzero(inside) < 2:
+            raise StepError(f"step {label}: fewer than two points")
+        for cell in cells:
+            where = f"step {label} {cell}"
+            swing = (vector(raw, f"v({cell}.cp)", where) - vector(raw, f"v({cell}.cn)", where))
+            index = int(numpy.argmin(swing[inside]))
+            values[(label, cell)] = (float(swing[inside][index]), float(time[inside][index]))
+    return values
+
+
+def least_swing(values):
+    """Least swing of any cell through any step, with its step and cell."""
+    if not values:
+        raise StepError("no least swing was measured")
+    key = min(values, key=lambda item: values[item][0])
+    return values[key][0], key
+
+
+# ---- VBN kick ----------------------------------------------------------------
+
+def kicks(raw, steps, name=BIAS):
+    """Largest excursion of VBN from its value SETTLED_BEFORE each step, up to
+    the next step or the end, as (excursion, time, settled) by step."""
+    time = vector(raw, "time", "transient")
+    wave = vector(raw, name, "transient")
+    values = {}
+    for label, start, stop in spans(raw, steps):
+        settled = float(numpy.interp(start - SETTLED_BEFORE, time, wave))
+        inside = (time >= start) & (time <= stop)
+        if numpy.count_nonzero(inside) < 2:
+            raise StepError(f"step {label}: fewer than two points")
+        excursion = wave[inside] - settled
+        index = int(numpy.argmax(numpy.abs(excursion)))
+        values[label] = (float(excursion[index]), float(time[inside][index]), settled)
+    return values
+
+
+def nodes_at(raw, names, moment, before):
+    """Each node SETTLED_BEFORE a step and at a moment, by name."""
+    time = vector(raw, "time", "transient")
+    values = {}
+    for name in names:
+        wave = vector(raw, name, f"{moment * 1e9:.3f} ns")
+        values[name] = (float(numpy.interp(before, time, wave)),
+                        float(numpy.interp(moment, time, wave)))
+    return values
+
+
+def drains_at_kicks(raw, steps, kick, cells=CELLS):
+    """DAC source drains of every cell, settled and at the VBN kick of each step."""
+    return {label: nodes_at(raw, [f"v({cell}.{node})" for cell in cells for node in DAC_DRAINS],
+                            kick[label][1], steps[label] - SETTLED_BEFORE)
+            for label, _ in STEPS}
+
+
+def currents_at_least(raw, steps, key, moment):
+    """Collectors, low-side load switches and pair tail branches of the cell
+    with the least swing, settled and at that swing."""
+    label, cell = key
+    names = [f"v({SUPPLY})", f"v({cell}.cp)", f"v({cell}.cn)"]
+    names += [f"i(@n.{cell}.x{device}.nsg13_hv_pmos[ids])" for device in LOW_LOADS]
+    names += [f"i(@n.{cell}.x{device}.nsg13_hv_nmos[ids])" for device in PAIR_TAILS]
+    return nodes_at(raw, names, moment, steps[label] - SETTLED_BEFORE)
+
+
+# ---- unit source -------------------------------------------------------------
+
+# cgd and cgg of 'show' are the intrinsic terms; the overlap and fringe
+# capacitances of the PSP model are added to them here.
+CAPACITANCE_TERMS = {"cgd": ("cgd", "lp_cgovd", "lp_cfrd"),
+                     "cgg": ("cgg", "lp_cgov", "lp_cgovd", "lp_cfr", "lp_cfrd", "lp_cgbov")}
+
+
+def unit_source(path):
+    """Gate-drain and gate capacitance of the unit DAC source, in F."""
+    rows = benchdata.read_show(path)
+    names = benchdata.match_names(rows, [UNIT_SOURCE])
+    row = rows[next(iter(names))]
+    values = {}
+    for figure, terms in CAPACITANCE_TERMS.items():
+        missing = [term for term in terms if term not in row]
+        if missing:
+            raise StepError(f"{path}: {UNIT_SOURCE} has no {', '.join(missing)}")
+        values[figure] = sum(row[term] for term in terms)
+    return values
+
+
+# ---- XB and XT edges ---------------------------------------------------------
 
 def crossing(time, wave, level, rising, where):
     past = wave >= level if rising else wave <= level
@@ -161,15 +268,15 @@ def edge_time(time, wave, start, stop, where):
     return high - low
 
 
-def xb_edges(raw, steps, cells=CELLS):
-    """10 to 90 % time of every XB edge, by (step, cell, bit)."""
+def xb_edges(raw, steps, cells=CELLS, drive="xb"):
+    """10 to 90 % time of every XB (or XT) edge, by (step, cell, bit)."""
     time = vector(raw, "time", "transient")
     marks = [steps[label] for label, _ in STEPS] + [time[-1]]
     edges = {}
     for (label, _), start, stop in zip(STEPS, marks[:-1], marks[1:]):
         for cell in cells:
             for bit in range(BITS):
-                name = f"v({cell}.xb{bit})"
+                name = f"v({cell}.{drive}{bit})"
                 where = f"step {label} {name}"
                 edges[(label, cell, bit)] = edge_time(time, vector(raw, name, where),
                                                       start, stop, where)
@@ -215,6 +322,7 @@ def measure(folder, supply):
     raw = benchdata.read_raw(raw_path)
     stop = benchdata.transient_stop(os.path.join(folder, "run.sp"))
     benchdata.check_transient(raw, stop, raw_path)
+    source = unit_source(os.path.join(folder, "show_source.txt"))
     table = headroom.reference_table(folder)
 
     steps = step_times(raw)
@@ -223,20 +331,50 @@ def measure(folder, supply):
     before = swings(raw, steps, after=-SETTLED_BEFORE)
     error, worst_swing = swing_error(swing)
     recovery = back_within(raw, steps)
-    edges = xb_edges(raw, steps)
-    fastest = min(edges, key=edges.get)
-    rules = judge_steps(listing, raw, table, steps, CELLS + (BIAS_CELL,))
+    least = least_swings(raw, steps)
+    lowest, lowest_key = least_swing(least)
+    kick = kicks(raw, steps)
+    edges = {drive: xb_edges(raw, steps, drive=drive) for drive in DRIVES}
+    fastest = {drive: min(values, key=values.get) for drive, values in edges.items()}
+    rules = judge_steps(listing, raw, table, steps, CELLS + BIAS_CELLS)
     return {"steps": steps, "swings": swing, "before": before, "swing_error_pct": error,
-            "worst_swing": worst_swing, "recovery": recovery, "edges": edges,
-            "fastest_edge": fastest, "headroom": rules}
+            "worst_swing": worst_swing, "recovery": recovery,
+            "least": least, "least_swing_v": lowest, "least_key": lowest_key,
+            "kicks": kick, "drains": drains_at_kicks(raw, steps, kick),
+            "at_least": currents_at_least(raw, steps, lowest_key, least[lowest_key][1]),
+            "source": source, "edges": edges, "fastest": fastest, "headroom": rules}
+
+
+# ---- report ------------------------------------------------------------------
+
+def breach_summary(rules):
+    """Largest breach of each rule to a microvolt, with the count of devices."""
+    worst = {}
+    for rule, device, value, place in rules["breaches"]:
+        bound = headroom.RULES[rule][0]
+        count = worst.get(rule, (0, None))[0] + 1
+        held = worst.get(rule, (0, None))[1]
+        if held is None or (value > held[0] if bound == "max" else value < held[0]):
+            held = (value, device, place)
+        worst[rule] = (count, held)
+    lines = []
+    for rule, (count, (value, device, place)) in sorted(worst.items()):
+        lines.append(f"  {rule:24s} {count:3d} devices, worst {value:.6f} {device}, {place}")
+    return lines
 
 
 def report(result):
-    lines = [f"{'step':6s} {'cell':5s} {'before V':>8s} {'5 ns V':>8s}"]
+    lines = [f"{'step':6s} {'cell':5s} {'before V':>8s} {'5 ns V':>8s} {'least V':>8s} "
+             f"{'at ns':>9s}"]
     for (label, cell), value in sorted(result["swings"].items()):
-        lines.append(f"{label:6s} {cell:5s} {result['before'][(label, cell)]:8.4f} {value:8.4f}")
+        low, moment = result["least"][(label, cell)]
+        lines.append(f"{label:6s} {cell:5s} {result['before'][(label, cell)]:8.4f} {value:8.4f} "
+                     f"{low:8.4f} {moment * 1e9:9.4f}")
     label, cell = result["worst_swing"]
     lines.append(f"swing error {result['swing_error_pct']:.3f} % at step {label}, {cell}")
+    label, cell = result["least_key"]
+    lines.append(f"least swing {result['least_swing_v']:.4f} V at step {label}, {cell}, "
+                 f"{result['least'][(label, cell)][1] * 1e9:.4f} ns")
     for label, _ in STEPS:
         recovery = result["recovery"][label]
         if recovery is None:
@@ -244,13 +382,40 @@ def report(result):
                          f"or the end")
         else:
             lines.append(f"step {label}: every swing within 5 % from {recovery * 1e9:.2f} ns on")
-    label, cell, bit = result["fastest_edge"]
-    lines.append(f"fastest XB edge {result['edges'][result['fastest_edge']] * 1e9:.3f} ns "
-                 f"at step {label}, {cell}.xb{bit}")
+    for drive in DRIVES:
+        label, cell, bit = result["fastest"][drive]
+        lines.append(f"fastest {drive.upper()} edge "
+                     f"{result['edges'][drive][result['fastest'][drive]] * 1e9:.3f} ns "
+                     f"at step {label}, {cell}.{drive}{bit}")
     value, device, place = result["headroom"]["step_vbc"]
     lines.append(f"worst Vbc during a step {value:.4f} V, {device}, {place}")
+
+    lines += ["", "VBN kick"]
+    for label, _ in STEPS:
+        excursion, moment, settled = result["kicks"][label]
+        lines.append(f"  step {label:4s} settled {settled:.6f} V, kick {excursion * 1e3:+.3f} mV "
+                     f"at {moment * 1e9:.4f} ns")
+    source = result["source"]
+    lines.append(f"unit DAC source {UNIT_SOURCE} at the end of the run: "
+                 f"cgd {source['cgd'] * 1e15:.4f} fF, cgg {source['cgg'] * 1e15:.4f} fF")
+
+    for label, _ in STEPS:
+        lines += ["", f"DAC source drains at the VBN kick of step {label}",
+                  f"  {'node':12s} {'settled V':>10s} {'kick V':>10s}"]
+        for name, (settled, moment) in result["drains"][label].items():
+            lines.append(f"  {name[2:-1]:12s} {settled:10.6f} {moment:10.6f}")
+
+    label, cell = result["least_key"]
+    lines += ["", f"{cell} at its least swing in step {label}",
+              f"  {'vector':36s} {'settled':>12s} {'least':>12s}"]
+    for name, (settled, moment) in result["at_least"].items():
+        lines.append(f"  {name:36s} {settled:12.6g} {moment:12.6g}")
+
     lines.append("")
     lines.append(headroom.describe(result["headroom"]).rstrip("\n"))
+    if result["headroom"]["breaches"]:
+        lines.append("largest breach of each rule, to 1 uV")
+        lines += breach_summary(result["headroom"])
     return "\n".join(lines) + "\n"
 
 
@@ -276,8 +441,12 @@ def main():
     for (label, cell), value in sorted(result["swings"].items()):
         print(f"swing_{label}_{cell} = {value:.6g}")
     print(f"swing_error_pct = {result['swing_error_pct']:.6g}")
+    print(f"least_swing_v = {result['least_swing_v']:.6g}")
+    for label, _ in STEPS:
+        print(f"vbn_kick_{label}_mv = {result['kicks'][label][0] * 1e3:.6g}")
     print(f"vbc_step_max = {result['headroom']['step_vbc'][0]:.6g}")
-    print(f"xb_edge_ns = {result['edges'][result['fastest_edge']] * 1e9:.6g}")
+    for drive in DRIVES:
+        print(f"{drive}_edge_ns = {result['edges'][drive][result['fastest'][drive]] * 1e9:.6g}")
     print(f"violations = {result['headroom']['violations']}")
     return 0
 

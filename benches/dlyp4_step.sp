@@ -7,10 +7,8 @@ code step of 8 DLYP4 on one RBIAS between codes 0 and 15
 .option savecurrents method=gear rshunt=1e12 klu
 
 * ---- supply ------------------------------------------------------------------
-* VDD is the supply times a ramp control, which rises from 0 in 20 ns.
-vramp ramp 0 pwl(0 0 20n 1)
-esup  VDD 0 ramp 0 {vdd}
-vss   VSS 0 0
+vsup VDD 0 {vdd}
+vss  VSS 0 0
 
 * ---- reference current and bias ----------------------------------------------
 vref_set iref_r VSS 0.4
@@ -22,14 +20,13 @@ xbias    IREF VSS VBN VBP VDD VSS ITAIL_PD
 xrbias   VBN VBP VDD VSS RBIAS
 
 * ---- static ECL input --------------------------------------------------------
-ba  A  0 v = max(v(VDD) - 0.85, 0)
-ban AN 0 v = max(v(VDD) - 1.25, 0)
+ba  A  0 v = v(VDD) - 0.85
+ban AN 0 v = v(VDD) - 1.25
 
 * ---- code --------------------------------------------------------------------
 * Every D of every cell follows one control, 0 for code 0 and 1 for code 15,
-* which steps up at 200 ns and back at 300 ns. Its 100 ps edges are those of
-* PD in the ITAIL_PD headroom bench.
-vcode code 0 pwl(0 0 200n 0 200.1n 1 300n 1 300.1n 0)
+* which steps up at 20 ns and back at 120 ns, 100 ps each way.
+vcode code 0 pwl(0 0 20n 0 20.1n 1 120n 1 120.1n 0)
 bd    D  0 v = v(VDD) * v(code)
 
 * ---- chain -------------------------------------------------------------------
@@ -43,12 +40,38 @@ x7 Y6 YN6 Y7 YN7 D D D D VBN VBP VDD VSS DLYP4
 x8 Y7 YN7 Y8 YN8 D D D D VBN VBP VDD VSS DLYP4
 
 .control
-* The operating point of these cells failed now and then on the VBIC
-* temperature terms, so the run powers up from every node at 0 V and RBIAS
-* sets VBP before the first step, about 150 ns after the ramp. Only the steps
-* are judged here, and the power-up in the DLYP4 headroom bench.
 listing e > listing.txt
-tran 1p 360n 0 100p uic
+
+* ---- saved MOS currents ------------------------------------------------------
+* savecurrents leaves out the kit's OSDI MOS, so the load switches, the
+* steering switches into EP and the base cascode of every cell are saved by
+* name, for the current in the loads and in the pair during a step.
+set cells = ( x1 x2 x3 x4 x5 x6 x7 x8 )
+set loads = ( mps1b mps10 mps11 mps12 mps13 mps2b mps20 mps21 mps22 mps23 )
+set tails = ( mcb mon0 mon1 mon2 mon3 )
+save all
+foreach cell $cells
+  foreach device $loads
+    save @n.{$cell}.x{$device}.nsg13_hv_pmos[ids]
+  end
+  foreach device $tails
+    save @n.{$cell}.x{$device}.nsg13_hv_nmos[ids]
+  end
+end
+
+* ---- operating point and steps -----------------------------------------------
+* Newton from all nodes at 0 V fails on these cells (the VBIC thermal terms
+* see NaN, then gmin and source stepping stall on the PMOS loads), so the op
+* is a transient op: one gmin attempt, no source stepping, then every source
+* ramped up over 100 ns and held to 1 us. The transient starts from that op at
+* code 0, so both steps start settled.
+optran 1 1 0 1n 1u 100n
+tran 1p 180n 0 100p
 write tran.raw
+
+* ---- DAC source at the end of the run ----------------------------------------
+* One unit source of x1, settled at code 0 again, with the overlap and fringe
+* terms that 'show' leaves out of cgd and cgg.
+show n.x1.xms0.nsg13_hv_nmos : ids vds vgs cgd cgg lp_cgov lp_cgovd lp_cfr lp_cfrd lp_cgbov > show_source.txt
 .endc
 .end
