@@ -19,6 +19,7 @@ BIAS_CELLS = ("xrbias", "xbias")
 SUPPLY     = "vdd"
 CODE       = "v(code)"
 BIAS       = "v(vbn)"
+LOAD_GATE  = "v(vbp)"
 BITS       = 4
 
 SWING       = 0.40
@@ -35,6 +36,10 @@ LOW_LOADS  = ("mps1b", "mps10", "mps11", "mps12", "mps13")
 PAIR_TAILS = ("mcb", "mon0", "mon1", "mon2", "mon3")
 DAC_DRAINS = ("nsb", "ns0", "ns1", "ns2", "ns3")
 UNIT_SOURCE = "n.x1.xms0.nsg13_hv_nmos"
+
+# The run starts from its operating point, so nothing may move before the
+# first step by more than this.
+START_DRIFT = 1e-4
 
 # label of each step, in the order the deck makes them
 STEPS = (("up", True), ("down", False))
@@ -90,6 +95,25 @@ def settled_supply(raw, steps, supply):
         value = float(numpy.interp(steps[label], time, level))
         if abs(value - supply) > 1e-3:
             raise StepError(f"step {label}: {SUPPLY} is {value:.4f} V, not the bench's {supply} V")
+
+
+def settled_start(raw, steps, cells=CELLS, drift=START_DRIFT):
+    """Refuse a run whose bias lines or swings move before the first step, as
+    they would after an operating point that did not converge."""
+    time = vector(raw, "time", "transient")
+    before = time <= steps[STEPS[0][0]] - SETTLED_BEFORE
+    if numpy.count_nonzero(before) < 2:
+        raise StepError("fewer than two points before the first step")
+    waves = {name: vector(raw, name, "start") for name in (BIAS, LOAD_GATE)}
+    for cell in cells:
+        where = f"start {cell}"
+        waves[f"swing of {cell}"] = (vector(raw, f"v({cell}.cp)", where)
+                                     - vector(raw, f"v({cell}.cn)", where))
+    for name, wave in waves.items():
+        moved = float(numpy.max(numpy.abs(wave[before] - wave[0])))
+        if moved > drift:
+            raise StepError(f"{name} moves {moved * 1e3:.3f} mV before the first step, "
+                            f"so the run did not start from its operating point")
 
 
 # ---- swing -------------------------------------------------------------------
@@ -168,11 +192,12 @@ def least_swing(values):
     return values[key][0], key
 
 
-# ---- VBN kick ----------------------------------------------------------------
+# ---- bias kicks --------------------------------------------------------------
 
 def kicks(raw, steps, name=BIAS):
-    """Largest excursion of VBN from its value SETTLED_BEFORE each step, up to
-    the next step or the end, as (excursion, time, settled) by step."""
+    """Largest excursion of VBN (or another line) from its value SETTLED_BEFORE
+    each step, up to the next step or the end, as (excursion, time, settled)
+    by step."""
     time = vector(raw, "time", "transient")
     wave = vector(raw, name, "transient")
     values = {}
@@ -217,8 +242,8 @@ def currents_at_least(raw, steps, key, moment):
 
 # ---- unit source -------------------------------------------------------------
 
-# cgd and cgg of 'show' are the intrinsic terms; the overlap and fringe
-# capacitances of the PSP model are added to them here.
+# The cgd and cgg of 'show' are the intrinsic terms only, so the overlap and
+# fringe capacitances of the PSP model are added to them.
 CAPACITANCE_TERMS = {"cgd": ("cgd", "lp_cgovd", "lp_cfrd"),
                      "cgg": ("cgg", "lp_cgov", "lp_cgovd", "lp_cfr", "lp_cfrd", "lp_cgbov")}
 
@@ -300,8 +325,8 @@ def settled_branch(raw, npn, steps):
 
 
 def judge_steps(listing, raw, table, steps, cells):
-    """Transient rules through each step. The power-up before the first step
-    is judged by the headroom_dlyp4 bench."""
+    """Transient rules through each step. The run starts from its operating
+    point, and the power-up is judged by the headroom_dlyp4 bench."""
     npn, mos = headroom.cell_devices(listing, cells)
     branch = settled_branch(raw, npn, steps)
     judge = headroom.Judge()
@@ -327,6 +352,7 @@ def measure(folder, supply):
 
     steps = step_times(raw)
     settled_supply(raw, steps, supply)
+    settled_start(raw, steps)
     swing = swings(raw, steps)
     before = swings(raw, steps, after=-SETTLED_BEFORE)
     error, worst_swing = swing_error(swing)
@@ -334,13 +360,14 @@ def measure(folder, supply):
     least = least_swings(raw, steps)
     lowest, lowest_key = least_swing(least)
     kick = kicks(raw, steps)
+    gate_kick = kicks(raw, steps, LOAD_GATE)
     edges = {drive: xb_edges(raw, steps, drive=drive) for drive in DRIVES}
     fastest = {drive: min(values, key=values.get) for drive, values in edges.items()}
     rules = judge_steps(listing, raw, table, steps, CELLS + BIAS_CELLS)
     return {"steps": steps, "swings": swing, "before": before, "swing_error_pct": error,
             "worst_swing": worst_swing, "recovery": recovery,
             "least": least, "least_swing_v": lowest, "least_key": lowest_key,
-            "kicks": kick, "drains": drains_at_kicks(raw, steps, kick),
+            "kicks": kick, "gate_kicks": gate_kick, "drains": drains_at_kicks(raw, steps, kick),
             "at_least": currents_at_least(raw, steps, lowest_key, least[lowest_key][1]),
             "source": source, "edges": edges, "fastest": fastest, "headroom": rules}
 
@@ -390,11 +417,12 @@ def report(result):
     value, device, place = result["headroom"]["step_vbc"]
     lines.append(f"worst Vbc during a step {value:.4f} V, {device}, {place}")
 
-    lines += ["", "VBN kick"]
-    for label, _ in STEPS:
-        excursion, moment, settled = result["kicks"][label]
-        lines.append(f"  step {label:4s} settled {settled:.6f} V, kick {excursion * 1e3:+.3f} mV "
-                     f"at {moment * 1e9:.4f} ns")
+    for line, key in (("VBN", "kicks"), ("VBP", "gate_kicks")):
+        lines += ["", f"{line} kick"]
+        for label, _ in STEPS:
+            excursion, moment, settled = result[key][label]
+            lines.append(f"  step {label:4s} settled {settled:.6f} V, kick {excursion * 1e3:+.3f} "
+                         f"mV at {moment * 1e9:.4f} ns")
     source = result["source"]
     lines.append(f"unit DAC source {UNIT_SOURCE} at the end of the run: "
                  f"cgd {source['cgd'] * 1e15:.4f} fF, cgg {source['cgg'] * 1e15:.4f} fF")
@@ -444,6 +472,8 @@ def main():
     print(f"least_swing_v = {result['least_swing_v']:.6g}")
     for label, _ in STEPS:
         print(f"vbn_kick_{label}_mv = {result['kicks'][label][0] * 1e3:.6g}")
+    for label, _ in STEPS:
+        print(f"vbp_kick_{label}_mv = {result['gate_kicks'][label][0] * 1e3:.6g}")
     print(f"vbc_step_max = {result['headroom']['step_vbc'][0]:.6g}")
     for drive in DRIVES:
         print(f"{drive}_edge_ns = {result['edges'][drive][result['fastest'][drive]] * 1e9:.6g}")

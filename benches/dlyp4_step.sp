@@ -61,10 +61,11 @@ end
 
 * ---- operating point and steps -----------------------------------------------
 * Newton from all nodes at 0 V fails on these cells (the VBIC thermal terms
-* see NaN, then gmin and source stepping stall on the PMOS loads), so the op
-* is a transient op: one gmin attempt, no source stepping, then every source
-* ramped up over 100 ns and held to 1 us. The transient starts from that op at
-* code 0, so both steps start settled.
+* see NaN, and gmin and source stepping stall), so gmin stepping is tried
+* once and, where it fails (at tt), a transient op ramps every source up over
+* 100 ns and holds it to 1 us in place of source stepping. The transient then
+* starts from a converged op at code 0, and the post script refuses a run in
+* which anything moves before the first step.
 optran 1 1 0 1n 1u 100n
 tran 1p 180n 0 100p
 write tran.raw

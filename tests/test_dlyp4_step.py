@@ -52,7 +52,8 @@ def small_run(cells=("x1", "x2"), edge=1.25e-9):
     time = numpy.linspace(0.0, STOP, 3601)
     code = (ramp(time, STEP_UP - 50e-12, 100e-12, 0, 1)
             - ramp(time, STEP_DOWN - 50e-12, 100e-12, 0, 1))
-    raw = {"time": time, "v(code)": code, "v(vbn)": numpy.full_like(time, 1.2165)}
+    raw = {"time": time, "v(code)": code, "v(vbn)": numpy.full_like(time, 1.2165),
+           "v(vbp)": numpy.full_like(time, 2.0338)}
     for cell in cells:
         raw[f"v({cell}.cp)"] = numpy.full_like(time, 3.3)
         raw[f"v({cell}.cn)"] = numpy.full_like(time, 2.9)
@@ -96,6 +97,21 @@ def test_a_step_down_first_fails(step):
     raw["v(code)"] = 1.0 - raw["v(code)"]
     with pytest.raises(step.StepError, match="wrong way"):
         step.step_times(raw)
+
+
+def test_a_run_that_starts_settled_passes(step):
+    raw = small_run()
+    raw["v(vbp)"] = raw["v(vbp)"] + numpy.where(raw["time"] > STEP_UP, 0.06, 0.0)
+    step.settled_start(raw, step.step_times(raw), ("x1", "x2"))
+
+
+@pytest.mark.parametrize("name", ["v(vbn)", "v(vbp)", "v(x2.cn)"])
+def test_a_run_that_moves_before_the_first_step_fails(step, name):
+    # as after an operating point that did not converge
+    raw = small_run()
+    raw[name] = raw[name] + ramp(raw["time"], 50e-9, 100e-9, 0.0, 0.2e-3)
+    with pytest.raises(step.StepError, match="before the first step"):
+        step.settled_start(raw, step.step_times(raw), ("x1", "x2"))
 
 
 def test_missing_code_vector_fails(step):
@@ -370,7 +386,7 @@ def test_gate_just_either_side_of_the_limit_during_a_step(step, vgs, violations)
     assert result["figures"]["mos_vgs_max"] == pytest.approx(vgs)
 
 
-def test_power_up_before_the_first_step_is_left_to_the_headroom_bench(step):
+def test_time_before_the_first_step_is_not_judged(step):
     listing, raw, table = headroom_run(100e-9, 0.45)
     result = judge(step, listing, raw, table)
     assert result["violations"] == 0
