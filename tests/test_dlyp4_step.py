@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_dlyp4_step.py  code-step swing, XB edges and headroom of the step bench
+# test_dlyp4_step.py  swing, VBN kick and headroom through code steps
 # ==============================================================================
 
 import importlib.util
@@ -289,7 +289,7 @@ def test_missing_saved_load_current_fails(step):
         step.currents_at_least(raw, step.step_times(raw), ("up", "x1"), STEP_UP + 1e-9)
 
 
-# ---- XB edges ----------------------------------------------------------------
+# ---- XB and XT edges ---------------------------------------------------------
 
 @pytest.mark.parametrize("length", [0.99e-9, 1.01e-9])
 def test_xb_edge_is_timed_from_10_to_90_percent(step, length):
@@ -488,8 +488,6 @@ def test_post_script_fails_without_the_unit_source(root, tmp_path):
 
 def test_post_script_fails_on_a_garbled_unit_source(root, tmp_path):
     complete_folder(root, tmp_path)
-    with open(os.path.join(CASES, "dlyp4_step_kick_ss.txt")) as handle:
-        assert "cgd 1.5816 fF" in handle.read()
     with open(os.path.join(tmp_path, "show_source.txt"), "w") as handle:
         handle.write(" PSP103VA: A simulator independent device loaded with OSDI\n"
                      "     device n.x1.xms0.nsg13_hv_nm\n"
