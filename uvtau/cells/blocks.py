@@ -11,7 +11,7 @@
 #   bias_nmos    MXK 5.06, MVK 5.06, MVD 2.68 with 0.50 gaps, 4.0 down from top,
 #                gate lines to 0.65 above top, VSS bar 4.18 to 4.42 below top
 #   bias_npn     QXL at its emitter centre, 6.70 x 7.11 of pSD
-#   bias_source  MVS 1.38 x 3.20 on a tail row, gate strap on the VBN track
+#   bias_source  MVS 1.48 x 3.20 on a tail row, gate strap on the VBN track
 
 import klayout.db as kdb
 
@@ -209,14 +209,20 @@ def row(sizes, x, mirror):
 
 
 def pmos_frame(component, group):
-    """One NWell, pSD and ThickGateOx over a PMOS group, up through the band."""
-    left = min(device.x for device in group)
-    right = max(device.right for device in group)
-    low = min(device.bottom for device in group)
-    high = max(device.top for device in group)
-    draw.rect(component, L.NWELL, left - WELL_EDGE, low - WELL_EDGE, right + WELL_EDGE, T.HEIGHT)
-    draw.rect(component, L.THICKGATEOX, left - WELL_EDGE, low - WELL_EDGE, right + WELL_EDGE, T.HEIGHT)
-    draw.rect(component, L.PSD, left - PSD_EDGE[0], low - PSD_EDGE[1], right + PSD_EDGE[0], high + PSD_EDGE[1])
+    """NWell, pSD and ThickGateOx over a PMOS group, each device's down to its own bottom."""
+    ordered = sorted(group, key=lambda device: device.x)
+    for device in ordered:
+        for layer in (L.NWELL, L.THICKGATEOX):
+            draw.rect(component, layer, device.x - WELL_EDGE, device.bottom - WELL_EDGE,
+                      device.right + WELL_EDGE, T.HEIGHT)
+        draw.rect(component, L.PSD, device.x - PSD_EDGE[0], device.bottom - PSD_EDGE[1],
+                  device.right + PSD_EDGE[0], device.top + PSD_EDGE[1])
+    for left, right in zip(ordered, ordered[1:]):
+        low = max(left.bottom, right.bottom)
+        high = min(left.top, right.top)
+        for layer in (L.NWELL, L.THICKGATEOX):
+            draw.rect(component, layer, left.right, low - WELL_EDGE, right.x, T.HEIGHT)
+        draw.rect(component, L.PSD, left.right, low - PSD_EDGE[1], right.x, high + PSD_EDGE[1])
 
 
 # ---- rppd on its side --------------------------------------------------------
