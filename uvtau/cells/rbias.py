@@ -123,19 +123,17 @@ CR_LINE     = (17.05, 17.35)            # Metal3
 RF_LINE     = (17.75, 18.05)            # Metal3
 VBC_LINE    = (18.26, 18.56)            # Metal3, MVC to MCR and the capacitors
 XL_LINE     = (18.77, 19.07)            # Metal3, MXP to QXL and MRS
-XL_FLOOR    = (12.40, 12.90)            # Metal4, MXK to QXL
-NV_FLOOR    = (14.60, 15.00)            # Metal4, MVS to the PMOS gates
+LANE        = (12.30, 12.60)            # Metal2, XL from MXK to QXL and NV from MVS
 ER_BUS      = (9.30, 9.90)              # Metal2, MCR drains to the QR emitter
 LOW_LINE    = (10.50, 10.80)            # Metal2, S1 to the left, D1 to the right
 S1_DROP_X   = 38.34
-VBC_DROP_X  = 23.00
+VBC_DROP_X  = 27.25                     # between the QXL emitter and its tie column
 XL_DROP_X   = 25.15
-XL_STACK_X  = 24.30
-MXK_STACK_X = 2.45
-NV_STACK_X  = 44.50
+XL_BASE_X   = 24.30
+MXK_RISE_X  = 2.45
+NV_RISE_X   = 37.82                     # between the trim and the S1 drop
 EMITTER_PAD = (3.40, 4.00)              # Metal2, QXL emitter onto an MIT source
 VSS_DROP_X  = 8.10                      # Metal1, capacitor bar down to the rail
-STACK_HALF  = 0.25
 PAIR_S_BUS  = (15.35, 15.85)
 PAIR_D_BUS  = (11.35, 11.85)
 PMOS_GATE   = (11.10, 11.50)            # Metal2 gate lines of the mirror
@@ -285,10 +283,6 @@ def draw_replica(component, cr):
 
 # ---- cascode gate VBC and low level XL ---------------------------------------
 
-def stack(component, x, y, bottom, top):
-    draw.via_stack(component, x - STACK_HALF, y - STACK_HALF, x + STACK_HALF, y + STACK_HALF, bottom, top)
-
-
 def draw_bias(component, group, cascode_line, mit):
     block = B.bias_block(component, (BIAS_P_X, PMOS_TOP), (BIAS_N_X, BIAS_N_TOP),
                          (QXL_X, NPN_Y), MVS_X)
@@ -303,9 +297,9 @@ def draw_bias(component, group, cascode_line, mit):
     draw.rect(component, L.METAL3, VBC_DROP_X - 0.15, VBC_LINE[0], x + 0.15, VBC_LINE[1])
     draw.via_stack(component, VBC_DROP_X - 0.15, VBC_LINE[0], VBC_DROP_X + 0.15, VBC_LINE[1], 2, 3)
     gates = nmos["VBC"]
-    draw.rect(component, L.METAL2, VBC_DROP_X - 0.15, cascode_line[1], VBC_DROP_X + 0.15, VBC_LINE[1])
+    draw.rect(component, L.METAL2, VBC_DROP_X - 0.15, gates[1], VBC_DROP_X + 0.15, VBC_LINE[1])
     draw.rect(component, L.METAL2, cascode_line[0], cascode_line[1], cascode_line[2], gates[3])
-    draw.rect(component, L.METAL2, gates[0], gates[1], cascode_line[2], gates[3])
+    draw.rect(component, L.METAL2, gates[0], gates[1], VBC_DROP_X + 0.15, gates[3])
     draw.net_label(component, "VBC", 3, (VBC_DROP_X + x) / 2, sum(VBC_LINE) / 2)
 
     # XL: MXP down to its line, across to MRS and down to QXL's collector
@@ -323,16 +317,14 @@ def draw_bias(component, group, cascode_line, mit):
     draw.vias(component, 1, XL_DROP_X - 0.15, block_xl[1], XL_DROP_X + 0.15, block_xl[3])
     draw.net_label(component, "XL", 3, (XL_DROP_X + x) / 2, sum(XL_LINE) / 2)
 
-    # XL on Metal4 from the MXK gate line to the QXL base
+    # XL along the lane from the MXK gate line to the QXL base
     line = nmos["XL"]
-    floor = sum(XL_FLOOR) / 2
-    draw.rect(component, L.METAL2, MXK_STACK_X - STACK_HALF, line[1], MXK_STACK_X + STACK_HALF, floor)
-    stack(component, MXK_STACK_X, floor, 2, 4)
-    draw.rect(component, L.METAL4, MXK_STACK_X - STACK_HALF, XL_FLOOR[0], XL_STACK_X + STACK_HALF, XL_FLOOR[1])
-    stack(component, XL_STACK_X, floor, 1, 4)
+    draw.rect(component, L.METAL2, MXK_RISE_X - 0.15, line[1], MXK_RISE_X + 0.15, LANE[1])
+    draw.rect(component, L.METAL2, MXK_RISE_X - 0.15, LANE[0], XL_BASE_X + 0.15, LANE[1])
+    draw.via_stack(component, XL_BASE_X - 0.15, LANE[0], XL_BASE_X + 0.15, LANE[1], 1, 2)
     base = npn["B"]
-    draw.rect(component, L.METAL1, XL_STACK_X - 0.15, floor, XL_STACK_X + 0.15, base[3])
-    draw.rect(component, L.METAL1, XL_STACK_X - 0.15, base[1], base[0] + 0.01, base[3])
+    draw.rect(component, L.METAL1, XL_BASE_X - 0.15, LANE[0], XL_BASE_X + 0.15, base[3])
+    draw.rect(component, L.METAL1, XL_BASE_X - 0.15, base[1], base[0] + 0.01, base[3])
 
     # QXL emitter down on Metal3 onto the first MIT source
     emitter = npn["E"]
@@ -341,18 +333,18 @@ def draw_bias(component, group, cascode_line, mit):
     draw.vias(component, 2, x - 0.2, emitter[1] + 0.05, x + 0.2, emitter[3] - 0.10)
     draw.via_stack(component, x - 0.15, EMITTER_PAD[0], x + 0.15, EMITTER_PAD[1], 1, 3)
 
-    # NV: MVS up on Metal3, along Metal4 to the PMOS gate line
+    # NV: MVS up on Metal3, along the lane and up beside the trim to the PMOS gate line
     drain = source["NV"]
     x = (drain[0] + drain[2]) / 2
-    floor = sum(NV_FLOOR) / 2
-    draw.rect(component, L.METAL3, x - 0.2, TAIL_BUS[0], x + 0.2, NV_FLOOR[1])
+    draw.rect(component, L.METAL3, x - 0.15, TAIL_BUS[0], x + 0.15, LANE[1])
     draw.vias(component, 2, x - 0.15, TAIL_BUS[0], x + 0.15, TAIL_BUS[1])
-    stack(component, x, floor, 3, 4)
+    draw.via_stack(component, x - 0.15, LANE[0], x + 0.15, LANE[1], 2, 3)
     gate = pmos["NV"]
-    gate_y = (gate[1] + gate[3]) / 2
-    draw.rect(component, L.METAL4, x - STACK_HALF, NV_FLOOR[0], NV_STACK_X + STACK_HALF, NV_FLOOR[1])
-    draw.rect(component, L.METAL4, NV_STACK_X - STACK_HALF, NV_FLOOR[0], NV_STACK_X + STACK_HALF, gate_y + STACK_HALF)
-    stack(component, NV_STACK_X, gate_y, 2, 4)
+    draw.rect(component, L.METAL2, x - 0.15, LANE[0], NV_RISE_X + 0.15, LANE[1])
+    draw.rect(component, L.METAL2, NV_RISE_X - 0.15, LANE[0], NV_RISE_X + 0.15, gate[3])
+    draw.rect(component, L.METAL2, NV_RISE_X - 0.15, gate[1], gate[0], gate[3])
+    if NV_RISE_X - 0.15 < group.pb_bus[2] + PAD / 2 + L.METAL_SPACE[2]:
+        raise ValueError("RBIAS: the NV riser runs into the PB bus")
 
     # capacitor bar down to the VSS rail between MTF and MTB
     bar = nmos["VSS"]
