@@ -81,15 +81,10 @@ PSD_KEEP  = 0.40                        # npn band opened this far around the pa
 STRIP_WIDTH = 0.30                      # widened PCell strips, 1 mA/um Metal1
 PAD         = 0.30                      # Metal1 and Metal2 pad of a strip via
 GATE_PAD    = 0.40
-STRAP_GAP   = 0.18                      # poly strap from the active edge
-STRAP_DEPTH = 0.32
-BAR_INSET   = 0.03                      # Metal1 bar inside the strap
-BAR_REACH   = 0.08                      # and beyond its outer edge
 DEVICE_GAP  = 0.50
 
 # ---- tails on VBN ------------------------------------------------------------
 TAIL_STRAP = (1.95, 2.27)
-TAIL_CUT_Y = 2.10
 TAIL_BUS   = (5.95, 6.75)
 
 # ---- NMOS mirror -------------------------------------------------------------
@@ -111,10 +106,8 @@ RB_LINE          = (13.25, 13.65)
 # ---- rppd heads, laid on their side ------------------------------------------
 HEAD       = (0.13, 0.43)
 HEAD_INSET = 0.02
-RPPD_REACH = 0.61                       # pSD and EXTBlock beyond the body
-RPPD_SPACE = 0.45                       # pSD.b and EXTB.b 0.31
 
-# ---- replica rppds, left ends of their bodies ---------------------------------
+# ---- replica rppds, left ends of their bodies --------------------------------
 SERIES_X   = 14.60                      # RRS, CR head over the QR column
 PARALLEL_X = 20.20                      # RRP, PB head clear of the QR column
 
@@ -148,7 +141,7 @@ MIM_Y        = 2.90
 PLATE_INSET  = 0.55                     # TopMetal1 of cmim inside its MIM
 VSS_TAB      = (79.24, 81.24)           # bottom plate down to the VSS rail
 VSS_STACK    = (0.25, 1.05)             # clear of the flipped row below
-EXIT_ISLAND  = (100.44, 102.14)           # Metal5 under the top plate's exit
+EXIT_ISLAND  = (100.44, 102.14)         # Metal5 under the top plate's exit
 ISLAND_SPACE = 0.60                     # Mn.f, from the wide bottom plate
 EXIT_Y       = (3.45, 5.25)             # inside the top plate's span
 EXIT_RIGHT   = 102.39
