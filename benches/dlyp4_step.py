@@ -31,11 +31,7 @@ EDGE_LOW, EDGE_HIGH = 0.1, 0.9
 EDGE_FLOOR  = 1.0
 DRIVES      = ("xb", "xt")
 
-# A is held high, so CN is the conducting collector of every cell.
-LOW_LOADS  = ("mps1b", "mps10", "mps11", "mps12", "mps13")
-PAIR_TAILS = ("mcb", "mon0", "mon1", "mon2", "mon3")
 DAC_DRAINS = ("nsb", "ns0", "ns1", "ns2", "ns3")
-UNIT_SOURCE = "n.x1.xms0.nsg13_hv_nmos"
 
 # The run starts from its operating point, so nothing may move before the
 # first step by more than this.
@@ -230,38 +226,6 @@ def drains_at_kicks(raw, steps, kick, cells=CELLS):
             for label, _ in STEPS}
 
 
-def currents_at_least(raw, steps, key, moment):
-    """Collectors, low-side load switches and pair tail branches of the cell
-    with the least swing, settled and at that swing."""
-    label, cell = key
-    names = [f"v({SUPPLY})", f"v({cell}.cp)", f"v({cell}.cn)"]
-    names += [f"i(@n.{cell}.x{device}.nsg13_hv_pmos[ids])" for device in LOW_LOADS]
-    names += [f"i(@n.{cell}.x{device}.nsg13_hv_nmos[ids])" for device in PAIR_TAILS]
-    return nodes_at(raw, names, moment, steps[label] - SETTLED_BEFORE)
-
-
-# ---- unit source -------------------------------------------------------------
-
-# The cgd and cgg of 'show' are the intrinsic terms only, so the overlap and
-# fringe capacitances of the PSP model are added to them.
-CAPACITANCE_TERMS = {"cgd": ("cgd", "lp_cgovd", "lp_cfrd"),
-                     "cgg": ("cgg", "lp_cgov", "lp_cgovd", "lp_cfr", "lp_cfrd", "lp_cgbov")}
-
-
-def unit_source(path):
-    """Gate-drain and gate capacitance of the unit DAC source, in F."""
-    rows = benchdata.read_show(path)
-    names = benchdata.match_names(rows, [UNIT_SOURCE])
-    row = rows[next(iter(names))]
-    values = {}
-    for figure, terms in CAPACITANCE_TERMS.items():
-        missing = [term for term in terms if term not in row]
-        if missing:
-            raise StepError(f"{path}: {UNIT_SOURCE} has no {', '.join(missing)}")
-        values[figure] = sum(row[term] for term in terms)
-    return values
-
-
 # ---- XB and XT edges ---------------------------------------------------------
 
 def crossing(time, wave, level, rising, where):
@@ -347,7 +311,6 @@ def measure(folder, supply):
     raw = benchdata.read_raw(raw_path)
     stop = benchdata.transient_stop(os.path.join(folder, "run.sp"))
     benchdata.check_transient(raw, stop, raw_path)
-    source = unit_source(os.path.join(folder, "show_source.txt"))
     table = headroom.reference_table(folder)
 
     steps = step_times(raw)
@@ -368,8 +331,7 @@ def measure(folder, supply):
             "worst_swing": worst_swing, "recovery": recovery,
             "least": least, "least_swing_v": lowest, "least_key": lowest_key,
             "kicks": kick, "gate_kicks": gate_kick, "drains": drains_at_kicks(raw, steps, kick),
-            "at_least": currents_at_least(raw, steps, lowest_key, least[lowest_key][1]),
-            "source": source, "edges": edges, "fastest": fastest, "headroom": rules}
+            "edges": edges, "fastest": fastest, "headroom": rules}
 
 
 # ---- report ------------------------------------------------------------------
@@ -423,21 +385,11 @@ def report(result):
             excursion, moment, settled = result[key][label]
             lines.append(f"  step {label:4s} settled {settled:.6f} V, kick {excursion * 1e3:+.3f} "
                          f"mV at {moment * 1e9:.4f} ns")
-    source = result["source"]
-    lines.append(f"unit DAC source {UNIT_SOURCE} at the end of the run: "
-                 f"cgd {source['cgd'] * 1e15:.4f} fF, cgg {source['cgg'] * 1e15:.4f} fF")
-
     for label, _ in STEPS:
         lines += ["", f"DAC source drains at the VBN kick of step {label}",
                   f"  {'node':12s} {'settled V':>10s} {'kick V':>10s}"]
         for name, (settled, moment) in result["drains"][label].items():
             lines.append(f"  {name[2:-1]:12s} {settled:10.6f} {moment:10.6f}")
-
-    label, cell = result["least_key"]
-    lines += ["", f"{cell} at its least swing in step {label}",
-              f"  {'vector':36s} {'settled':>12s} {'least':>12s}"]
-    for name, (settled, moment) in result["at_least"].items():
-        lines.append(f"  {name:36s} {settled:12.6g} {moment:12.6g}")
 
     lines.append("")
     lines.append(headroom.describe(result["headroom"]).rstrip("\n"))

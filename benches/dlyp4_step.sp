@@ -42,23 +42,6 @@ x8 Y7 YN7 Y8 YN8 D D D D VBN VBP VDD VSS DLYP4
 .control
 listing e > listing.txt
 
-* ---- saved MOS currents ------------------------------------------------------
-* savecurrents leaves out the kit's OSDI MOS, so the load switches, the
-* steering switches into EP and the base cascode of every cell are saved by
-* name, for the current in the loads and in the pair during a step.
-set cells = ( x1 x2 x3 x4 x5 x6 x7 x8 )
-set loads = ( mps1b mps10 mps11 mps12 mps13 mps2b mps20 mps21 mps22 mps23 )
-set tails = ( mcb mon0 mon1 mon2 mon3 )
-save all
-foreach cell $cells
-  foreach device $loads
-    save @n.{$cell}.x{$device}.nsg13_hv_pmos[ids]
-  end
-  foreach device $tails
-    save @n.{$cell}.x{$device}.nsg13_hv_nmos[ids]
-  end
-end
-
 * ---- operating point and steps -----------------------------------------------
 * Newton from all nodes at 0 V fails on these cells (the VBIC thermal terms
 * see NaN, and gmin and source stepping stall), so gmin stepping is tried
@@ -70,9 +53,5 @@ optran 1 1 0 1n 1u 100n
 tran 1p 180n 0 100p
 write tran.raw
 
-* ---- DAC source at the end of the run ----------------------------------------
-* One unit source of x1, settled at code 0 again, with the overlap and fringe
-* terms that 'show' leaves out of cgd and cgg.
-show n.x1.xms0.nsg13_hv_nmos : ids vds vgs cgd cgg lp_cgov lp_cgovd lp_cfr lp_cfrd lp_cgbov > show_source.txt
 .endc
 .end

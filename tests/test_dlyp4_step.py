@@ -282,13 +282,6 @@ def test_missing_bias_vector_fails(step):
         step.kicks(raw, step.step_times(raw))
 
 
-def test_missing_saved_load_current_fails(step):
-    raw = small_run(("x1",))
-    raw["v(vdd)"] = numpy.full_like(raw["time"], 3.3)
-    with pytest.raises(step.StepError, match="xmps1b"):
-        step.currents_at_least(raw, step.step_times(raw), ("up", "x1"), STEP_UP + 1e-9)
-
-
 # ---- XB and XT edges ---------------------------------------------------------
 
 @pytest.mark.parametrize("length", [0.99e-9, 1.01e-9])
@@ -467,46 +460,6 @@ def test_post_script_fails_on_an_ngspice_error(root, tmp_path):
     assert result.returncode == 1
     assert "timestep too small" in result.stderr.lower()
     assert result.stdout == ""
-
-
-def complete_folder(root, folder):
-    """A run folder whose log, listing, deck and raw file all read cleanly."""
-    run_folder(root, folder)
-    with open(os.path.join(folder, "run.sp"), "a") as handle:
-        handle.write("tran 1p 1n\n")
-    bench_cases.write_raw(os.path.join(folder, "tran.raw"),
-                          {"time": [0.0, 1e-9], "v(code)": [0.0, 0.0]})
-
-
-def test_post_script_fails_without_the_unit_source(root, tmp_path):
-    complete_folder(root, tmp_path)
-    result = post(root, tmp_path)
-    assert result.returncode == 1
-    assert "show_source.txt: missing" in result.stderr
-    assert result.stdout == ""
-
-
-def test_post_script_fails_on_a_garbled_unit_source(root, tmp_path):
-    complete_folder(root, tmp_path)
-    with open(os.path.join(tmp_path, "show_source.txt"), "w") as handle:
-        handle.write(" PSP103VA: A simulator independent device loaded with OSDI\n"
-                     "     device n.x1.xms0.nsg13_hv_nm\n"
-                     "        cgd           2.88778e-1?\n")
-    result = post(root, tmp_path)
-    assert result.returncode == 1
-    assert "is not a number" in result.stderr
-    assert result.stdout == ""
-
-
-def test_unit_source_needs_its_overlap_terms(step, tmp_path):
-    path = os.path.join(tmp_path, "show_source.txt")
-    with open(path, "w") as handle:
-        handle.write(" PSP103VA: A simulator independent device loaded with OSDI\n"
-                     "     device n.x1.xms0.nsg13_hv_nm\n"
-                     "        cgd           2.88778e-16\n"
-                     "        cgg           7.55622e-15\n")
-    with pytest.raises(step.StepError, match="no lp_cgovd, lp_cfrd"):
-        step.unit_source(path)
 
 
 # ---- hand estimates ----------------------------------------------------------
