@@ -46,7 +46,7 @@ SOURCE_L      = 0.8
 SOURCE_FINGER = 3.2
 MTF1_X        = 57.60
 MTF2_X        = 37.92
-MVS_X         = 29.90
+MVS_X         = 29.30
 
 # ---- chain row ---------------------------------------------------------------
 # Each bit is one chain of MON, MC and MOFF sharing their NC strips, and the
@@ -64,12 +64,12 @@ OUT_BAR      = (9.60, 9.90)                  # Metal2, EP under MON and VDD unde
 NPN_NX        = 2
 NPN_Y         = 15.30
 EMITTER_PITCH = 1.85
-QSW1_X        = 39.175
-QF2_X         = 48.225
-QXL_X         = 56.35
-QF1_X         = 64.475
-QSW2_X        = 73.525
-SERIES_Y      = 7.60
+QSW1_X        = 39.775
+QF2_X         = 48.825
+QXL_X         = 56.95
+QF1_X         = 65.075
+QSW2_X        = 74.125
+SERIES_Y      = 7.80
 RISER         = 1.00
 FOLLOWER_CURRENT = 1.52e-3
 
@@ -77,24 +77,27 @@ FOLLOWER_CURRENT = 1.52e-3
 LOAD_L        = 0.5
 COLUMN_X      = 1.00
 COLUMN_GAP    = 0.30
+TAP_SLOT      = 2.60                         # ntap between groups B and 3, NBL.f clear
+COLUMN_TAP_Y  = T.NTAP_Y
 TRIM_Y        = 12.42
 SWITCH_Y      = 21.28
 TRIM_FINGER   = 8.0
 SWITCH_FINGER = 4.0
 
 # ---- load resistor fields ----------------------------------------------------
-FIELD_X       = 21.30                        # CN field, left implant edge
+FIELD_X       = 23.90                        # CN field, left implant edge
 FIELD_Y       = 11.80                        # implant bottom
-FIELD_PITCH   = 0.45                         # implant to implant
+FIELD_PITCH   = 0.00                         # implants abut and merge
+HEAD_GAP      = 0.18                         # poly between the RS and RP heads
 
 # ---- bias block and drivers --------------------------------------------------
-BIAS_P_X   = 72.80
+BIAS_P_X   = 70.40
 BIAS_TOP   = 24.70
 BIAS_N_X   = 77.50
-DRIVER_P_X = 33.60
+DRIVER_P_X = 36.00
 DRIVER_P_Y = 22.70
 DRIVER_N_Y = 2.45
-DRIVER_N_X = {0: 4.40, 1: 31.85, 2: 12.00, 3: 104.20}
+DRIVER_N_X = {0: 4.40, 1: 25.50, 2: 12.00, 3: 104.20}
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
 INVERTER = {0: ((1.0, 0.6, 1), (2.0, 0.5, 1)), 1: ((2.0, 0.6, 1), (4.0, 0.5, 2)),
@@ -115,11 +118,14 @@ RES_END    = 0.61                            # implants beyond the body
 RES_SIDE   = 0.18
 # rhigh lanes: (left implant edge, body bottom, resistors left to right)
 LANES = [
-    (33.80, 19.70, [("RT", 0), ("RT", 1)]),
-    (33.80, 20.80, [("RT", 2), ("RB", 0), ("RT", 3), ("RB", 1), ("RB", 2), ("RB", 3)]),
-    (48.60, 7.30,  [("RD", 0), ("RD", 1), ("RD", 2)]),
-    (68.50, 7.30,  [("RD", 3)]),
+    (36.00, 19.90, [("RT", 0), ("RB", 0)]),
+    (36.00, 21.25, [("RT", 1), ("RT", 2), ("RT", 3), ("RB", 1)]),
+    (49.50, 8.00,  [("RD", 0), ("RD", 1), ("RD", 2)]),
+    (69.60, 8.00,  [("RD", 3), ("RB", 2), ("RB", 3)]),
 ]
+# ThickGateOx is opened over the resistors of the chain row, 0.86 um clear
+# of the tails' and chains' own (TGO.e).
+TGO_HOLE = (40.20, 7.63, 81.40, T.TGO_BAND[1])
 LANE_GAP = 0.45
 
 
@@ -166,7 +172,7 @@ def first_emitter(centre, nx=NPN_NX):
     return round(centre - (nx - 1) * EMITTER_PITCH / 2, 6)
 # ---- tail row ----------------------------------------------------------------
 
-def draw_tail_row(component, chains):
+def draw_tail_row(component, chains, ns_bars):
     """Follower tails, DAC sources under their cascodes and MVS, all from VBN."""
     pitch = devices.mos_pitch(SOURCE_L)
     tails = {}
@@ -180,8 +186,11 @@ def draw_tail_row(component, chains):
         source = B.tail(component, (SOURCE_FINGER * units, SOURCE_L, units), cascode.centre - width / 2)
         drains = source.strips(1)
         # drain bus straight up onto the cascode's NS bar
-        draw.rect(component, L.METAL2, drains[0] - B.STRIP_WIDTH / 2, B.TAIL_BUS[0],
-                  drains[-1] + B.STRIP_WIDTH / 2, NS_BAR[1])
+        x0 = drains[0] - B.STRIP_WIDTH / 2
+        x1 = drains[-1] + B.STRIP_WIDTH / 2
+        draw.rect(component, L.METAL2, x0, B.TAIL_BUS[0], x1, NS_BAR[1])
+        ns = ns_bars[group]
+        draw.rect(component, L.METAL2, min(x0, ns[0]), NS_BAR[0], max(x1, ns[2]), NS_BAR[1])
         draw.net_label(component, f"NS{group}", 2, drains[0], sum(B.TAIL_BUS) / 2)
         tails[f"MS{group}"] = source
     tails["MVS"] = B.bias_source(component, MVS_X)
@@ -230,7 +239,7 @@ def draw_chains(component):
             strips.setdefault(chain_net(units, index), []).append(strip)
             draw.rect(component, L.METAL1, strip - B.STRIP_WIDTH / 2, CHAIN_Y,
                       strip + B.STRIP_WIDTH / 2, CHAIN_Y + CHAIN_FINGER)
-        strip_bar(component, strips["NS"], NS_BAR)
+        bars.setdefault("NS", {})[bit] = strip_bar(component, strips["NS"], NS_BAR)
         bars[f"NC{bit}"] = strip_bar(component, strips["NC"], NC_BAR)
         bars[f"EP{bit}"] = strip_bar(component, strips["EP"], OUT_BAR)
         bars[f"VDD{bit}"] = strip_bar(component, strips["VDD"], OUT_BAR)
@@ -242,7 +251,7 @@ def draw_chains(component):
     mcb = B.Mos(component, (32.0, CHAIN_L, 8), MCB_X, CHAIN_Y)
     B.widen(component, mcb, 0, mcb.bottom, mcb.top)
     B.widen(component, mcb, 1, mcb.bottom, mcb.top)
-    strip_bar(component, mcb.strips(0), NS_BAR)
+    bars["NS"]["B"] = strip_bar(component, mcb.strips(0), NS_BAR)
     bars["EPB"] = strip_bar(component, mcb.strips(1), OUT_BAR)
     bars["VBC"].append(B.gate_bar(component, mcb, False))
     cascodes["B"] = mcb
@@ -253,7 +262,7 @@ def draw_chains(component):
 # Each group is its switch over its trim, both one finger per unit, so that
 # a side's 19 units fit in one column 19.42 um wide.
 PB_LEVEL = 13.00                               # Metal3, PB of group index 0
-PA_LEVEL = 16.60                               # Metal3, PA of group index 0
+PA_LEVEL = 16.90                               # Metal3, PA of group index 0
 LEVEL_PITCH = 0.70
 LEVEL_HALF = 0.15
 PA_VIAS = ((19.95, 20.35), (21.33, 21.73))     # trim top and switch bottom
@@ -265,8 +274,17 @@ def column_lefts(left):
     for group in GROUPS:
         width = devices.mos_active_width(LOAD_L, UNITS[group])
         lefts[group] = x if left else round(WIDTH - x - width, 6)
-        x += width + COLUMN_GAP
+        x += width + (TAP_SLOT if group == "B" else COLUMN_GAP)
     return lefts
+
+
+def column_tap(left):
+    x = COLUMN_X + devices.mos_active_width(LOAD_L, UNITS["B"]) + (TAP_SLOT - T.NTAP_SIZE) / 2
+    return x if left else round(WIDTH - x - T.NTAP_SIZE, 6)
+
+
+def level_stack(component, x, y):
+    draw.via_stack(component, x - 0.15, y - 0.25, x + 0.15, y + 0.25, 1, 3)
 
 
 def draw_column(component, left, side):
@@ -295,16 +313,20 @@ def draw_column(component, left, side):
         strip0 = switch.strip(0)
         draw.rect(component, L.METAL1, strip0 - 0.15, bar[1], bar[2], bar[3])
         middle = (bar[1] + bar[3]) / 2
-        draw.via_stack(component, strip0 - 0.15, bar[1], strip0 + 0.15, bar[3], 1, 3)
+        draw.vias(component, 1, strip0 - 0.15, bar[1], strip0 + 0.15, bar[3])
+        draw.rect(component, L.METAL2, strip0 - 0.15, bar[3] - 0.62, strip0 + 0.15, bar[3])
+        draw.vias(component, 2, strip0 - 0.15, bar[3] - 0.62, strip0 + 0.15, bar[3])
+        draw.rect(component, L.METAL3, strip0 - 0.15, bar[3] - 0.62, strip0 + 0.15, bar[3])
         terminals[group] = (strip0, middle)
 
         # PB and PA down onto their Metal3 levels
         pb = PB_LEVEL + LEVEL_PITCH * index
         pa = PA_LEVEL + LEVEL_PITCH * index
         for strip in trim.strips(0):
-            stack(component, strip, pb, 1, 3)
+            level_stack(component, strip, pb)
         for strip in trim.strips(1):
-            stack(component, strip, pa, 1, 3)
+            level_stack(component, strip, pa)
+            draw.rect(component, L.METAL2, strip - 0.15, pa, strip + 0.15, PA_VIAS[0][1])
         terminals[("PB", group)] = (trim.strips(0), pb)
         terminals[("PA", group)] = (trim.strips(1), pa)
         draw.net_label(component, f"PB{side}{group}", 1, trim.strip(0), (trim.bottom + trim.top) / 2)
@@ -317,8 +339,17 @@ def draw_column(component, left, side):
     draw.rect(component, L.METAL1, x0, bars[0][1], x1, bars[0][3])
     terminals["VBP"] = ((x0 + x1) / 2, (bars[0][1] + bars[0][3]) / 2)
 
-    # one NWell, ThickGateOx and pSD over the column
-    B.pmos_frame(component, devices_placed)
+    # NWell, ThickGateOx and pSD on each side of the tap, joined to the band
+    for part in (devices_placed[:2], devices_placed[2:]):
+        B.pmos_frame(component, part)
+        draw.rect(component, L.PSD, min(d.x for d in part) - B.PSD_EDGE[0], TRIM_Y - B.PSD_EDGE[1],
+                  max(d.right for d in part) + B.PSD_EDGE[0], SWITCH_Y + SWITCH_FINGER + B.PSD_EDGE[1])
+    tap_x = column_tap(left)
+    place(component, devices.ntap1(T.NTAP_SIZE, T.NTAP_SIZE), tap_x, COLUMN_TAP_Y)
+    draw.rect(component, L.METAL1, tap_x + 0.08, COLUMN_TAP_Y + 0.5, tap_x + T.NTAP_SIZE - 0.08, T.VDD_Y)
+    x0 = min(device.x for device in devices_placed) - B.WELL_EDGE
+    x1 = max(device.right for device in devices_placed) + B.WELL_EDGE
+    draw.rect(component, L.THICKGATEOX, x0, T.TGO_BAND[1] - 0.1, x1, TRIM_Y)
     return terminals
 
 
@@ -340,7 +371,7 @@ def field_columns(left):
 def draw_field(component, left, side, column):
     """RS and RP of each group; returns the collector head bar."""
     series_y = FIELD_Y + RES_END
-    parallel_y = series_y + SERIES_L + 2 * B.HEAD[1]
+    parallel_y = series_y + SERIES_L + 2 * B.HEAD[1] + HEAD_GAP
     heads = []
     for index, (group, x) in enumerate(field_columns(left).items()):
         width = RPPD_UNIT * UNITS[group]
@@ -352,7 +383,8 @@ def draw_field(component, left, side, column):
         # PB head down to its level
         strips, pb = column[("PB", group)]
         head = (series_y + SERIES_L + B.HEAD[0], parallel_y - B.HEAD[0])
-        draw.vias(component, 1, middle - half, head[0], middle + half, head[1])
+        draw.rect(component, L.METAL1, x + 0.02, head[0], x + width - 0.02, head[1])
+        draw.vias(component, 1, middle - half, head[0] + 0.05, middle + half, head[1] - 0.05)
         draw.rect(component, L.METAL2, middle - half, pb - LEVEL_HALF, middle + half, head[1])
         stack(component, middle, pb, 2, 3, half)
         hline(component, 3, min(strips + [middle]) - 0.15, max(strips + [middle]) + 0.15, pb, LEVEL_HALF)
@@ -360,7 +392,7 @@ def draw_field(component, left, side, column):
         # PA head down to its level
         strips, pa = column[("PA", group)]
         top = (parallel_y + PARALLEL_L + B.HEAD[0], parallel_y + PARALLEL_L + B.HEAD[1])
-        draw.vias(component, 1, middle - half, top[0], middle + half, top[1])
+        draw.vias(component, 1, middle - half, top[0] - 0.05, middle + half, top[1] + 0.05)
         draw.rect(component, L.METAL2, middle - half, pa - LEVEL_HALF, middle + half, top[1])
         stack(component, middle, pa, 2, 3, half)
         hline(component, 3, min(strips + [middle]) - 0.15, max(strips + [middle]) + 0.15, pa, LEVEL_HALF)
@@ -401,6 +433,8 @@ def draw_driver_pmos(component):
     placed = {}
     x = DRIVER_P_X
     for bit in (3, 2, 1, 0):
+        if bit == 2:
+            x += TAP_SLOT - DRIVER_GAP
         for stage in ("first", "second"):
             size = INVERTER[bit][1]
             device = B.Mos(component, size, x, DRIVER_P_Y, pmos=True)
@@ -409,7 +443,9 @@ def draw_driver_pmos(component):
             B.gate_bar(component, device, True)
             placed[(stage, bit)] = device
             x = device.right + DRIVER_GAP
-    B.pmos_frame(component, list(placed.values()))
+    row = list(placed.values())
+    B.pmos_frame(component, row[:2])
+    B.pmos_frame(component, row[2:])
     return placed
 
 
@@ -467,18 +503,28 @@ def draw_rhigh(component):
     return heads
 
 
+def open_thick_oxide(component):
+    """Cut ThickGateOx over the resistors of the chain row; the kit's LVS deck takes none under it."""
+    layout = component.kcl.layout
+    shapes = component.kdb_cell.shapes(layout.layer(*L.THICKGATEOX))
+    hole = kdb.DBox(*TGO_HOLE)
+    kept = kdb.Region(shapes) - kdb.Region(hole.to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(kept)
+
+
 # ---- cell --------------------------------------------------------------------
 
 def build():
     component = gf.Component(NAME)
     draw.row_frame(
         component, WIDTH,
-        ntap_x=[65.50, 69.50],
+        ntap_x=[51.78, 80.00],
         ptap_x=draw.tap_positions(WIDTH, T.PTAP_SIZE),
     )
 
     cascodes, bars = draw_chains(component)
-    tails = draw_tail_row(component, cascodes)
+    tails = draw_tail_row(component, cascodes, bars["NS"])
     npns = draw_npns(component)
     columns = {side: draw_column(component, left, side) for left, side in ((True, "1"), (False, "2"))}
     fields = {side: draw_field(component, left, side, columns[side])
@@ -488,4 +534,5 @@ def build():
     drivers_n = draw_driver_nmos(component)
     bias_n = draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
+    open_thick_oxide(component)
     return component
