@@ -535,4 +535,27 @@ def build():
     bias_n = draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
     open_thick_oxide(component)
+    draw_pins(component, npns, rhigh)
     return component
+
+
+# ---- pins --------------------------------------------------------------------
+
+def grid(x):
+    return round(round(x / T.PIN_PITCH) * T.PIN_PITCH, 6)
+
+
+def draw_pins(component, npns, rhigh):
+    """A and AN beside the switch bases, D0 to D3 on the outer heads of RD."""
+    _, base, _ = npn_boxes(NPN_NX)
+    left = npns["QSW1"]["B"]
+    right = npns["QSW2"]["B"]
+    E.draw_input_pin(component, "A", first_emitter(QSW1_X), grid(left[0] - 0.45), base=base)
+    E.draw_input_pin(component, "AN", first_emitter(QSW2_X), grid(right[2] + 0.45), base=base)
+    for bit in BITS:
+        _, head = rhigh[("RD", bit)]
+        x = grid(head[2] + 0.40)
+        y = (head[1] + head[3]) / 2
+        draw.rect(component, L.METAL1, head[0], head[1], x + 0.15, head[3])
+        draw.vias(component, 1, x - 0.15, head[1], x + 0.15, head[3])
+        draw.pin(component, f"D{bit}", 2, x - 0.15, y - 0.45, x + 0.15, y + 0.45)
