@@ -536,6 +536,10 @@ def build():
     rhigh = draw_rhigh(component)
     open_thick_oxide(component)
     draw_pins(component, npns, rhigh)
+    draw_common_emitter(component, bars, npns)
+    draw_links(component, npns, fields)
+    draw_trim_gates(component, columns)
+    draw_switch_gates(component, columns)
     return component
 
 
@@ -559,3 +563,93 @@ def draw_pins(component, npns, rhigh):
         draw.rect(component, L.METAL1, head[0], head[1], x + 0.15, head[3])
         draw.vias(component, 1, x - 0.15, head[1], x + 0.15, head[3])
         draw.pin(component, f"D{bit}", 2, x - 0.15, y - 0.45, x + 0.15, y + 0.45)
+
+
+# ---- common emitter ----------------------------------------------------------
+# EP runs on Metal2 above the left chains and on Metal3 across the middle,
+# 0.8 um wide for 1.52 mA, and rises on Metal3 into both switch emitters.
+EP_LINE   = (10.15, 10.95)                   # Metal2
+EP_BRIDGE = (9.95, 10.75)                    # Metal3
+EP_WIDTH  = 0.80
+
+
+def draw_common_emitter(component, bars, npns):
+    left = [bars[f"EP{bit}"] for bit in (0, 1, 2)] + [bars["EPB"]]
+    for bar in left:
+        draw.rect(component, L.METAL2, bar[0], bar[1], bar[2], EP_LINE[1])
+    join = max(bar[2] for bar in left) + 0.90
+    draw.rect(component, L.METAL2, left[0][0], EP_LINE[0], join + EP_WIDTH / 2, EP_LINE[1])
+    draw.vias(component, 2, join - EP_WIDTH / 2, EP_LINE[0], join + EP_WIDTH / 2, EP_BRIDGE[1])
+
+    right = bars["EP3"]
+    draw.rect(component, L.METAL2, right[0], right[1], right[2], EP_BRIDGE[1])
+    draw.vias(component, 2, right[0], EP_LINE[0], right[2], EP_BRIDGE[1])
+    draw.rect(component, L.METAL3, join - EP_WIDTH / 2, EP_BRIDGE[0], right[2], EP_BRIDGE[1])
+
+    for name in ("QSW1", "QSW2"):
+        x0, y0, x1, y1 = npns[name]["E"]
+        middle = (x0 + x1) / 2
+        vline(component, 3, middle, EP_BRIDGE[0], y1 - 0.10, EP_WIDTH / 2)
+        draw.vias(component, 2, middle - EP_WIDTH / 2, y0 + 0.05, middle + EP_WIDTH / 2, y1 - 0.10)
+    draw.net_label(component, "EP", 3, (join + right[0]) / 2, sum(EP_BRIDGE) / 2)
+
+
+# ---- collectors to the opposite follower bases -------------------------------
+LINK_Y      = {"CN": 17.50, "CP": 18.30}
+FIELD_RISER = 0.45                           # Metal3 riser beyond the field's end
+LINK_DROP_GAP = 0.40
+
+
+def draw_links(component, npns, fields):
+    emitter, base, collector = npn_boxes(NPN_NX)
+    for net, switch, follower, field, sign in (("CN", "QSW1", "QF2", fields["1"], 1),
+                                              ("CP", "QSW2", "QF1", fields["2"], -1)):
+        link_y = LINK_Y[net]
+        x0, _, x1, top = npns[switch]["C"]
+        from_x = (x0 + x1) / 2
+        draw.rect(component, L.METAL1, from_x - 0.3, top - 0.05, from_x + 0.3, link_y + E.STACK_HALF)
+        fe = first_emitter(QF2_X if follower == "QF2" else QF1_X)
+        if sign > 0:
+            drop_x = fe + emitter[0] - LINK_DROP_GAP - E.PIN_WIDTH / 2
+        else:
+            drop_x = fe + emitter[2] + LINK_DROP_GAP + E.PIN_WIDTH / 2
+        E.draw_link(component, from_x, link_y, drop_x, fe, base=base)
+
+        # field's collector heads up onto the link
+        riser_x = field[2] + FIELD_RISER + 0.25 if sign > 0 else field[0] - FIELD_RISER - 0.25
+        draw.rect(component, L.METAL1, min(field[2], riser_x - 0.25) if sign > 0 else riser_x - 0.25,
+                  field[1], riser_x + 0.25 if sign > 0 else field[0], field[3])
+        draw.via_stack(component, riser_x - 0.25, field[1], riser_x + 0.25, field[3], 1, 3)
+        vline(component, 3, riser_x, field[1], link_y + E.LINK_WIDTH / 2, 0.20)
+        hline(component, 3, riser_x, from_x, link_y, E.LINK_WIDTH / 2)
+
+
+# ---- trim gates to VBP -------------------------------------------------------
+VBP_RISER = {"1": 9.90, "2": mirror(9.90)}
+
+
+def draw_trim_gates(component, columns):
+    for side, column in columns.items():
+        x = VBP_RISER[side]
+        _, y = column["VBP"]
+        draw.vias(component, 1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        draw.rect(component, L.METAL2, x - 0.15, y - 0.15, x + 0.15, y + 0.35)
+        draw.vias(component, 2, x - 0.15, y - 0.10, x + 0.15, y + 0.30)
+        vline(component, 3, x, T.VBP_Y - T.BIAS_WIDTH / 2, y + 0.35, 0.15)
+
+
+# ---- switch gates across the top ---------------------------------------------
+XB_LEVEL = {"B": 24.60, 3: 23.95, 2: 23.30, 1: 22.65, 0: 22.00}
+
+
+def draw_switch_gates(component, columns):
+    for group in GROUPS:
+        level = XB_LEVEL[group]
+        xs = []
+        for column in columns.values():
+            x, y = column[group]
+            vline(component, 3, x, y, level + LEVEL_HALF, 0.15)
+            xs.append(x)
+        hline(component, 3, min(xs) - 0.15, max(xs) + 0.15, level, LEVEL_HALF)
+        name = "XL" if group == "B" else f"XB{group}"
+        draw.net_label(component, name, 3, (min(xs) + max(xs)) / 2, level)
