@@ -540,6 +540,7 @@ def build():
     draw_links(component, npns, fields)
     draw_trim_gates(component, columns)
     draw_switch_gates(component, columns)
+    draw_follower_supply(component, npns)
     return component
 
 
@@ -653,3 +654,19 @@ def draw_switch_gates(component, columns):
         hline(component, 3, min(xs) - 0.15, max(xs) + 0.15, level, LEVEL_HALF)
         name = "XL" if group == "B" else f"XB{group}"
         draw.net_label(component, name, 3, (min(xs) + max(xs)) / 2, level)
+
+
+# ---- follower collectors -----------------------------------------------------
+SUPPLY_WIDTH = 1.00
+SUPPLY_PAD   = (25.60, 26.80)
+
+
+def draw_follower_supply(component, npns):
+    """Metal2 from each follower collector straight up to the VDD rail."""
+    for name in ("QF1", "QF2"):
+        x0, y0, x1, y1 = npns[name]["C"]
+        middle = (x0 + x1) / 2
+        draw.rect(component, L.METAL2, x0, y0, x1, y1)
+        draw.vias(component, 1, x0, y0, x1, y1)
+        vline(component, 2, middle, y0, SUPPLY_PAD[1], SUPPLY_WIDTH / 2)
+        draw.vias(component, 1, middle - SUPPLY_WIDTH / 2, SUPPLY_PAD[0], middle + SUPPLY_WIDTH / 2, SUPPLY_PAD[1])
