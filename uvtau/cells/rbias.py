@@ -81,15 +81,10 @@ PSD_KEEP  = 0.40                        # npn band opened this far around the pa
 STRIP_WIDTH = 0.30                      # widened PCell strips, 1 mA/um Metal1
 PAD         = 0.30                      # Metal1 and Metal2 pad of a strip via
 GATE_PAD    = 0.40
-STRAP_GAP   = 0.18                      # poly strap from the active edge
-STRAP_DEPTH = 0.32
-BAR_INSET   = 0.03                      # Metal1 bar inside the strap
-BAR_REACH   = 0.08                      # and beyond its outer edge
 DEVICE_GAP  = 0.50
 
 # ---- tails on VBN ------------------------------------------------------------
 TAIL_STRAP = (1.95, 2.27)
-TAIL_CUT_Y = 2.10
 TAIL_BUS   = (5.95, 6.75)
 
 # ---- NMOS mirror -------------------------------------------------------------
@@ -111,10 +106,8 @@ RB_LINE          = (13.25, 13.65)
 # ---- rppd heads, laid on their side ------------------------------------------
 HEAD       = (0.13, 0.43)
 HEAD_INSET = 0.02
-RPPD_REACH = 0.61                       # pSD and EXTBlock beyond the body
-RPPD_SPACE = 0.45                       # pSD.b and EXTB.b 0.31
 
-# ---- replica rppds, left ends of their bodies ---------------------------------
+# ---- replica rppds, left ends of their bodies --------------------------------
 SERIES_X   = 14.60                      # RRS, CR head over the QR column
 PARALLEL_X = 20.20                      # RRP, PB head clear of the QR column
 
@@ -123,19 +116,17 @@ CR_LINE     = (17.05, 17.35)            # Metal3
 RF_LINE     = (17.75, 18.05)            # Metal3
 VBC_LINE    = (18.26, 18.56)            # Metal3, MVC to MCR and the capacitors
 XL_LINE     = (18.77, 19.07)            # Metal3, MXP to QXL and MRS
-XL_FLOOR    = (12.40, 12.90)            # Metal4, MXK to QXL
-NV_FLOOR    = (14.60, 15.00)            # Metal4, MVS to the PMOS gates
+LANE        = (12.30, 12.60)            # Metal2, XL from MXK to QXL and NV from MVS
 ER_BUS      = (9.30, 9.90)              # Metal2, MCR drains to the QR emitter
 LOW_LINE    = (10.50, 10.80)            # Metal2, S1 to the left, D1 to the right
 S1_DROP_X   = 38.34
-VBC_DROP_X  = 23.00
+VBC_DROP_X  = 27.25                     # between the QXL emitter and its tie column
 XL_DROP_X   = 25.15
-XL_STACK_X  = 24.30
-MXK_STACK_X = 2.45
-NV_STACK_X  = 44.50
+XL_BASE_X   = 24.30
+MXK_RISE_X  = 2.45
+NV_RISE_X   = 37.82                     # between the trim and the S1 drop
 EMITTER_PAD = (3.40, 4.00)              # Metal2, QXL emitter onto an MIT source
 VSS_DROP_X  = 8.10                      # Metal1, capacitor bar down to the rail
-STACK_HALF  = 0.25
 PAIR_S_BUS  = (15.35, 15.85)
 PAIR_D_BUS  = (11.35, 11.85)
 PMOS_GATE   = (11.10, 11.50)            # Metal2 gate lines of the mirror
@@ -150,7 +141,7 @@ MIM_Y        = 2.90
 PLATE_INSET  = 0.55                     # TopMetal1 of cmim inside its MIM
 VSS_TAB      = (79.24, 81.24)           # bottom plate down to the VSS rail
 VSS_STACK    = (0.25, 1.05)             # clear of the flipped row below
-EXIT_ISLAND  = (100.44, 102.14)           # Metal5 under the top plate's exit
+EXIT_ISLAND  = (100.44, 102.14)         # Metal5 under the top plate's exit
 ISLAND_SPACE = 0.60                     # Mn.f, from the wide bottom plate
 EXIT_Y       = (3.45, 5.25)             # inside the top plate's span
 EXIT_RIGHT   = 102.39
@@ -285,10 +276,6 @@ def draw_replica(component, cr):
 
 # ---- cascode gate VBC and low level XL ---------------------------------------
 
-def stack(component, x, y, bottom, top):
-    draw.via_stack(component, x - STACK_HALF, y - STACK_HALF, x + STACK_HALF, y + STACK_HALF, bottom, top)
-
-
 def draw_bias(component, group, cascode_line, mit):
     block = B.bias_block(component, (BIAS_P_X, PMOS_TOP), (BIAS_N_X, BIAS_N_TOP),
                          (QXL_X, NPN_Y), MVS_X)
@@ -303,9 +290,9 @@ def draw_bias(component, group, cascode_line, mit):
     draw.rect(component, L.METAL3, VBC_DROP_X - 0.15, VBC_LINE[0], x + 0.15, VBC_LINE[1])
     draw.via_stack(component, VBC_DROP_X - 0.15, VBC_LINE[0], VBC_DROP_X + 0.15, VBC_LINE[1], 2, 3)
     gates = nmos["VBC"]
-    draw.rect(component, L.METAL2, VBC_DROP_X - 0.15, cascode_line[1], VBC_DROP_X + 0.15, VBC_LINE[1])
+    draw.rect(component, L.METAL2, VBC_DROP_X - 0.15, gates[1], VBC_DROP_X + 0.15, VBC_LINE[1])
     draw.rect(component, L.METAL2, cascode_line[0], cascode_line[1], cascode_line[2], gates[3])
-    draw.rect(component, L.METAL2, gates[0], gates[1], cascode_line[2], gates[3])
+    draw.rect(component, L.METAL2, gates[0], gates[1], VBC_DROP_X + 0.15, gates[3])
     draw.net_label(component, "VBC", 3, (VBC_DROP_X + x) / 2, sum(VBC_LINE) / 2)
 
     # XL: MXP down to its line, across to MRS and down to QXL's collector
@@ -323,16 +310,14 @@ def draw_bias(component, group, cascode_line, mit):
     draw.vias(component, 1, XL_DROP_X - 0.15, block_xl[1], XL_DROP_X + 0.15, block_xl[3])
     draw.net_label(component, "XL", 3, (XL_DROP_X + x) / 2, sum(XL_LINE) / 2)
 
-    # XL on Metal4 from the MXK gate line to the QXL base
+    # XL along the lane from the MXK gate line to the QXL base
     line = nmos["XL"]
-    floor = sum(XL_FLOOR) / 2
-    draw.rect(component, L.METAL2, MXK_STACK_X - STACK_HALF, line[1], MXK_STACK_X + STACK_HALF, floor)
-    stack(component, MXK_STACK_X, floor, 2, 4)
-    draw.rect(component, L.METAL4, MXK_STACK_X - STACK_HALF, XL_FLOOR[0], XL_STACK_X + STACK_HALF, XL_FLOOR[1])
-    stack(component, XL_STACK_X, floor, 1, 4)
+    draw.rect(component, L.METAL2, MXK_RISE_X - 0.15, line[1], MXK_RISE_X + 0.15, LANE[1])
+    draw.rect(component, L.METAL2, MXK_RISE_X - 0.15, LANE[0], XL_BASE_X + 0.15, LANE[1])
+    draw.via_stack(component, XL_BASE_X - 0.15, LANE[0], XL_BASE_X + 0.15, LANE[1], 1, 2)
     base = npn["B"]
-    draw.rect(component, L.METAL1, XL_STACK_X - 0.15, floor, XL_STACK_X + 0.15, base[3])
-    draw.rect(component, L.METAL1, XL_STACK_X - 0.15, base[1], base[0] + 0.01, base[3])
+    draw.rect(component, L.METAL1, XL_BASE_X - 0.15, LANE[0], XL_BASE_X + 0.15, base[3])
+    draw.rect(component, L.METAL1, XL_BASE_X - 0.15, base[1], base[0] + 0.01, base[3])
 
     # QXL emitter down on Metal3 onto the first MIT source
     emitter = npn["E"]
@@ -341,18 +326,18 @@ def draw_bias(component, group, cascode_line, mit):
     draw.vias(component, 2, x - 0.2, emitter[1] + 0.05, x + 0.2, emitter[3] - 0.10)
     draw.via_stack(component, x - 0.15, EMITTER_PAD[0], x + 0.15, EMITTER_PAD[1], 1, 3)
 
-    # NV: MVS up on Metal3, along Metal4 to the PMOS gate line
+    # NV: MVS up on Metal3, along the lane and up beside the trim to the PMOS gate line
     drain = source["NV"]
     x = (drain[0] + drain[2]) / 2
-    floor = sum(NV_FLOOR) / 2
-    draw.rect(component, L.METAL3, x - 0.2, TAIL_BUS[0], x + 0.2, NV_FLOOR[1])
+    draw.rect(component, L.METAL3, x - 0.15, TAIL_BUS[0], x + 0.15, LANE[1])
     draw.vias(component, 2, x - 0.15, TAIL_BUS[0], x + 0.15, TAIL_BUS[1])
-    stack(component, x, floor, 3, 4)
+    draw.via_stack(component, x - 0.15, LANE[0], x + 0.15, LANE[1], 2, 3)
     gate = pmos["NV"]
-    gate_y = (gate[1] + gate[3]) / 2
-    draw.rect(component, L.METAL4, x - STACK_HALF, NV_FLOOR[0], NV_STACK_X + STACK_HALF, NV_FLOOR[1])
-    draw.rect(component, L.METAL4, NV_STACK_X - STACK_HALF, NV_FLOOR[0], NV_STACK_X + STACK_HALF, gate_y + STACK_HALF)
-    stack(component, NV_STACK_X, gate_y, 2, 4)
+    draw.rect(component, L.METAL2, x - 0.15, LANE[0], NV_RISE_X + 0.15, LANE[1])
+    draw.rect(component, L.METAL2, NV_RISE_X - 0.15, LANE[0], NV_RISE_X + 0.15, gate[3])
+    draw.rect(component, L.METAL2, NV_RISE_X - 0.15, gate[1], gate[0], gate[3])
+    if NV_RISE_X - 0.15 < group.pb_bus[2] + PAD / 2 + L.METAL_SPACE[2]:
+        raise ValueError("RBIAS: the NV riser runs into the PB bus")
 
     # capacitor bar down to the VSS rail between MTF and MTB
     bar = nmos["VSS"]
