@@ -174,7 +174,6 @@ def first_emitter(centre, nx=NPN_NX):
 
 def draw_tail_row(component, chains, ns_bars):
     """Follower tails, DAC sources under their cascodes and MVS, all from VBN."""
-    pitch = devices.mos_pitch(SOURCE_L)
     tails = {}
     for name, x, net in (("MTF1", MTF1_X, "TY"), ("MTF2", MTF2_X, "TYN")):
         device = B.tail(component, FOLLOWER_TAIL, x)
@@ -524,15 +523,15 @@ def build():
     )
 
     cascodes, bars = draw_chains(component)
-    tails = draw_tail_row(component, cascodes, bars["NS"])
+    draw_tail_row(component, cascodes, bars["NS"])
     npns = draw_npns(component)
     columns = {side: draw_column(component, left, side) for left, side in ((True, "1"), (False, "2"))}
     fields = {side: draw_field(component, left, side, columns[side])
               for left, side in ((True, "1"), (False, "2"))}
-    bias_p = B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
-    drivers_p = draw_driver_pmos(component)
-    drivers_n = draw_driver_nmos(component)
-    bias_n = draw_bias_nmos(component)
+    B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
+    draw_driver_pmos(component)
+    draw_driver_nmos(component)
+    draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
     open_thick_oxide(component)
     draw_pins(component, npns, rhigh)
