@@ -346,9 +346,12 @@ def draw_column(component, left, side):
     tap_x = column_tap(left)
     place(component, devices.ntap1(T.NTAP_SIZE, T.NTAP_SIZE), tap_x, COLUMN_TAP_Y)
     draw.rect(component, L.METAL1, tap_x + 0.08, COLUMN_TAP_Y + 0.5, tap_x + T.NTAP_SIZE - 0.08, T.VDD_Y)
+    # ThickGateOx from the band up, and out to the cell edge so abutted cells merge it
     x0 = min(device.x for device in devices_placed) - B.WELL_EDGE
     x1 = max(device.right for device in devices_placed) + B.WELL_EDGE
     draw.rect(component, L.THICKGATEOX, x0, T.TGO_BAND[1] - 0.1, x1, TRIM_Y)
+    edge = (0.0, x0) if left else (x1, WIDTH)
+    draw.rect(component, L.THICKGATEOX, edge[0], T.TGO_BAND[1] - 0.1, edge[1], T.HEIGHT)
     return terminals
 
 
@@ -657,7 +660,8 @@ def draw_switch_gates(component, columns):
 
 # ---- follower collectors -----------------------------------------------------
 SUPPLY_WIDTH = 1.00
-SUPPLY_PAD   = (25.60, 26.80)
+SUPPLY_PAD   = (25.35, 26.30)                # inside the cell, clear of the flipped row
+PAD_WIDTH    = 1.40
 
 
 def draw_follower_supply(component, npns):
@@ -668,4 +672,5 @@ def draw_follower_supply(component, npns):
         draw.rect(component, L.METAL2, x0, y0, x1, y1)
         draw.vias(component, 1, x0, y0, x1, y1)
         vline(component, 2, middle, y0, SUPPLY_PAD[1], SUPPLY_WIDTH / 2)
-        draw.vias(component, 1, middle - SUPPLY_WIDTH / 2, SUPPLY_PAD[0], middle + SUPPLY_WIDTH / 2, SUPPLY_PAD[1])
+        draw.rect(component, L.METAL2, middle - PAD_WIDTH / 2, SUPPLY_PAD[0], middle + PAD_WIDTH / 2, SUPPLY_PAD[1])
+        draw.vias(component, 1, middle - PAD_WIDTH / 2, SUPPLY_PAD[0], middle + PAD_WIDTH / 2, SUPPLY_PAD[1])
