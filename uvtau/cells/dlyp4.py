@@ -75,7 +75,7 @@ FOLLOWER_CURRENT = 1.52e-3
 
 # ---- load columns ------------------------------------------------------------
 LOAD_L        = 0.5
-COLUMN_X      = 1.00
+COLUMN_X      = 1.12                         # its ThickGateOx 0.86 um from a neighbour's (TGO.e)
 COLUMN_GAP    = 0.30
 TAP_SLOT      = 2.60                         # ntap between groups B and 3, NBL.f clear
 COLUMN_TAP_Y  = T.NTAP_Y
@@ -346,12 +346,10 @@ def draw_column(component, left, side):
     tap_x = column_tap(left)
     place(component, devices.ntap1(T.NTAP_SIZE, T.NTAP_SIZE), tap_x, COLUMN_TAP_Y)
     draw.rect(component, L.METAL1, tap_x + 0.08, COLUMN_TAP_Y + 0.5, tap_x + T.NTAP_SIZE - 0.08, T.VDD_Y)
-    # ThickGateOx from the band up, and out to the cell edge so abutted cells merge it
+    # ThickGateOx from the band up to the column
     x0 = min(device.x for device in devices_placed) - B.WELL_EDGE
     x1 = max(device.right for device in devices_placed) + B.WELL_EDGE
     draw.rect(component, L.THICKGATEOX, x0, T.TGO_BAND[1] - 0.1, x1, TRIM_Y)
-    edge = (0.0, x0) if left else (x1, WIDTH)
-    draw.rect(component, L.THICKGATEOX, edge[0], T.TGO_BAND[1] - 0.1, edge[1], T.HEIGHT)
     return terminals
 
 
@@ -526,7 +524,7 @@ def build():
     )
 
     cascodes, bars = draw_chains(component)
-    draw_tail_row(component, cascodes, bars["NS"])
+    tails = draw_tail_row(component, cascodes, bars["NS"])
     npns = draw_npns(component)
     columns = {side: draw_column(component, left, side) for left, side in ((True, "1"), (False, "2"))}
     fields = {side: draw_field(component, left, side, columns[side])
@@ -543,6 +541,7 @@ def build():
     draw_trim_gates(component, columns)
     draw_switch_gates(component, columns)
     draw_follower_supply(component, npns)
+    draw_low_level_emitter(component, npns, tails)
     return component
 
 
@@ -674,3 +673,13 @@ def draw_follower_supply(component, npns):
         vline(component, 2, middle, y0, SUPPLY_PAD[1], SUPPLY_WIDTH / 2)
         draw.rect(component, L.METAL2, middle - PAD_WIDTH / 2, SUPPLY_PAD[0], middle + PAD_WIDTH / 2, SUPPLY_PAD[1])
         draw.vias(component, 1, middle - PAD_WIDTH / 2, SUPPLY_PAD[0], middle + PAD_WIDTH / 2, SUPPLY_PAD[1])
+
+
+def draw_low_level_emitter(component, npns, tails):
+    """QXL's emitter down on Metal2 onto MTF2's last source strip."""
+    x0, y0, x1, _ = npns["QXL"]["E"]
+    strip = tails["MTF2"].strip(FOLLOWER_TAIL[2])
+    if not x0 < strip < x1:
+        raise ValueError("DLYP4: QXL's emitter is not over MTF2's last source strip")
+    vline(component, 2, strip, 5.00, y0 + 0.30, 0.15)
+    draw.vias(component, 1, strip - 0.15, 5.00, strip + 0.15, 5.60)
