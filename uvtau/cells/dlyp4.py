@@ -573,20 +573,22 @@ def draw_pins(component, npns, rhigh):
 EP_LINE   = (10.15, 10.95)                   # Metal2
 EP_BRIDGE = (9.95, 10.75)                    # Metal3
 EP_WIDTH  = 0.80
+JOIN_WIDTH = 1.25
 
 
 def draw_common_emitter(component, bars, npns):
     left = [bars[f"EP{bit}"] for bit in (0, 1, 2)] + [bars["EPB"]]
     for bar in left:
         draw.rect(component, L.METAL2, bar[0], bar[1], bar[2], EP_LINE[1])
-    join = max(bar[2] for bar in left) + 0.90
-    draw.rect(component, L.METAL2, left[0][0], EP_LINE[0], join + EP_WIDTH / 2, EP_LINE[1])
-    draw.vias(component, 2, join - EP_WIDTH / 2, EP_LINE[0], join + EP_WIDTH / 2, EP_BRIDGE[1])
+    # three Via2 carry the left chains' 0.88 mA at code 15
+    join = max(bar[2] for bar in left) + 1.10
+    draw.rect(component, L.METAL2, left[0][0], EP_LINE[0], join + JOIN_WIDTH / 2, EP_LINE[1])
+    draw.vias(component, 2, join - JOIN_WIDTH / 2, EP_LINE[0], join + JOIN_WIDTH / 2, EP_BRIDGE[1])
 
     right = bars["EP3"]
     draw.rect(component, L.METAL2, right[0], right[1], right[2], EP_BRIDGE[1])
     draw.vias(component, 2, right[0], EP_LINE[0], right[2], EP_BRIDGE[1])
-    draw.rect(component, L.METAL3, join - EP_WIDTH / 2, EP_BRIDGE[0], right[2], EP_BRIDGE[1])
+    draw.rect(component, L.METAL3, join - JOIN_WIDTH / 2, EP_BRIDGE[0], right[2], EP_BRIDGE[1])
 
     for name in ("QSW1", "QSW2"):
         x0, y0, x1, y1 = npns[name]["E"]
