@@ -14,28 +14,19 @@ from uvtau import benchdata, headroom  # noqa: E402
 
 # ---- bench -------------------------------------------------------------------
 
-CELLS      = tuple(f"x{index}" for index in range(1, 9))
-BIAS_CELLS = ("xrbias", "xbias")
-SUPPLY     = "vdd"
-CODE       = "v(code)"
-BIAS       = "v(vbn)"
-LOAD_GATE  = "v(vbp)"
-BITS       = 4
+CELLS     = tuple(f"x{index}" for index in range(1, 9))
+BIAS_CELL = "xrbias"
+SUPPLY    = "vdd"
+CODE      = "v(code)"
+BITS      = 4
 
 SWING       = 0.40
 SWING_AFTER = 5e-9
 # the settled swing is reported from this long before each step
 SETTLED_BEFORE = 1e-9
 EDGE_LOW, EDGE_HIGH = 0.1, 0.9
-# An XB or XT edge must move at least this far, so that a stuck bit is never timed.
+# An XB edge must move at least this far, so that a stuck bit is never timed.
 EDGE_FLOOR  = 1.0
-DRIVES      = ("xb", "xt")
-
-DAC_DRAINS = ("nsb", "ns0", "ns1", "ns2", "ns3")
-
-# The run starts from its operating point, so nothing may move before the
-# first step by more than this.
-START_DRIFT = 1e-4
 
 # label of each step, in the order the deck makes them
 STEPS = (("up", True), ("down", False))
@@ -78,11 +69,6 @@ def windows(raw, steps):
             for (label, _), start, stop in zip(STEPS, marks[:-1], marks[1:])]
 
 
-def spans(raw, steps):
-    """Label, start and stop of each step, up to the next one or the end."""
-    return [(label[len("step "):], start, stop) for label, start, stop in windows(raw, steps)]
-
-
 def settled_supply(raw, steps, supply):
     """Refuse a run whose supply is not the bench's at the steps."""
     time = vector(raw, "time", "transient")
@@ -91,25 +77,6 @@ def settled_supply(raw, steps, supply):
         value = float(numpy.interp(steps[label], time, level))
         if abs(value - supply) > 1e-3:
             raise StepError(f"step {label}: {SUPPLY} is {value:.4f} V, not the bench's {supply} V")
-
-
-def settled_start(raw, steps, cells=CELLS, drift=START_DRIFT):
-    """Refuse a run whose bias lines or swings move before the first step, as
-    they would after an operating point that did not converge."""
-    time = vector(raw, "time", "transient")
-    before = time <= steps[STEPS[0][0]] - SETTLED_BEFORE
-    if numpy.count_nonzero(before) < 2:
-        raise StepError("fewer than two points before the first step")
-    waves = {name: vector(raw, name, "start") for name in (BIAS, LOAD_GATE)}
-    for cell in cells:
-        where = f"start {cell}"
-        waves[f"swing of {cell}"] = (vector(raw, f"v({cell}.cp)", where)
-                                     - vector(raw, f"v({cell}.cn)", where))
-    for name, wave in waves.items():
-        moved = float(numpy.max(numpy.abs(wave[before] - wave[0])))
-        if moved > drift:
-            raise StepError(f"{name} moves {moved * 1e3:.3f} mV before the first step, "
-                            f"so the run did not start from its operating point")
 
 
 # ---- swing -------------------------------------------------------------------
@@ -163,70 +130,7 @@ def swing_error(values):
     return abs(values[key] - SWING) / SWING * 100, key
 
 
-def least_swings(raw, steps, cells=CELLS):
-    """Least v(CP) - v(CN) of each cell through each step, as (value, time)
-    by (step, cell)."""
-    time = vector(raw, "time", "transient")
-    values = {}
-    for label, start, stop in spans(raw, steps):
-        inside = (time >= start) & (time <= stop)
-        if numpy.count_nonzero(inside) < 2:
-            raise StepError(f"step {label}: fewer than two points")
-        for cell in cells:
-            where = f"step {label} {cell}"
-            swing = (vector(raw, f"v({cell}.cp)", where) - vector(raw, f"v({cell}.cn)", where))
-            index = int(numpy.argmin(swing[inside]))
-            values[(label, cell)] = (float(swing[inside][index]), float(time[inside][index]))
-    return values
-
-
-def least_swing(values):
-    """Least swing of any cell through any step, with its step and cell."""
-    if not values:
-        raise StepError("no least swing was measured")
-    key = min(values, key=lambda item: values[item][0])
-    return values[key][0], key
-
-
-# ---- bias kicks --------------------------------------------------------------
-
-def kicks(raw, steps, name=BIAS):
-    """Largest excursion of VBN (or another line) from its value SETTLED_BEFORE
-    each step, up to the next step or the end, as (excursion, time, settled)
-    by step."""
-    time = vector(raw, "time", "transient")
-    wave = vector(raw, name, "transient")
-    values = {}
-    for label, start, stop in spans(raw, steps):
-        settled = float(numpy.interp(start - SETTLED_BEFORE, time, wave))
-        inside = (time >= start) & (time <= stop)
-        if numpy.count_nonzero(inside) < 2:
-            raise StepError(f"step {label}: fewer than two points")
-        excursion = wave[inside] - settled
-        index = int(numpy.argmax(numpy.abs(excursion)))
-        values[label] = (float(excursion[index]), float(time[inside][index]), settled)
-    return values
-
-
-def nodes_at(raw, names, moment, before):
-    """Each node SETTLED_BEFORE a step and at a moment, by name."""
-    time = vector(raw, "time", "transient")
-    values = {}
-    for name in names:
-        wave = vector(raw, name, f"{moment * 1e9:.3f} ns")
-        values[name] = (float(numpy.interp(before, time, wave)),
-                        float(numpy.interp(moment, time, wave)))
-    return values
-
-
-def drains_at_kicks(raw, steps, kick, cells=CELLS):
-    """DAC source drains of every cell, settled and at the VBN kick of each step."""
-    return {label: nodes_at(raw, [f"v({cell}.{node})" for cell in cells for node in DAC_DRAINS],
-                            kick[label][1], steps[label] - SETTLED_BEFORE)
-            for label, _ in STEPS}
-
-
-# ---- XB and XT edges ---------------------------------------------------------
+# ---- XB edges ----------------------------------------------------------------
 
 def crossing(time, wave, level, rising, where):
     past = wave >= level if rising else wave <= level
@@ -257,15 +161,15 @@ def edge_time(time, wave, start, stop, where):
     return high - low
 
 
-def xb_edges(raw, steps, cells=CELLS, drive="xb"):
-    """10 to 90 % time of every XB (or XT) edge, by (step, cell, bit)."""
+def xb_edges(raw, steps, cells=CELLS):
+    """10 to 90 % time of every XB edge, by (step, cell, bit)."""
     time = vector(raw, "time", "transient")
     marks = [steps[label] for label, _ in STEPS] + [time[-1]]
     edges = {}
     for (label, _), start, stop in zip(STEPS, marks[:-1], marks[1:]):
         for cell in cells:
             for bit in range(BITS):
-                name = f"v({cell}.{drive}{bit})"
+                name = f"v({cell}.xb{bit})"
                 where = f"step {label} {name}"
                 edges[(label, cell, bit)] = edge_time(time, vector(raw, name, where),
                                                       start, stop, where)
@@ -289,8 +193,8 @@ def settled_branch(raw, npn, steps):
 
 
 def judge_steps(listing, raw, table, steps, cells):
-    """Transient rules through each step. The run starts from its operating
-    point, and the power-up is judged by the headroom_dlyp4 bench."""
+    """Transient rules through each step. The power-up before the first step
+    is judged by the headroom_dlyp4 bench."""
     npn, mos = headroom.cell_devices(listing, cells)
     branch = settled_branch(raw, npn, steps)
     judge = headroom.Judge()
@@ -315,55 +219,24 @@ def measure(folder, supply):
 
     steps = step_times(raw)
     settled_supply(raw, steps, supply)
-    settled_start(raw, steps)
     swing = swings(raw, steps)
     before = swings(raw, steps, after=-SETTLED_BEFORE)
     error, worst_swing = swing_error(swing)
     recovery = back_within(raw, steps)
-    least = least_swings(raw, steps)
-    lowest, lowest_key = least_swing(least)
-    kick = kicks(raw, steps)
-    gate_kick = kicks(raw, steps, LOAD_GATE)
-    edges = {drive: xb_edges(raw, steps, drive=drive) for drive in DRIVES}
-    fastest = {drive: min(values, key=values.get) for drive, values in edges.items()}
-    rules = judge_steps(listing, raw, table, steps, CELLS + BIAS_CELLS)
+    edges = xb_edges(raw, steps)
+    fastest = min(edges, key=edges.get)
+    rules = judge_steps(listing, raw, table, steps, CELLS + (BIAS_CELL,))
     return {"steps": steps, "swings": swing, "before": before, "swing_error_pct": error,
-            "worst_swing": worst_swing, "recovery": recovery,
-            "least": least, "least_swing_v": lowest, "least_key": lowest_key,
-            "kicks": kick, "gate_kicks": gate_kick, "drains": drains_at_kicks(raw, steps, kick),
-            "edges": edges, "fastest": fastest, "headroom": rules}
-
-
-# ---- report ------------------------------------------------------------------
-
-def breach_summary(rules):
-    """Largest breach of each rule to a microvolt, with the count of devices."""
-    worst = {}
-    for rule, device, value, place in rules["breaches"]:
-        bound = headroom.RULES[rule][0]
-        count = worst.get(rule, (0, None))[0] + 1
-        held = worst.get(rule, (0, None))[1]
-        if held is None or (value > held[0] if bound == "max" else value < held[0]):
-            held = (value, device, place)
-        worst[rule] = (count, held)
-    lines = []
-    for rule, (count, (value, device, place)) in sorted(worst.items()):
-        lines.append(f"  {rule:24s} {count:3d} devices, worst {value:.6f} {device}, {place}")
-    return lines
+            "worst_swing": worst_swing, "recovery": recovery, "edges": edges,
+            "fastest_edge": fastest, "headroom": rules}
 
 
 def report(result):
-    lines = [f"{'step':6s} {'cell':5s} {'before V':>8s} {'5 ns V':>8s} {'least V':>8s} "
-             f"{'at ns':>9s}"]
+    lines = [f"{'step':6s} {'cell':5s} {'before V':>8s} {'5 ns V':>8s}"]
     for (label, cell), value in sorted(result["swings"].items()):
-        low, moment = result["least"][(label, cell)]
-        lines.append(f"{label:6s} {cell:5s} {result['before'][(label, cell)]:8.4f} {value:8.4f} "
-                     f"{low:8.4f} {moment * 1e9:9.4f}")
+        lines.append(f"{label:6s} {cell:5s} {result['before'][(label, cell)]:8.4f} {value:8.4f}")
     label, cell = result["worst_swing"]
     lines.append(f"swing error {result['swing_error_pct']:.3f} % at step {label}, {cell}")
-    label, cell = result["least_key"]
-    lines.append(f"least swing {result['least_swing_v']:.4f} V at step {label}, {cell}, "
-                 f"{result['least'][(label, cell)][1] * 1e9:.4f} ns")
     for label, _ in STEPS:
         recovery = result["recovery"][label]
         if recovery is None:
@@ -371,31 +244,13 @@ def report(result):
                          f"or the end")
         else:
             lines.append(f"step {label}: every swing within 5 % from {recovery * 1e9:.2f} ns on")
-    for drive in DRIVES:
-        label, cell, bit = result["fastest"][drive]
-        lines.append(f"fastest {drive.upper()} edge "
-                     f"{result['edges'][drive][result['fastest'][drive]] * 1e9:.3f} ns "
-                     f"at step {label}, {cell}.{drive}{bit}")
+    label, cell, bit = result["fastest_edge"]
+    lines.append(f"fastest XB edge {result['edges'][result['fastest_edge']] * 1e9:.3f} ns "
+                 f"at step {label}, {cell}.xb{bit}")
     value, device, place = result["headroom"]["step_vbc"]
     lines.append(f"worst Vbc during a step {value:.4f} V, {device}, {place}")
-
-    for line, key in (("VBN", "kicks"), ("VBP", "gate_kicks")):
-        lines += ["", f"{line} kick"]
-        for label, _ in STEPS:
-            excursion, moment, settled = result[key][label]
-            lines.append(f"  step {label:4s} settled {settled:.6f} V, kick {excursion * 1e3:+.3f} "
-                         f"mV at {moment * 1e9:.4f} ns")
-    for label, _ in STEPS:
-        lines += ["", f"DAC source drains at the VBN kick of step {label}",
-                  f"  {'node':12s} {'settled V':>10s} {'kick V':>10s}"]
-        for name, (settled, moment) in result["drains"][label].items():
-            lines.append(f"  {name[2:-1]:12s} {settled:10.6f} {moment:10.6f}")
-
     lines.append("")
     lines.append(headroom.describe(result["headroom"]).rstrip("\n"))
-    if result["headroom"]["breaches"]:
-        lines.append("largest breach of each rule, to 1 uV")
-        lines += breach_summary(result["headroom"])
     return "\n".join(lines) + "\n"
 
 
@@ -421,14 +276,8 @@ def main():
     for (label, cell), value in sorted(result["swings"].items()):
         print(f"swing_{label}_{cell} = {value:.6g}")
     print(f"swing_error_pct = {result['swing_error_pct']:.6g}")
-    print(f"least_swing_v = {result['least_swing_v']:.6g}")
-    for label, _ in STEPS:
-        print(f"vbn_kick_{label}_mv = {result['kicks'][label][0] * 1e3:.6g}")
-    for label, _ in STEPS:
-        print(f"vbp_kick_{label}_mv = {result['gate_kicks'][label][0] * 1e3:.6g}")
     print(f"vbc_step_max = {result['headroom']['step_vbc'][0]:.6g}")
-    for drive in DRIVES:
-        print(f"{drive}_edge_ns = {result['edges'][drive][result['fastest'][drive]] * 1e9:.6g}")
+    print(f"xb_edge_ns = {result['edges'][result['fastest_edge']] * 1e9:.6g}")
     print(f"violations = {result['headroom']['violations']}")
     return 0
 

@@ -7,8 +7,10 @@ code step of 8 DLYP4 on one RBIAS between codes 0 and 15
 .option savecurrents method=gear rshunt=1e12 klu
 
 * ---- supply ------------------------------------------------------------------
-vsup VDD 0 {vdd}
-vss  VSS 0 0
+* VDD is the supply times a ramp control, which rises from 0 in 20 ns.
+vramp ramp 0 pwl(0 0 20n 1)
+esup  VDD 0 ramp 0 {vdd}
+vss   VSS 0 0
 
 * ---- reference current and bias ----------------------------------------------
 vref_set iref_r VSS 0.4
@@ -20,13 +22,14 @@ xbias    IREF VSS VBN VBP VDD VSS ITAIL_PD
 xrbias   VBN VBP VDD VSS RBIAS
 
 * ---- static ECL input --------------------------------------------------------
-ba  A  0 v = v(VDD) - 0.85
-ban AN 0 v = v(VDD) - 1.25
+ba  A  0 v = max(v(VDD) - 0.85, 0)
+ban AN 0 v = max(v(VDD) - 1.25, 0)
 
 * ---- code --------------------------------------------------------------------
 * Every D of every cell follows one control, 0 for code 0 and 1 for code 15,
-* which steps up at 20 ns and back at 120 ns, 100 ps each way.
-vcode code 0 pwl(0 0 20n 0 20.1n 1 120n 1 120.1n 0)
+* which steps up at 200 ns and back at 300 ns. Its 100 ps edges are those of
+* PD in the ITAIL_PD headroom bench.
+vcode code 0 pwl(0 0 200n 0 200.1n 1 300n 1 300.1n 0)
 bd    D  0 v = v(VDD) * v(code)
 
 * ---- chain -------------------------------------------------------------------
@@ -40,18 +43,12 @@ x7 Y6 YN6 Y7 YN7 D D D D VBN VBP VDD VSS DLYP4
 x8 Y7 YN7 Y8 YN8 D D D D VBN VBP VDD VSS DLYP4
 
 .control
+* The operating point of these cells failed now and then on the VBIC
+* temperature terms, so the run powers up from every node at 0 V and RBIAS
+* sets VBP before the first step, about 150 ns after the ramp. Only the steps
+* are judged here, and the power-up in the DLYP4 headroom bench.
 listing e > listing.txt
-
-* ---- operating point and steps -----------------------------------------------
-* Newton from all nodes at 0 V fails on these cells (the VBIC thermal terms
-* see NaN, and gmin and source stepping stall), so gmin stepping is tried
-* once and, where it fails (at tt), a transient op ramps every source up over
-* 100 ns and holds it to 1 us in place of source stepping. The transient then
-* starts from a converged op at code 0, and the post script refuses a run in
-* which anything moves before the first step.
-optran 1 1 0 1n 1u 100n
-tran 1p 180n 0 100p
+tran 1p 360n 0 100p uic
 write tran.raw
-
 .endc
 .end

@@ -38,18 +38,6 @@ TRANSIENT_BENCHES = {
         "settled": ("end",              {"ramp": 1.0, "high": 0.0, "low": 0.0}),
     }),
 }
-
-# States of those transients with the inputs held at their crossing, judged
-# for the tail and cascode margins only.
-
-# bench               state       pause                  held
-TRANSIENT_CROSSINGS = {
-    "headroom_dlyp4": {"crossing": ("pause_crossing.txt", {"state": 0.5})},
-}
-
-# Cascodes, by the local name of the gate net that each cell makes for them.
-CASCODE_GATES = {"headroom_dlyp4": "vbc", "headroom_rbias": "vbc"}
-
 BIAS_NETS = ("vbn",)
 SUPPLY    = "vdd"
 
@@ -84,24 +72,17 @@ def measure_transient(folder, bench, supply):
     raw_path = os.path.join(folder, "tran.raw")
     raw = benchdata.read_raw(raw_path)
     benchdata.check_transient(raw, benchdata.transient_stop(os.path.join(folder, "run.sp")), raw_path)
-
-    def held_states(chosen):
-        loaded = []
-        for state, (moment, held) in chosen.items():
-            if moment == "end":
-                moment = None
-            else:
-                moment = headroom.pause_time(os.path.join(folder, moment))
-            loaded.append(headroom.load_transient_state(folder, state, raw, moment, listing,
-                                                        supply, supply_node=SUPPLY, held=held,
-                                                        where=raw_path))
-        return loaded
-
-    settled = held_states(states)
-    crossings = held_states(TRANSIENT_CROSSINGS.get(bench, {}))
+    settled = []
+    for state, (moment, held) in states.items():
+        if moment == "end":
+            moment = None
+        else:
+            moment = headroom.pause_time(os.path.join(folder, moment))
+        settled.append(headroom.load_transient_state(folder, state, raw, moment, listing, supply,
+                                                     supply_node=SUPPLY, held=held,
+                                                     where=raw_path))
     table = headroom.reference_table(folder)
-    return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS, crossings,
-                             cascode_gate=CASCODE_GATES.get(bench))
+    return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS)
 
 
 def measure(folder, bench, supply):

@@ -24,12 +24,10 @@ xrbias   VBN VBP VDD VSS RBIAS
 
 * ---- ECL inputs --------------------------------------------------------------
 * The input levels follow the supply, as a driving follower's would, and
-* never fall below VSS. State 0 puts A high, state 1 puts A low and state 0.5
-* holds both at their crossing. From 180 ns the inputs move to the crossing
-* in 1 ns and stay there until 215 ns, then return to A high. Three pulses of
-* 1 ns start at 220 ns, and the last edge leaves A low.
-vstate state 0 pwl(0 0 180n 0 181n 0.5 215n 0.5 216n 0 220n 0 220.02n 1 221n 1
-+                  221.02n 0 222n 0 222.02n 1 223n 1 223.02n 0 224n 0 224.02n 1)
+* never fall below VSS. State 0 puts A high, state 1 puts A low. Three pulses
+* of 1 ns start at 180 ns, and the last edge leaves A low.
+vstate state 0 pwl(0 0 180n 0 180.02n 1 181n 1 181.02n 0 182n 0 182.02n 1 183n 1
++                  183.02n 0 184n 0 184.02n 1)
 ba     A  0 v = max(v(VDD) - 0.85 - 0.4*v(state), 0)
 ban    AN 0 v = max(v(VDD) - 1.25 + 0.4*v(state), 0)
 
@@ -51,29 +49,18 @@ x8 Y7 YN7 Y8 YN8 VDD VDD VDD VDD VBN VBP VDD VSS DLYP4
 * temperature terms, and optran's fallback left the next op at a supply of 0 V,
 * so the settled states come from one transient that powers up from every
 * node at 0 V. It pauses at 179 ns with A high, after RBIAS has set VBP, and
-* at 214 ns with the inputs at their crossing, and ends 35 ns after the last
-* edge with A low. The power-up stopped with a timestep too small at a 1 ns
-* maximum step, and a 10 ps one moved no worst value by more than 10 mV from
-* this 200 ps.
+* ends 35 ns after the last edge with A low. The power-up stopped with a
+* timestep too small at a 1 ns maximum step, and a 10 ps one moved no worst
+* value by more than 10 mV from this 200 ps.
 listing e > listing.txt
 stop when time > 179n
 
 * ---- power-up and settled A high ---------------------------------------------
-tran 1p 260n 0 200p uic
+tran 1p 220n 0 200p uic
 let pause_time = time[length(time) - 1]
 print pause_time > pause_a_high.txt
 show q > show_q_a_high.txt
 show n > show_n_a_high.txt
-
-* ---- inputs at their crossing ------------------------------------------------
-* A stop stays set until deleted, so each pause sets its own.
-delete all
-stop when time > 214n
-resume
-let pause_time = time[length(time) - 1]
-print pause_time > pause_crossing.txt
-show q > show_q_crossing.txt
-show n > show_n_crossing.txt
 
 * ---- edges and settled A low -------------------------------------------------
 delete all

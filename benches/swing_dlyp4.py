@@ -21,15 +21,15 @@ BIAS = "vbp"
 BITS = ("d0", "d1", "d2", "d3")
 WALK = "v(walk)"
 
-# Each code has its own DC sweep of the walk, which brings the supply up from
-# 0 V and then takes A from high to low.
+# Each code has its own run, in which A is high at walk 0 and low at walk 1.
 CODES  = (0, 4, 15)
-STATES = (("a_high", 1.0), ("a_low", 2.0))
+STATES = (("a_high", 0.0), ("a_low", 1.0))
 
-# A point is continued from the one before it only if the walk moves by at
-# most one sweep step.
-WALK_STEP        = 0.01
-WALK_TOLERANCE   = 1e-6
+# A point is read at the end of its plateau and must agree with the reading
+# SETTLE_WINDOW earlier.
+SETTLE_WINDOW    = 20e-9
+SETTLE_TOLERANCE = 1e-4
+WALK_TOLERANCE   = 1e-9
 SUPPLY_TOLERANCE = 1e-6
 INPUT_STEP       = 0.40
 INPUT_TOLERANCE  = 1e-3
@@ -44,45 +44,48 @@ def vector(raw, name, path):
     return raw[name]
 
 
-def check_walk(raw, path):
-    """Refuse a sweep that does not rise in small steps from a dead supply."""
-    walk = vector(raw, WALK, path)
-    supply = vector(raw, f"v({SUPPLY})", path)
-    if abs(walk[0]) > WALK_TOLERANCE or abs(supply[0]) > SUPPLY_TOLERANCE:
-        raise BenchDataError(f"{path}: the sweep starts at walk {walk[0]:g} with the supply at "
-                             f"{supply[0]:.4g} V, not from 0 V")
-    steps = numpy.diff(walk)
-    if walk.size < 2 or numpy.any(steps <= 0) or numpy.any(steps > WALK_STEP + WALK_TOLERANCE):
-        raise BenchDataError(f"{path}: the walk does not rise in steps of at most {WALK_STEP:g}")
-
-
-def point(raw, value, path):
-    """Index of the one point of the sweep at a walk value."""
-    held = numpy.flatnonzero(numpy.abs(vector(raw, WALK, path) - value) < WALK_TOLERANCE)
-    if held.size != 1:
-        raise BenchDataError(f"{path}: {held.size} points at walk {value:g}, one expected")
-    return int(held[0])
+def plateau(raw, value, path, walk=WALK):
+    """Start and end time of the one stretch where the walk holds a value."""
+    time = vector(raw, "time", path)
+    held = numpy.flatnonzero(numpy.abs(vector(raw, walk, path) - value) < WALK_TOLERANCE)
+    if not held.size:
+        raise BenchDataError(f"{path}: the walk never holds {value:g}")
+    if held[-1] - held[0] + 1 != held.size:
+        raise BenchDataError(f"{path}: the walk holds {value:g} in more than one stretch")
+    start, end = time[held[0]], time[held[-1]]
+    if end - start < SETTLE_WINDOW:
+        raise BenchDataError(f"{path}: the walk holds {value:g} for {(end - start) * 1e9:.3g} ns, "
+                             f"less than the {SETTLE_WINDOW * 1e9:g} ns settling window")
+    return start, end
 
 
 def reader(raw, path):
-    """Value of a vector at a point of the sweep."""
-    def read(name, index):
-        return float(vector(raw, name, path)[index])
+    """Value of a vector at a time, interpolated between samples."""
+    time = vector(raw, "time", path)
+
+    def read(name, moment):
+        return float(numpy.interp(moment, time, vector(raw, name, path)))
     return read
 
 
-def check_point(read, index, code, state, supply, where):
+def settled(final, earlier, what, where):
+    if abs(final - earlier) > SETTLE_TOLERANCE * abs(final):
+        raise BenchDataError(f"{where}: {what} moved from {earlier:.9g} to {final:.9g} in the "
+                             f"last {SETTLE_WINDOW * 1e9:g} ns, so the point has not settled")
+
+
+def check_point(read, moment, code, state, supply, where):
     """Supply, code pins and input levels at a point against the expected ones."""
-    level = read(f"v({SUPPLY})", index)
+    level = read(f"v({SUPPLY})", moment)
     if abs(level - supply) > SUPPLY_TOLERANCE:
         raise BenchDataError(f"{where}: the supply reads {level:.6g} V, not {supply:g} V")
     for bit, pin in enumerate(BITS):
-        fraction = read(f"v({pin})", index) / supply
+        fraction = read(f"v({pin})", moment) / supply
         if BIT_LOW < fraction < BIT_HIGH:
             raise BenchDataError(f"{where}: {pin} sits at {fraction:.0%} of the supply")
         if (fraction >= BIT_HIGH) != bool(code >> bit & 1):
             raise BenchDataError(f"{where}: {pin} does not match code {code}")
-    step = read(f"v({INPUT})", index) - read(f"v({INPUT_BAR})", index)
+    step = read(f"v({INPUT})", moment) - read(f"v({INPUT_BAR})", moment)
     expected = INPUT_STEP if state == "a_high" else -INPUT_STEP
     if abs(step - expected) > INPUT_TOLERANCE:
         raise BenchDataError(f"{where}: A - AN is {step:.4g} V, {expected:g} V expected")
@@ -139,7 +142,7 @@ def collector_current(name):
 # ---- bench -------------------------------------------------------------------
 
 def measure(folder, models, temperature, supply):
-    benchdata.check_log_converged(os.path.join(folder, "run.log"))
+    benchdata.check_log_rescued(os.path.join(folder, "run.log"))
     listing = benchdata.read_listing(os.path.join(folder, "listing.txt"))
     pair = switch_pair(listing)
     device, resistor = reference(listing)
@@ -152,22 +155,26 @@ def measure(folder, models, temperature, supply):
     for code in CODES:
         path = os.path.join(folder, f"walk_c{code}.raw")
         raw = benchdata.read_raw(path)
-        check_walk(raw, path)
         read = reader(raw, path)
         for state, value in STATES:
             where = f"{path}: {state}"
-            index = point(raw, value, path)
-            check_point(read, index, code, state, supply, where)
-            low = read(f"v({pair['collector']})", index)
-            high = read(f"v({pair['collector_bar']})", index)
-            level = high - low if state == "a_high" else low - high
-            drop = read(collector_current(device), index) * ohms
+            _, end = plateau(raw, value, path)
+            check_point(read, end, code, state, supply, where)
+            readings = []
+            for moment in (end, end - SETTLE_WINDOW):
+                low = read(f"v({pair['collector']})", moment)
+                high = read(f"v({pair['collector_bar']})", moment)
+                readings.append((high - low if state == "a_high" else low - high,
+                                 read(collector_current(device), moment) * ohms))
+            (level, drop), (level_before, drop_before) = readings
+            settled(level, level_before, "the swing", where)
+            settled(drop, drop_before, "the reference drop", where)
             if drop <= 0:
                 raise BenchDataError(f"{where}: the reference drop is {drop:.4g} V")
             error = 100 * abs(level / drop - 1)
             figures[f"swing_c{code}_{state}_v"] = level
             if worst is None or error > worst[0]:
-                worst = (error, drop, read(f"v({BIAS})", index))
+                worst = (error, drop, read(f"v({BIAS})", end))
     error, drop, bias = worst
     return {"error_pct": error, **figures, "drop_v": drop, "vbp_v": bias, "rref_ohm": ohms}
 

@@ -41,7 +41,7 @@ def rewrite(path, change):
     """Rewrite a raw file after change(vectors) has edited its vectors."""
     vectors = benchdata.read_raw(path)
     change(vectors)
-    scale = next(name for name in ("time", "frequency", "v(v-sweep)") if name in vectors)
+    scale = "time" if "time" in vectors else "frequency"
     ordered = {scale: vectors.pop(scale), **vectors}
     write_raw(path, ordered)
 

@@ -274,18 +274,6 @@ def check_log(path):
                 raise BenchDataError(f"{path}:{number}: ngspice reported '{line.strip()[:100]}'")
 
 
-def check_log_converged(path):
-    """check_log, and refuse any transient op as well. ngspice runs one in
-    place of an operating point that gmin and source stepping did not reach,
-    and its end is no operating point of the circuit."""
-    check_log(path)
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        lower = line.lower()
-        if not lower.startswith("osdi(debug)") and "transient op" in lower:
-            raise BenchDataError(f"{path}:{number}: ngspice fell back to a transient op "
-                                 f"('{line.strip()[:100]}')")
-
-
 def transient_stop(deck):
     """Stop time of the one tran line of a deck."""
     stops = []

@@ -156,11 +156,6 @@ def rppd(w: float, l: float, square: bool = False) -> gf.Component:
     return component
 
 
-@gf.cell
-def rhigh(w: float, l: float) -> gf.Component:
-    return _component(f"rhigh_w{w}_l{l}", "rhigh", {"w": f"{w}u", "l": f"{l}u", "Calculate": "R"})
-
-
 # ---- series rppd -------------------------------------------------------------
 # Kit model at tt, 27 C, and the process specification's ratings (Sections
 # 2.8 and 2.15) for a resistor that carries a tail current.

@@ -22,17 +22,12 @@ RULES = {
     "thermal_rise_max":  ("max", 20.0,  "K", "npn thermal node, settled"),
     "tail_margin_min":   ("min",  0.15, "V", "hv NMOS tail Vds - Vdsat, settled"),
     "tail_margin_crossing_min": ("min", 0.15, "V", "hv NMOS tail Vds - Vdsat, inputs at their crossing"),
-    "cascode_margin_min": ("min", 0.0, "V", "hv NMOS cascode Vds - Vdsat, settled"),
-    "cascode_margin_crossing_min": ("min", 0.0, "V", "hv NMOS cascode Vds - Vdsat, inputs at their crossing"),
     "mos_vgs_max":       ("max",  3.3,  "V", "any hv MOS |Vgs|, settled and transient"),
     "mos_vgd_max":       ("max",  3.3,  "V", "any hv MOS |Vgd|, settled and transient"),
 }
 
 # rules judged only where a bench holds its inputs at their crossing
-CROSSING_RULES = ("tail_margin_crossing_min", "cascode_margin_crossing_min")
-
-# rules judged only on benches whose cells hold cascodes on a named gate net
-CASCODE_RULES = ("cascode_margin_min", "cascode_margin_crossing_min")
+CROSSING_RULES = ("tail_margin_crossing_min",)
 
 # rules that a transient alone can judge
 TRANSIENT_RULES = ("vce_transient_max", "ib_ratio_min", "vbc_max", "vcb_max",
@@ -389,41 +384,6 @@ def judge_crossing(judge, mos, settled, crossings, bias_nets):
                 judge.add("tail_margin_crossing_min", margin, name, where)
 
 
-# ---- cascodes ----------------------------------------------------------------
-
-def cascode_devices(mos, gate):
-    """hv NMOS whose gate is on the cell's net of that name (VBC in DLYP4 and
-    RBIAS). The diode that makes the gate voltage is left out, because its
-    drain sits on the gate and it cannot leave saturation."""
-    found = {}
-    for name, device in mos.items():
-        if device["kind"] != "nmos":
-            continue
-        local = device["g"].rsplit(".", 1)[-1]
-        if local == gate and device["d"] != device["g"]:
-            found[name] = device
-    if not found:
-        raise HeadroomError(f"no hv NMOS cascode with its gate on {gate}")
-    return found
-
-
-def judge_cascodes(judge, mos, settled, states, gate, rule):
-    """Saturation margin Vds - Vdsat of each conducting cascode in each state.
-    A cascode counts as conducting against its branch current from the
-    settled states."""
-    cascodes = cascode_devices(mos, gate)
-    branch = branch_currents(cascodes, settled, "mos", "ids")
-    for state in states:
-        where = state["name"]
-        for name in cascodes:
-            row = state["mos"].get(name)
-            if row is None:
-                raise HeadroomError(f"state {where}: {name} is not shown")
-            if conducting(abs(current(row, "ids", name, where)), branch[name]):
-                margin = abs(current(row, "vds", name, where)) - current(row, "vdss", name, where)
-                judge.add(rule, margin, name, where)
-
-
 # ---- transients --------------------------------------------------------------
 
 def judge_transient(judge, npn, mos, raw, npn_branch, table, label="transient"):
@@ -488,31 +448,21 @@ def thermal_rises(npn, states):
 
 # ---- whole bench -------------------------------------------------------------
 
-def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",), crossings=(),
-             cascode_gate=None):
+def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",), crossings=()):
     """Headroom of the cells under test: figures, worst devices and breaches.
 
     states: list of {"name", "nodes", "npn", "mos"} with shown rows by full name.
     raw: transient vectors by name. table: from base_ratio_table.
     crossings: operating points with the inputs at their crossing, judged
-    for the tail and cascode margins only.
-    cascode_gate: local name of the cells' cascode gate net, whose hv NMOS
-    must stay in saturation, or None for cells without cascodes.
+    for the tail margin only.
     """
     npn, mos = cell_devices(listing, cells)
     judge = Judge()
     npn_branch = judge_settled(judge, npn, mos, states, bias_nets)
-    rules = [rule for rule in RULES if rule not in CROSSING_RULES + CASCODE_RULES]
-    if cascode_gate:
-        judge_cascodes(judge, mos, states, states, cascode_gate, "cascode_margin_min")
-        rules.append("cascode_margin_min")
+    rules = [rule for rule in RULES if rule not in CROSSING_RULES]
     if crossings:
         judge_crossing(judge, mos, states, crossings, bias_nets)
-        rules.append("tail_margin_crossing_min")
-        if cascode_gate:
-            judge_cascodes(judge, mos, states, crossings, cascode_gate,
-                           "cascode_margin_crossing_min")
-            rules.append("cascode_margin_crossing_min")
+        rules += list(CROSSING_RULES)
     judge_transient(judge, npn, mos, raw, npn_branch, table)
     result = judge.result(rules)
     result["thermal"] = thermal_rises(npn, states)

@@ -25,7 +25,6 @@ KIT = {
     "sg13_hv_pmos": ("M", 4, "cornerMOShv.lib"),
     "npn13g2":      ("Q", 4, "cornerHBT.lib"),
     "rppd":         ("R", 3, "cornerRES.lib"),
-    "rhigh":        ("R", 3, "cornerRES.lib"),
     "rsil":         ("R", 3, "cornerRES.lib"),
     "cap_cmim":     ("C", 2, "cornerCAP.lib"),
 }

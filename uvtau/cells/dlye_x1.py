@@ -215,15 +215,15 @@ def via_count(width, height):
 
 
 def draw_follower(component, x, toward, bus, pin_name, tail_name, current=TAIL_CURRENT,
-                  emitter=NPN_EMITTER_M2, width=RISER_WIDTH, y=SERIES_Y, npn_y=NPN_Y):
+                  emitter=NPN_EMITTER_M2, width=RISER_WIDTH):
     """Follower emitter to its output pin, and through its series rppd down to its tail bus.
 
     The resistor drops FOLLOWER_DROP at the tail current, so every follower of
     the library keeps the same headroom whatever its current.
     """
-    near, far = draw_series(component, x, toward, current, FOLLOWER_DROP / current, y)
+    near, far = draw_series(component, x, toward, current, FOLLOWER_DROP / current)
     half = width / 2
-    bottom = npn_y + emitter[1]
+    bottom = NPN_Y + emitter[1]
     draw.rect(component, L.METAL2, x - half, near[1], x + half, bottom + 0.10)
     draw.pin(component, pin_name, 2, x - half, near[1], x + half, bottom - PIN_GAP)
     draw.rect(component, L.METAL2, far[0], bus[0], far[2], far[3])

@@ -8,9 +8,6 @@ import klayout.db as kdb
 from uvtau import devices, draw
 from uvtau import layers as L
 from uvtau import template as T
-from uvtau.cells import blocks as B
-from uvtau.cells.blocks import (Mos, bus, gate_bar, gate_strap, offset, strip_vias,
-                                via1, via2, widen)
 
 NAME = "RBIAS"
 ROW = True
@@ -21,18 +18,19 @@ PINS = [
     ("VSS", "INOUT",  "GROUND"),
 ]
 
-WIDTH = 105.12
+WIDTH = 98.88
 
 # ---- devices (w, l, ng) ------------------------------------------------------
-UNITS     = 4                           # MRS, MRT, RRP, RRS, as DLYP4's load units
+TRIM      = (32.0, 0.5, 4)              # MRT, 4 load units of DLYP4
+SWITCH    = (20.0, 0.5, 4)              # MRS
 TAIL      = (12.8, 0.8, 4)              # MTR, MTB
-CASCODE   = (32.0, 0.6, 4)              # MCR
 REFERENCE = (16.0, 0.8, 5)              # MTF
 PAIR_TAIL = (3.2, 0.8, 1)               # MIT
 INPUT     = (20.0, 1.0, 4)              # MI1, MI2
 DIODE     = (24.0, 2.0, 2)              # MP1, MP2
 MIRROR_P  = (96.0, 2.0, 8)              # MPO, MPM
 MIRROR_N  = (120.0, 2.0, 15)            # MN3, MN4
+LOAD      = (2.0, 3.5)                  # RRL
 DROP      = (2.0, 7.36)                 # RREF
 CAP       = (20.0, 20.0)                # CDEC
 
@@ -41,35 +39,25 @@ TAIL_Y      = 2.45
 MIRROR_N_Y  = 2.40
 PAIR_Y      = 11.10
 PMOS_TOP    = 23.64                     # 0.57 um below the nBuLay of the ntaps
-# The replica's PMOS run up to 24.70 with no ntap above them, so that the
-# switch's NWell keeps npnG2.d from QXL's TRANS.
-REPLICA_TOP = 24.70
-BIAS_N_TOP  = 11.35                     # pSD.j1 from the npn band
 NPN_Y       = 15.30
 LOAD_Y      = 19.90
 SUPPLY_BAND = 24.30                     # Metal1 from here up to the VDD rail
-SUPPLY_GAP  = 0.30                      # band start before MXP, clear of the trim
-NBL_KEEP    = 0.55                      # NBL.f, ntap nBuLay to the replica's P+ active
 
 # ---- columns: active left edges and npn centres ------------------------------
 QF_X  = 4.20
 QB_X  = 11.40
 QR_X  = 18.60
-QXL_X = 25.80
-MCR_X = 21.55
-MIT_X = 26.22
-MVS_X = 28.08
-MN3_X = 30.04
-MN4_X = 66.64
-MRS_X = 29.14
-MI1_X = 38.64
-MI2_X = 45.06
-MPM_X = 52.14
-MP2_X = 72.08
-MP1_X = 77.74
-MPO_X = 83.40
-BIAS_P_X = 38.10                        # MXP, MVC, MVP over the pair
-BIAS_N_X = 1.00                         # MXK, MVK, MVD over the tails
+MIT_X = 21.71
+MN3_X = 23.80
+MN4_X = 60.40
+MRS_X = 22.90
+MRT_X = 27.32
+MI1_X = 32.40
+MI2_X = 38.82
+MPM_X = 45.90
+MP2_X = 65.84
+MP1_X = 71.50
+MPO_X = 77.16
 
 # ---- wells and implants ------------------------------------------------------
 WELL_EDGE = 0.62                        # NW.c1 inside ThickGateOx, as pmosHV draws it
@@ -81,10 +69,15 @@ PSD_KEEP  = 0.40                        # npn band opened this far around the pa
 STRIP_WIDTH = 0.30                      # widened PCell strips, 1 mA/um Metal1
 PAD         = 0.30                      # Metal1 and Metal2 pad of a strip via
 GATE_PAD    = 0.40
+STRAP_GAP   = 0.18                      # poly strap from the active edge
+STRAP_DEPTH = 0.32
+BAR_INSET   = 0.03                      # Metal1 bar inside the strap
+BAR_REACH   = 0.08                      # and beyond its outer edge
 DEVICE_GAP  = 0.50
 
 # ---- tails on VBN ------------------------------------------------------------
 TAIL_STRAP = (1.95, 2.27)
+TAIL_CUT_Y = 2.10
 TAIL_BUS   = (5.95, 6.75)
 
 # ---- NMOS mirror -------------------------------------------------------------
@@ -106,80 +99,165 @@ RB_LINE          = (13.25, 13.65)
 # ---- rppd heads, laid on their side ------------------------------------------
 HEAD       = (0.13, 0.43)
 HEAD_INSET = 0.02
-
-# ---- replica rppds, left ends of their bodies --------------------------------
-SERIES_X   = 14.60                      # RRS, CR head over the QR column
-PARALLEL_X = 20.20                      # RRP, PB head clear of the QR column
+RPPD_REACH = 0.61                       # pSD and EXTBlock beyond the body
+RPPD_SPACE = 0.45                       # pSD.b and EXTB.b 0.31
 
 # ---- inner lines -------------------------------------------------------------
 CR_LINE     = (17.05, 17.35)            # Metal3
 RF_LINE     = (17.75, 18.05)            # Metal3
-VBC_LINE    = (18.26, 18.56)            # Metal3, MVC to MCR and the capacitors
-XL_LINE     = (18.77, 19.07)            # Metal3, MXP to QXL and MRS
-LANE        = (12.30, 12.60)            # Metal2, XL from MXK to QXL and NV from MVS
-ER_BUS      = (9.30, 9.90)              # Metal2, MCR drains to the QR emitter
 LOW_LINE    = (10.50, 10.80)            # Metal2, S1 to the left, D1 to the right
-S1_DROP_X   = 38.34
-VBC_DROP_X  = 27.25                     # between the QXL emitter and its tie column
-XL_DROP_X   = 25.15
-XL_BASE_X   = 24.30
-MXK_RISE_X  = 2.45
-NV_RISE_X   = 37.82                     # between the trim and the S1 drop
-EMITTER_PAD = (3.40, 4.00)              # Metal2, QXL emitter onto an MIT source
-VSS_DROP_X  = 8.10                      # Metal1, capacitor bar down to the rail
+S1_DROP_X   = 32.10
+PA_BUS      = (19.00, 19.70)
+PB_BUS      = (22.00, 22.60)
 PAIR_S_BUS  = (15.35, 15.85)
 PAIR_D_BUS  = (11.35, 11.85)
 PMOS_GATE   = (11.10, 11.50)            # Metal2 gate lines of the mirror
 PMOS_DRAIN  = (11.90, 12.50)            # diode drains, joined to their gate line
 PMOS_BUS    = (17.00, 17.60)            # MPO and MPM drains
-D3_RISER_X  = 58.24
-VBP_RISER_X = 92.24
+D3_RISER_X  = 52.00
+VBP_RISER_X = 86.00
 
 # ---- decoupling capacitor ----------------------------------------------------
-MIM_X        = 79.24
+MIM_X        = 73.00
 MIM_Y        = 2.90
 PLATE_INSET  = 0.55                     # TopMetal1 of cmim inside its MIM
-VSS_TAB      = (79.24, 81.24)           # bottom plate down to the VSS rail
+VSS_TAB      = (73.00, 75.00)           # bottom plate down to the VSS rail
 VSS_STACK    = (0.25, 1.05)             # clear of the flipped row below
-EXIT_ISLAND  = (100.44, 102.14)         # Metal5 under the top plate's exit
+EXIT_ISLAND  = (94.20, 95.90)           # Metal5 under the top plate's exit
 ISLAND_SPACE = 0.60                     # Mn.f, from the wide bottom plate
 EXIT_Y       = (3.45, 5.25)             # inside the top plate's span
-EXIT_RIGHT   = 102.39
+EXIT_RIGHT   = 96.15
 EXIT_OVERLAP = 1.00                     # TopMetal1 tab onto the top plate
+
+
+# ---- placed MOS --------------------------------------------------------------
+
+class Mos:
+    """One hv MOS PCell placed with its active's lower left at (x, y)."""
+
+    def __init__(self, component, size, x, y, pmos=False):
+        width, length, fingers = size
+        cell = (devices.pmos_hv if pmos else devices.nmos_hv)(width, length, fingers)
+        self.length = length
+        self.fingers = fingers
+        self.x = T.on_grid(x)
+        self.bottom = T.on_grid(y)
+        self.top = T.on_grid(y + width / fingers)
+        self.right = T.on_grid(x + devices.mos_active_width(length, fingers))
+        instance = component << cell
+        instance.dmove((self.x, self.bottom))
+
+    def strip(self, index):
+        left, right = devices.mos_strip(self.length, index)
+        return self.x + (left + right) / 2
+
+    def gate(self, index):
+        left, right = devices.mos_gate(self.length, index)
+        return self.x + (left + right) / 2
+
+    def strips(self, parity):
+        return [self.strip(i) for i in range(self.fingers + 1) if i % 2 == parity]
+
+    def gates(self):
+        return [self.gate(i) for i in range(self.fingers)]
+
+    @property
+    def centre(self):
+        return (self.x + self.right) / 2
+
+
+def widen(component, device, parity, y0, y1):
+    for x in device.strips(parity):
+        draw.rect(component, L.METAL1, x - STRIP_WIDTH / 2, y0, x + STRIP_WIDTH / 2, y1)
+
+
+def strip_vias(component, device, parity, bus, top=2):
+    for x in device.strips(parity):
+        draw.via_stack(component, x - PAD / 2, bus[0], x + PAD / 2, bus[1], 1, top)
+
+
+def bus(component, layer, x0, x1, band, margin=PAD / 2):
+    draw.rect(component, layer, x0 - margin, band[0], x1 + margin, band[1])
+
+
+def strap_band(device, below):
+    if below:
+        return (device.bottom - STRAP_GAP - STRAP_DEPTH, device.bottom - STRAP_GAP)
+    return (device.top + STRAP_GAP, device.top + STRAP_GAP + STRAP_DEPTH)
+
+
+def gate_strap(component, device, below, band=None):
+    """Poly strap across every gate beyond one active edge, one cut per gate."""
+    y0, y1 = band or strap_band(device, below)
+    half = device.length / 2
+    draw.rect(component, L.GATPOLY, device.gate(0) - half, y0, device.gate(device.fingers - 1) + half, y1)
+    middle = (y0 + y1) / 2
+    cut = L.CONT_SIZE / 2
+    for x in device.gates():
+        draw.rect(component, L.CONT, x - cut, middle - cut, x + cut, middle + cut)
+    return y0, y1
+
+
+def gate_bar(component, device, below):
+    """Strap with a Metal1 bar over its cuts; the bar's box.
+
+    The bar reaches past the strap on the side away from the active, so
+    that a via at either end keeps its endcap enclosure (V1.c1).
+    """
+    y0, y1 = gate_strap(component, device, below)
+    reach = L.CONT_SIZE / 2 + L.CONT_METAL_ENCLOSURE
+    if below:
+        band = (y0 - BAR_REACH, y1 - BAR_INSET)
+    else:
+        band = (y0 + BAR_INSET, y1 + BAR_REACH)
+    box = (device.gate(0) - reach, band[0], device.gate(device.fingers - 1) + reach, band[1])
+    draw.rect(component, L.METAL1, *box)
+    return box
+
+
+def via1(component, x, y):
+    half = L.VIA_SIZE / 2
+    draw.rect(component, L.VIA1, x - half, y - half, x + half, y + half)
+
+
+def via2(component, x, y):
+    half = L.VIA_SIZE / 2
+    draw.rect(component, L.VIA2, x - half, y - half, x + half, y + half)
+
+
+def offset(x, y, box):
+    return (x + box[0], y + box[1], x + box[2], y + box[3])
 
 
 # ---- tails on VBN ------------------------------------------------------------
 
 def draw_tail(component, size, x):
-    return B.tail(component, size, x, TAIL_Y, TAIL_STRAP, TAIL_BUS)
-
-
-def draw_cascode(component):
-    """MCR on VBC between the MTR drain (NSR) and the QR emitter (ER)."""
-    device = Mos(component, CASCODE, MCR_X, TAIL_Y)
-    widen(component, device, 0, device.bottom, device.top)
-    widen(component, device, 1, device.bottom, device.top)
-    strip_vias(component, device, 0, TAIL_BUS)
-    strip_vias(component, device, 1, ER_BUS)
+    """hv NMOS from VBN: gates on the VBN track, sources to VSS, drains to a Metal2 bus."""
+    device = Mos(component, size, x, TAIL_Y)
+    gate_strap(component, device, True, TAIL_STRAP)
+    for gate_x in device.gates():
+        draw.via_stack(component, gate_x - GATE_PAD / 2, TAIL_CUT_Y - GATE_PAD / 2,
+                       gate_x + GATE_PAD / 2, TAIL_CUT_Y + GATE_PAD / 2, 1, 3)
+    widen(component, device, 0, T.VSS_Y, device.top)
+    widen(component, device, 1, device.bottom, TAIL_BUS[1])
     drains = device.strips(1)
-    draw.rect(component, L.METAL2, QR_X - RISER_WIDTH / 2, ER_BUS[0], drains[-1] + PAD / 2, ER_BUS[1])
-    draw.net_label(component, "ER", 2, (QR_X + drains[0]) / 2, sum(ER_BUS) / 2)
-    line = B.gate_line(component, [device], False)
-    return device, line
+    for x_strip in drains:
+        draw.vias(component, 1, x_strip - STRIP_WIDTH / 2, TAIL_BUS[0], x_strip + STRIP_WIDTH / 2, TAIL_BUS[1])
+    bus(component, L.METAL2, drains[0], drains[-1], TAIL_BUS, STRIP_WIDTH / 2)
+    return device
 
 
 # ---- npns --------------------------------------------------------------------
 
-def emitter_riser(component, x, label, landing=TAIL_BUS):
-    """Emitter down to the bus below it on Metal3."""
+def emitter_riser(component, x, label):
+    """Emitter down to the tail bus below it on Metal3."""
     half = RISER_WIDTH / 2
     emitter = offset(x, NPN_Y, NPN_EMITTER_M2)
     top = emitter[3] - 0.10
-    draw.rect(component, L.METAL3, x - half, landing[0], x + half, top)
+    draw.rect(component, L.METAL3, x - half, TAIL_BUS[0], x + half, top)
     draw.vias(component, 2, x - half, emitter[1] + 0.05, x + half, top)
-    draw.vias(component, 2, x - half, landing[0], x + half, landing[1])
-    if label:
-        draw.net_label(component, label, 3, x, (RB_LINE[0] + landing[1]) / 2)
+    draw.vias(component, 2, x - half, TAIL_BUS[0], x + half, TAIL_BUS[1])
+    draw.net_label(component, label, 3, x, (RB_LINE[0] + TAIL_BUS[1]) / 2)
 
 
 def base_to_rb(component, x, side):
@@ -214,12 +292,12 @@ def draw_npns(component):
     draw.place_npns(component, [QF_X, QB_X, QR_X], NPN_Y)
     head_top = LOAD_Y + DROP[0] - HEAD_INSET
 
-    # EF and ER down to their buses, RB down on Metal3 to MTB
+    # ER and EF down to their tails, RB down on Metal2 to MTB
     emitter_riser(component, QF_X, "EF")
-    emitter_riser(component, QR_X, None, ER_BUS)
-    emitter_riser(component, QB_X, None)
-    via2_box = (QB_X - RISER_WIDTH / 2, RB_LINE[0], QB_X + RISER_WIDTH / 2, RB_LINE[1])
-    draw.vias(component, 2, *via2_box)
+    emitter_riser(component, QR_X, "ER")
+    half = RISER_WIDTH / 2
+    emitter = offset(QB_X, NPN_Y, NPN_EMITTER_M2)
+    draw.rect(component, L.METAL2, QB_X - half, TAIL_BUS[0], QB_X + half, emitter[1] + 0.10)
 
     # RB line from the QF base to the QR base
     left = base_to_rb(component, QF_X, 1)
@@ -245,104 +323,80 @@ def draw_npns(component):
     return rf, cr, column
 
 
-# ---- reference rppd ----------------------------------------------------------
+# ---- rppd resistors ----------------------------------------------------------
 
-def draw_reference(component, rf, column):
-    """RREF: RF head over the QF column, VDD head inside the QB column."""
-    resistor = B.Resistor(component, DROP[0], DROP[1], rf[1] + HEAD[0], LOAD_Y)
-    left, right = resistor.head("left"), resistor.head("right")
-    if not (rf[0] <= left[0] and column[0] <= right[0] and right[2] <= column[1]):
+def draw_resistor(component, size, x0):
+    """rppd on its side with its body from x0; the x spans of its left and right heads."""
+    width, length = size
+    ref = component << devices.rppd(width, length)
+    ref.dcplx_trans = kdb.DCplxTrans(1, 270, False, T.on_grid(x0), LOAD_Y + width)
+    left = (x0 - HEAD[1], x0 - HEAD[0])
+    right = (x0 + length + HEAD[0], x0 + length + HEAD[1])
+    return left, right
+
+
+def draw_resistors(component, rf, cr, column):
+    # RREF: RF head over the QF column, VDD head inside the QB column
+    x0 = rf[1] + HEAD[0]
+    left, right = draw_resistor(component, DROP, x0)
+    if not (rf[0] <= left[0] and column[0] <= right[0] and right[1] <= column[1]):
         raise ValueError("RBIAS: RREF heads miss their columns")
+
+    # RRL: CR head over the QR column, PB head to the left
+    x0 = T.on_grid(x0 + DROP[1] + 2 * RPPD_REACH + RPPD_SPACE)
+    left, right = draw_resistor(component, LOAD, x0)
+    if not (cr[0] <= right[0] and right[1] <= cr[1]):
+        raise ValueError("RBIAS: RRL head misses the QR column")
+    return left
 
 
 # ---- replica load unit -------------------------------------------------------
 
-def draw_replica(component, cr):
-    group = B.load_group(component, MRS_X, REPLICA_TOP, UNITS, ("XL", None), LOAD_Y,
-                         PARALLEL_X, SERIES_X, parallel_pb="left", series_pb="left")
-    collector = group.collector
-    if not (cr[0] <= collector[0] and collector[2] <= cr[1]):
-        raise ValueError("RBIAS: the RRS head misses the QR column")
-    if group.parallel.head("left")[0] < cr[1] + L.METAL_SPACE[1]:
-        raise ValueError("RBIAS: the RRP head runs into the QR column")
+def draw_replica(component, pb_head, mn3):
+    switch = Mos(component, SWITCH, MRS_X, PMOS_TOP - SWITCH[0] / SWITCH[2], pmos=True)
+    trim = Mos(component, TRIM, MRT_X, PMOS_TOP - TRIM[0] / TRIM[2], pmos=True)
+    if switch.right + DEVICE_GAP > trim.x:
+        raise ValueError("RBIAS: MRS runs into MRT")
 
-    # trim gates on VBP: a Metal3 riser down to the track
-    line = group.trim_gate
-    x = group.trim.centre
-    draw.rect(component, L.METAL3, x - 0.3, VBP_TRACK[0], x + 0.3, line[3])
-    draw.vias(component, 2, x - 0.3, line[1], x + 0.3, line[3])
-    return group
+    # trim sources to VDD, drains and switch sources on PA
+    widen(component, trim, 0, trim.bottom, T.VDD_Y)
+    widen(component, trim, 1, trim.bottom, trim.top)
+    widen(component, switch, 0, switch.bottom, switch.top)
+    widen(component, switch, 1, switch.bottom, switch.top)
+    strip_vias(component, trim, 1, PA_BUS)
+    strip_vias(component, switch, 0, PA_BUS)
+    bus(component, L.METAL2, switch.strip(0), trim.strip(trim.fingers - 1), PA_BUS)
+    draw.net_label(component, "PA", 2, (switch.right + trim.x) / 2, sum(PA_BUS) / 2)
 
+    # switch drains on PB, out to the RRL head
+    strip_vias(component, switch, 1, PB_BUS)
+    head_x = sum(pb_head) / 2
+    bus(component, L.METAL2, head_x, switch.strip(switch.fingers - 1), PB_BUS)
+    draw.rect(component, L.METAL2, pb_head[0], LOAD_Y + 0.30, pb_head[1], PB_BUS[1])
+    draw.vias(component, 1, pb_head[0], LOAD_Y + 0.30, pb_head[1], LOAD_Y + DROP[0] - 0.10)
+    draw.net_label(component, "PB", 2, (head_x + switch.x) / 2, sum(PB_BUS) / 2)
 
-# ---- cascode gate VBC and low level XL ---------------------------------------
+    # trim gates on VBP: Metal2 line, Metal3 riser down to the track
+    bar = gate_bar(component, trim, True)
+    line = (bar[1] - 0.07, bar[3] + 0.07)
+    for x in trim.gates():
+        via1(component, x, sum(line) / 2)
+    draw.rect(component, L.METAL2, bar[0], line[0], bar[2], line[1])
+    riser = trim.centre
+    draw.rect(component, L.METAL3, riser - 0.3, VBP_TRACK[0], riser + 0.3, line[1])
+    draw.vias(component, 2, riser - 0.3, line[0], riser + 0.3, line[1])
 
-def draw_bias(component, group, cascode_line, mit):
-    block = B.bias_block(component, (BIAS_P_X, PMOS_TOP), (BIAS_N_X, BIAS_N_TOP),
-                         (QXL_X, NPN_Y), MVS_X)
-    pmos, nmos, npn, source = block["pmos"], block["nmos"], block["npn"], block["source"]
-    if pmos["devices"][0].x < group.trim.right + 2 * B.PSD_EDGE[0] + 0.31:
-        raise ValueError("RBIAS: MXP runs into the replica's pSD")
+    # switch gates held on: a Metal1 jumper down to the first MN3 source
+    bar = gate_bar(component, switch, True)
+    jumper = mn3.strip(0)
+    if not (bar[0] + 0.15 <= jumper <= bar[2] - 0.15):
+        raise ValueError("RBIAS: the MRS gate jumper misses its MN3 source")
+    draw.rect(component, L.METAL1, jumper - 0.15, mn3.top - 0.10, jumper + 0.15, bar[3])
 
-    # VBC: MVC down to its line, across to MCR and the capacitors' gate line
-    vbc = pmos["VBC"]
-    x = (vbc[0] + vbc[2]) / 2
-    draw.rect(component, L.METAL3, vbc[0], VBC_LINE[0], vbc[2], vbc[3])
-    draw.rect(component, L.METAL3, VBC_DROP_X - 0.15, VBC_LINE[0], x + 0.15, VBC_LINE[1])
-    draw.via_stack(component, VBC_DROP_X - 0.15, VBC_LINE[0], VBC_DROP_X + 0.15, VBC_LINE[1], 2, 3)
-    gates = nmos["VBC"]
-    draw.rect(component, L.METAL2, VBC_DROP_X - 0.15, gates[1], VBC_DROP_X + 0.15, VBC_LINE[1])
-    draw.rect(component, L.METAL2, cascode_line[0], cascode_line[1], cascode_line[2], gates[3])
-    draw.rect(component, L.METAL2, gates[0], gates[1], VBC_DROP_X + 0.15, gates[3])
-    draw.net_label(component, "VBC", 3, (VBC_DROP_X + x) / 2, sum(VBC_LINE) / 2)
-
-    # XL: MXP down to its line, across to MRS and down to QXL's collector
-    xl = pmos["XL"]
-    x = (xl[0] + xl[2]) / 2
-    draw.rect(component, L.METAL3, xl[0], XL_LINE[0], xl[2], xl[3])
-    draw.rect(component, L.METAL3, XL_DROP_X - 0.15, XL_LINE[0], x + 0.15, XL_LINE[1])
-    switch_line = group.switch_gate
-    middle = group.switch.centre
-    draw.rect(component, L.METAL3, middle - 0.15, XL_LINE[0], middle + 0.15, switch_line[3])
-    draw.vias(component, 2, middle - 0.15, switch_line[1], middle + 0.15, switch_line[3])
-    block_xl = npn["XL"]
-    draw.via_stack(component, XL_DROP_X - 0.15, XL_LINE[0], XL_DROP_X + 0.15, XL_LINE[1], 2, 3)
-    draw.rect(component, L.METAL2, XL_DROP_X - 0.15, block_xl[1], XL_DROP_X + 0.15, XL_LINE[1])
-    draw.vias(component, 1, XL_DROP_X - 0.15, block_xl[1], XL_DROP_X + 0.15, block_xl[3])
-    draw.net_label(component, "XL", 3, (XL_DROP_X + x) / 2, sum(XL_LINE) / 2)
-
-    # XL along the lane from the MXK gate line to the QXL base
-    line = nmos["XL"]
-    draw.rect(component, L.METAL2, MXK_RISE_X - 0.15, line[1], MXK_RISE_X + 0.15, LANE[1])
-    draw.rect(component, L.METAL2, MXK_RISE_X - 0.15, LANE[0], XL_BASE_X + 0.15, LANE[1])
-    draw.via_stack(component, XL_BASE_X - 0.15, LANE[0], XL_BASE_X + 0.15, LANE[1], 1, 2)
-    base = npn["B"]
-    draw.rect(component, L.METAL1, XL_BASE_X - 0.15, LANE[0], XL_BASE_X + 0.15, base[3])
-    draw.rect(component, L.METAL1, XL_BASE_X - 0.15, base[1], base[0] + 0.01, base[3])
-
-    # QXL emitter down on Metal3 onto the first MIT source
-    emitter = npn["E"]
-    x = mit.strip(0)
-    draw.rect(component, L.METAL3, x - 0.2, EMITTER_PAD[0], x + 0.2, emitter[3] - 0.10)
-    draw.vias(component, 2, x - 0.2, emitter[1] + 0.05, x + 0.2, emitter[3] - 0.10)
-    draw.via_stack(component, x - 0.15, EMITTER_PAD[0], x + 0.15, EMITTER_PAD[1], 1, 3)
-
-    # NV: MVS up on Metal3, along the lane and up beside the trim to the PMOS gate line
-    drain = source["NV"]
-    x = (drain[0] + drain[2]) / 2
-    draw.rect(component, L.METAL3, x - 0.15, TAIL_BUS[0], x + 0.15, LANE[1])
-    draw.vias(component, 2, x - 0.15, TAIL_BUS[0], x + 0.15, TAIL_BUS[1])
-    draw.via_stack(component, x - 0.15, LANE[0], x + 0.15, LANE[1], 2, 3)
-    gate = pmos["NV"]
-    draw.rect(component, L.METAL2, x - 0.15, LANE[0], NV_RISE_X + 0.15, LANE[1])
-    draw.rect(component, L.METAL2, NV_RISE_X - 0.15, LANE[0], NV_RISE_X + 0.15, gate[3])
-    draw.rect(component, L.METAL2, NV_RISE_X - 0.15, gate[1], gate[0], gate[3])
-    if NV_RISE_X - 0.15 < group.pb_bus[2] + PAD / 2 + L.METAL_SPACE[2]:
-        raise ValueError("RBIAS: the NV riser runs into the PB bus")
-
-    # capacitor bar down to the VSS rail between MTF and MTB
-    bar = nmos["VSS"]
-    draw.rect(component, L.METAL1, VSS_DROP_X - 0.25, T.VSS_Y, VSS_DROP_X + 0.25, bar[3])
-    return block
+    # replica NWell, down from the band
+    draw.rect(component, L.NWELL, switch.x - WELL_EDGE, trim.bottom - WELL_EDGE,
+              trim.right + WELL_EDGE, T.HEIGHT)
+    return switch, trim
 
 
 # ---- amplifier ---------------------------------------------------------------
@@ -502,48 +556,30 @@ def draw_capacitor(component):
 
 # ---- cell --------------------------------------------------------------------
 
-def ntap_positions(low, high):
-    """Frame ntaps, less those whose nBuLay would reach the raised replica."""
-    keep = NBL_KEEP + 0.24
-    return [x for x in draw.tap_positions(WIDTH, T.NTAP_SIZE)
-            if x + T.NTAP_SIZE + keep <= low or x - keep >= high]
-
-
 def build():
     component = gf.Component(NAME)
-    replica_right = MRS_X + B.group_width(UNITS)
     draw.row_frame(
         component, WIDTH,
-        ntap_x=ntap_positions(MRS_X, replica_right),
+        ntap_x=draw.tap_positions(WIDTH, T.NTAP_SIZE),
         ptap_x=draw.tap_positions(WIDTH, T.PTAP_SIZE),
     )
 
-    # tails under their npns, the cascode, MIT and MVS beside them
+    # tails under their npns, MIT beside them
     draw_tail(component, REFERENCE, QF_X - devices.mos_active_width(REFERENCE[1], REFERENCE[2]) / 2)
     draw_tail(component, TAIL, QB_X - devices.mos_active_width(TAIL[1], TAIL[2]) / 2)
-    tail = draw_tail(component, TAIL, QR_X - devices.mos_active_width(TAIL[1], TAIL[2]) / 2)
-    cascode, cascode_line = draw_cascode(component)
-    bus(component, L.METAL2, tail.strips(1)[-1], cascode.strips(0)[-1], TAIL_BUS, STRIP_WIDTH / 2)
-    draw.net_label(component, "NSR", 2, (tail.right + cascode.x) / 2, sum(TAIL_BUS) / 2)
+    draw_tail(component, TAIL, QR_X - devices.mos_active_width(TAIL[1], TAIL[2]) / 2)
     mit = draw_tail(component, PAIR_TAIL, MIT_X)
-    for left, right in ((tail, cascode), (cascode, mit)):
-        if left.right + DEVICE_GAP > right.x + 0.1:
-            raise ValueError("RBIAS: tail row devices overlap")
 
     rf, cr, column = draw_npns(component)
-    draw_reference(component, rf, column)
+    pb_head = draw_resistors(component, rf, cr, column)
 
     mn3, mn4 = draw_low_mirror(component)
-    group = draw_replica(component, cr)
-    trim = group.trim
+    switch, trim = draw_replica(component, pb_head, mn3)
     first, second, d1_drop = draw_pair(component, mit.strip(1))
     mpm, mpo = draw_mirror(component, d1_drop)
     if (trim.right + WELL_EDGE + WELL_KEEP > first.x + 1e-6
             or second.right + WELL_KEEP > mpm.x - WELL_EDGE + 1e-6):
         raise ValueError("RBIAS: the pair sits too close to an NWell")
-    block = draw_bias(component, group, cascode_line, mit)
-    if block["source"]["device"].right + L.METAL_SPACE[1] * 2 > mn3.x:
-        raise ValueError("RBIAS: MVS runs into MN3")
 
     # CR and RF lines across to the pair
     draw.rect(component, L.METAL3, QR_X - 0.3, CR_LINE[0], first.centre + 0.2, CR_LINE[1])
@@ -559,23 +595,21 @@ def build():
 
     draw_capacitor(component)
 
-    # pSD over the mirror, and a Metal1 band tying the sources and ntaps right of the replica
-    low = min(mpm.bottom, mpo.bottom)
-    draw.rect(component, L.PSD, mpm.x - PSD_EDGE[0], low - PSD_EDGE[1],
-              mpo.right + PSD_EDGE[0], PMOS_TOP + PSD_EDGE[1])
-    bias_p = block["pmos"]["devices"]
-    draw.rect(component, L.METAL1, bias_p[0].x - SUPPLY_GAP, SUPPLY_BAND, mpo.right + WELL_EDGE, T.VDD_Y)
+    # one pSD over each PMOS group, and a Metal1 band tying their sources and ntaps
+    for first_p, last_p in ((switch, trim), (mpm, mpo)):
+        low = min(first_p.bottom, last_p.bottom)
+        draw.rect(component, L.PSD, first_p.x - PSD_EDGE[0], low - PSD_EDGE[1],
+                  last_p.right + PSD_EDGE[0], PMOS_TOP + PSD_EDGE[1])
+    draw.rect(component, L.METAL1, switch.x - WELL_EDGE, SUPPLY_BAND, mpo.right + WELL_EDGE, T.VDD_Y)
 
-    # ThickGateOx from the trim over the pair and both mirrors, clear of QXL
-    draw.rect(component, L.THICKGATEOX, trim.x - WELL_EDGE, T.TGO_BAND[0], mpo.right + WELL_EDGE, T.HEIGHT)
+    # ThickGateOx over the replica, the pair and both mirrors
+    draw.rect(component, L.THICKGATEOX, MRS_X - WELL_EDGE, T.TGO_BAND[0], mpo.right + WELL_EDGE, T.HEIGHT)
 
-    # pSD of the npn band opened over the pair, and restored over MXP, MVC and MVP
+    # pSD of the npn band opened over the pair
     layout = component.kcl.layout
     psd = component.kdb_cell.shapes(layout.layer(*L.PSD))
     window = kdb.DBox(first.x - PSD_KEEP, T.PSD_NPN_BAND[0], second.right + PSD_KEEP, T.PSD_NPN_BAND[1])
     kept = kdb.Region(psd) - kdb.Region(window.to_itype(layout.dbu))
     psd.clear()
     psd.insert(kept)
-    draw.rect(component, L.PSD, bias_p[0].x - PSD_EDGE[0], bias_p[0].bottom - PSD_EDGE[1],
-              bias_p[-1].right + PSD_EDGE[0], PMOS_TOP + PSD_EDGE[1])
     return component

@@ -30,7 +30,6 @@ DEVICES = {
     "sg13_hv_nmos": "cornerMOShv.lib",
     "sg13_hv_pmos": "cornerMOShv.lib",
     "rppd":         "cornerRES.lib",
-    "rhigh":        "cornerRES.lib",
     "cap_cmim":     "cornerCAP.lib",
 }
 
