@@ -469,12 +469,16 @@ def draw_bias_nmos(component):
     x = BIAS_N_X
     for name, size in (("MXK", MXK), ("MVK", MVK), ("MVD", MVD)):
         device = B.Mos(component, size, x, B.TAIL_Y)
-        B.gate_bar(component, device, True)
+        device.bar = B.gate_bar(component, device, True)
         B.widen(component, device, 0, T.VSS_Y, device.top)
-        if name == "MVD":
-            B.widen(component, device, 1, device.bottom, device.top)
-        else:
-            B.widen(component, device, 1, T.VSS_Y, device.top)
+        B.widen(component, device, 1, device.bottom, device.top)
+        if name != "MVD":
+            # inner strips to VSS over Metal2, clear of the gate bar
+            y = device.top - 0.60
+            xs = [device.strip(index) for index in range(device.fingers + 1)]
+            hline(component, 2, xs[0] - 0.15, xs[-1] + 0.15, y, 0.15)
+            for strip in xs:
+                draw.vias(component, 1, strip - 0.15, y - 0.15, strip + 0.15, y + 0.15)
         placed[name] = device
         x = device.right + DRIVER_GAP
     return placed
@@ -529,10 +533,10 @@ def build():
     columns = {side: draw_column(component, left, side) for left, side in ((True, "1"), (False, "2"))}
     fields = {side: draw_field(component, left, side, columns[side])
               for left, side in ((True, "1"), (False, "2"))}
-    B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
+    bias_p = B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
     draw_driver_pmos(component)
     draw_driver_nmos(component)
-    draw_bias_nmos(component)
+    bias_n = draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
     open_thick_oxide(component)
     draw_pins(component, npns, rhigh)
@@ -542,6 +546,7 @@ def build():
     draw_switch_gates(component, columns)
     draw_follower_supply(component, npns)
     draw_low_level_emitter(component, npns, tails)
+    draw_right_chain(component, columns, bars, bias_p, bias_n)
     return component
 
 
@@ -629,13 +634,16 @@ def draw_links(component, npns, fields):
 
 
 # ---- trim gates to VBP -------------------------------------------------------
-VBP_RISER = {"1": 9.90, "2": mirror(9.90)}
+# The risers run at the cell edges, so that the chain row below the columns
+# keeps its Metal3 free.
+VBP_RISER = {"1": 0.45, "2": mirror(0.45)}
 
 
 def draw_trim_gates(component, columns):
     for side, column in columns.items():
         x = VBP_RISER[side]
-        _, y = column["VBP"]
+        bar_x, y = column["VBP"]
+        hline(component, 1, x + (0.20 if x > bar_x else -0.20), bar_x, y, 0.185)
         draw.vias(component, 1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         draw.rect(component, L.METAL2, x - 0.15, y - 0.15, x + 0.15, y + 0.35)
         draw.vias(component, 2, x - 0.15, y - 0.10, x + 0.15, y + 0.30)
@@ -685,3 +693,61 @@ def draw_low_level_emitter(component, npns, tails):
         raise ValueError("DLYP4: QXL's emitter is not over MTF2's last source strip")
     vline(component, 2, strip, 5.00, y0 + 0.30, 0.15)
     draw.vias(component, 1, strip - 0.15, 5.00, strip + 0.15, 5.60)
+
+
+# ---- chain 3 and the cascode gate --------------------------------------------
+# XB3, VBC and VDD come down the right column's tap slot on Metal2. VBC turns
+# along the tail row on Metal3 to MC3 and to the MVK and MVD gates.
+SLOT_XB = 108.05
+SLOT_VBC = 108.60
+SLOT_VDD = (109.05, 109.75)
+TOP_LINE = 25.00                             # Metal2 across the top
+LOW_LINE = 4.30                              # Metal3 along the tail row
+CAP_LINE = (1.87, 2.24)                      # Metal2 over the MVK and MVD gate bars
+
+
+def gate_drop(component, bar, x, y_from, layer=2):
+    """Metal2 (or Metal3) from y_from down onto a gate bar at x, with its vias."""
+    middle = (bar[1] + bar[3]) / 2
+    vline(component, layer, x, min(middle, y_from), max(bar[3] + 0.12, y_from), 0.15)
+    draw.rect(component, L.METAL2, x - 0.15, bar[1], x + 0.15, bar[3] + 0.12)
+    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
+    if layer == 3:
+        draw.vias(component, 2, x - 0.15, bar[1], x + 0.15, bar[3])
+
+
+def draw_right_chain(component, columns, bars, bias_p, bias_n):
+    # XB3 from its level down onto MOFF3
+    level = XB_LEVEL[3]
+    hline(component, 3, columns["2"][3][0], SLOT_XB + 0.15, level, LEVEL_HALF)
+    stack(component, SLOT_XB, level, 2, 3)
+    gate_drop(component, bars["XB3"][0], SLOT_XB, level + 0.15)
+
+    # MOFF3 drains up to the rail
+    vdd = bars["VDD3"]
+    draw.rect(component, L.METAL2, SLOT_VDD[0], vdd[1], SLOT_VDD[1], T.VDD_Y - 0.16)
+    draw.vias(component, 1, SLOT_VDD[0], T.VDD_Y - 0.86, SLOT_VDD[1], T.VDD_Y - 0.16)
+
+    # VBC from MVC over the top and down the slot
+    pad = bias_p["VBC"]
+    source_x = (pad[0] + pad[2]) / 2
+    vline(component, 2, source_x, pad[1], TOP_LINE + 0.15, 0.15)
+    hline(component, 2, source_x - 0.15, SLOT_VBC + 0.15, TOP_LINE, 0.15)
+    vline(component, 2, SLOT_VBC, 12.00, TOP_LINE + 0.15, 0.15)
+    stack(component, SLOT_VBC, 12.00, 2, 3)
+    vline(component, 3, SLOT_VBC, LOW_LINE - 0.15, 12.00, 0.15)
+
+    # along the tail row to the MVD drain, up onto MC3
+    mxk, mvk, mvd = (bias_n[name] for name in ("MXK", "MVK", "MVD"))
+    drain = mvd.strip(1)
+    hline(component, 3, drain - 0.15, SLOT_VBC + 0.15, LOW_LINE, 0.15)
+    rise_x = bars["VBC"][0][0] + 0.30
+    gate_drop(component, bars["VBC"][0], rise_x, LOW_LINE, layer=3)
+    draw.via_stack(component, drain - 0.15, 3.55, drain + 0.15, 4.45, 1, 3)
+    vline(component, 2, drain, CAP_LINE[0], 4.45, 0.15)
+    draw.rect(component, L.METAL2, mvk.bar[0], CAP_LINE[0], drain + 0.15, CAP_LINE[1])
+    for device in (mvk, mvd):
+        for x in device.gates():
+            draw.vias(component, 1, x - 0.15, CAP_LINE[0], x + 0.15, CAP_LINE[1])
+    draw.net_label(component, "VBC", 3, SLOT_VBC, (LOW_LINE + 12.00) / 2)
+    draw.net_label(component, "XB3", 2, SLOT_XB, 16.0)
