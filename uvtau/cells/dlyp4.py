@@ -534,8 +534,8 @@ def build():
     fields = {side: draw_field(component, left, side, columns[side])
               for left, side in ((True, "1"), (False, "2"))}
     bias_p = B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
-    draw_driver_pmos(component)
-    draw_driver_nmos(component)
+    driver_p = draw_driver_pmos(component)
+    driver_n = draw_driver_nmos(component)
     bias_n = draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
     open_thick_oxide(component)
@@ -547,6 +547,7 @@ def build():
     draw_follower_supply(component, npns)
     draw_low_level_emitter(component, npns, tails)
     draw_right_chain(component, columns, bars, bias_p, bias_n)
+    draw_low_level(component, npns, bias_p, bias_n, driver_n)
     return component
 
 
@@ -702,7 +703,7 @@ SLOT_XB = 108.05
 SLOT_VBC = 108.60
 SLOT_VDD = (109.05, 109.75)
 TOP_LINE = 25.00                             # Metal2 across the top
-LOW_LINE = 4.30                              # Metal3 along the tail row
+LOW_LINE = 4.40                              # Metal3 along the tail row
 CAP_LINE = (1.87, 2.24)                      # Metal2 over the MVK and MVD gate bars
 
 
@@ -743,7 +744,7 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
     hline(component, 3, drain - 0.15, SLOT_VBC + 0.15, LOW_LINE, 0.15)
     rise_x = bars["VBC"][0][0] + 0.30
     gate_drop(component, bars["VBC"][0], rise_x, LOW_LINE, layer=3)
-    draw.via_stack(component, drain - 0.15, 3.55, drain + 0.15, 4.45, 1, 3)
+    draw.via_stack(component, drain - 0.15, LOW_LINE - 0.15, drain + 0.15, LOW_LINE + 0.15, 1, 3)
     vline(component, 2, drain, CAP_LINE[0], 4.45, 0.15)
     draw.rect(component, L.METAL2, mvk.bar[0], CAP_LINE[0], drain + 0.15, CAP_LINE[1])
     for device in (mvk, mvd):
@@ -751,3 +752,40 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
             draw.vias(component, 1, x - 0.15, CAP_LINE[0], x + 0.15, CAP_LINE[1])
     draw.net_label(component, "VBC", 3, SLOT_VBC, (LOW_LINE + 12.00) / 2)
     draw.net_label(component, "XB3", 2, SLOT_XB, 16.0)
+
+
+# ---- low level XL ------------------------------------------------------------
+# One Metal2 line from QXL up to the XL level and down to a Metal3 line along
+# the tail row, which reaches MXK and every driver NMOS source.
+XL_X    = 58.60
+XL_LINE = 3.70                               # Metal3
+XL_TURN = 9.30                               # below the EP bridge
+
+
+def draw_low_level(component, npns, bias_p, bias_n, driver_n):
+    x0, y0, x1, y1 = npns["QXL"]["XL"]
+    draw.vias(component, 1, XL_X - 0.15, y0, XL_X + 0.15, y1)
+    vline(component, 2, XL_X, XL_TURN - 0.15, XB_LEVEL["B"] + 0.15, 0.15)
+    stack(component, XL_X, XB_LEVEL["B"], 2, 3)
+    stack(component, XL_X, XL_TURN, 2, 3)
+    vline(component, 3, XL_X, XL_LINE, XL_TURN, 0.15)
+
+    # MXP's drain up onto the level
+    pad = bias_p["XL"]
+    middle = (pad[0] + pad[2]) / 2
+    vline(component, 2, middle, pad[1], XB_LEVEL["B"] + 0.15, 0.15)
+    stack(component, middle, XB_LEVEL["B"], 2, 3)
+
+    # along the tail row
+    sources = [x for device in driver_n.values() for x in device.strips(0)]
+    hline(component, 3, min(sources) - 0.15, max(sources) + 0.15, XL_LINE, 0.15)
+    for device in driver_n.values():
+        for x in device.strips(0):
+            draw.rect(component, L.METAL1, x - 0.15, device.bottom, x + 0.15, XL_LINE + 0.25)
+            draw.via_stack(component, x - 0.15, XL_LINE - 0.25, x + 0.15, XL_LINE + 0.25, 1, 3)
+    bar = bias_n["MXK"].bar
+    x = (bar[0] + bar[2]) / 2 - 0.60
+    vline(component, 2, x, bar[1], XL_LINE + 0.15, 0.15)
+    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
+    stack(component, x, XL_LINE, 2, 3)
+    draw.net_label(component, "XL", 3, XL_X, (XL_LINE + XL_TURN) / 2)
