@@ -548,6 +548,7 @@ def build():
     draw_low_level_emitter(component, npns, tails)
     draw_right_chain(component, columns, bars, bias_p, bias_n)
     draw_low_level(component, npns, bias_p, bias_n, driver_n)
+    draw_mirror_gate(component, bias_p, tails)
     return component
 
 
@@ -567,6 +568,8 @@ def draw_pins(component, npns, rhigh):
     for bit in BITS:
         _, head = rhigh[("RD", bit)]
         x = grid(head[2] + 0.40)
+        if abs(x - XL_X) < 0.60:
+            x = round(x - T.PIN_PITCH, 6)
         y = (head[1] + head[3]) / 2
         draw.rect(component, L.METAL1, head[0], head[1], x + 0.15, head[3])
         draw.vias(component, 1, x - 0.15, head[1], x + 0.15, head[3])
@@ -759,7 +762,7 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
 # the tail row, which reaches MXK and every driver NMOS source.
 XL_X    = 58.60
 XL_LINE = 3.70                               # Metal3
-XL_TURN = 9.30                               # below the EP bridge
+XL_TURN = 7.30                               # clear of the NV line and MTF1's bus
 
 
 def draw_low_level(component, npns, bias_p, bias_n, driver_n):
@@ -789,3 +792,25 @@ def draw_low_level(component, npns, bias_p, bias_n, driver_n):
     draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
     stack(component, x, XL_LINE, 2, 3)
     draw.net_label(component, "XL", 3, XL_X, (XL_LINE + XL_TURN) / 2)
+
+
+# ---- mirror gate NV ----------------------------------------------------------
+# From MVS along the chain row on Metal3, under the EP bridge, and up on
+# Metal2 beside the bias PMOS to their gate line.
+NV_X    = 69.90
+NV_LINE = 8.20                               # Metal3
+
+
+def draw_mirror_gate(component, bias_p, tails):
+    line = bias_p["NV"]
+    draw.rect(component, L.METAL2, NV_X - 0.15, line[1], line[0] + 0.01, line[3])
+    vline(component, 2, NV_X, NV_LINE - 0.15, line[3], 0.15)
+    stack(component, NV_X, NV_LINE, 2, 3)
+
+    drain = tails["MVS"]["NV"]
+    x = (drain[0] + drain[2]) / 2
+    bus = (drain[1] + drain[3]) / 2
+    hline(component, 3, x - 0.15, NV_X + 0.15, NV_LINE, 0.15)
+    vline(component, 3, x, bus - 0.15, NV_LINE, 0.15)
+    draw.vias(component, 2, x - 0.15, bus - 0.15, x + 0.15, bus + 0.15)
+    draw.net_label(component, "NV", 3, (x + NV_X) / 2, NV_LINE)
