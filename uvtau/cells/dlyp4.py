@@ -549,6 +549,7 @@ def build():
     draw_right_chain(component, columns, bars, bias_p, bias_n)
     draw_low_level(component, npns, bias_p, bias_n, driver_n)
     draw_mirror_gate(component, bias_p, tails)
+    draw_left_chains(component, columns, bars, bias_p)
     return component
 
 
@@ -735,7 +736,8 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
     # VBC from MVC over the top and down the slot
     pad = bias_p["VBC"]
     source_x = (pad[0] + pad[2]) / 2
-    vline(component, 2, source_x, pad[1], TOP_LINE + 0.15, 0.15)
+    vline(component, 2, source_x, pad[1], VBC_TOP + 0.15, 0.15)
+    stack(component, source_x, VBC_TOP, 2, 3)
     hline(component, 2, source_x - 0.15, SLOT_VBC + 0.15, TOP_LINE, 0.15)
     vline(component, 2, SLOT_VBC, 12.00, TOP_LINE + 0.15, 0.15)
     stack(component, SLOT_VBC, 12.00, 2, 3)
@@ -814,3 +816,74 @@ def draw_mirror_gate(component, bias_p, tails):
     vline(component, 3, x, bus - 0.15, NV_LINE, 0.15)
     draw.vias(component, 2, x - 0.15, bus - 0.15, x + 0.15, bus + 0.15)
     draw.net_label(component, "NV", 3, (x + NV_X) / 2, NV_LINE)
+
+
+# ---- chains 0 to 2 -----------------------------------------------------------
+# XB0, XB1 and VBC come down the left column's tap slot, VDD down beside the
+# CN riser. Below the columns VDD runs on Metal3 over the MOFF drain bars and
+# VBC just above it, both under the gate bars.
+VBC_TOP   = 25.30                            # Metal3 across the top
+LEFT_SLOT = {"VBC": 5.84, "XB0": 6.38, "XB1": 6.92}
+XB_TOP    = {0: 25.49, 1: 24.95}             # Metal2 over the left column
+XB_TURN   = {0: 11.80, 1: 12.05}             # Metal2 above the gate bars
+VBC_TURN  = 12.30
+VBC_LINE  = 10.31                            # Metal3
+VDD_X     = 36.50
+VDD_LINE  = (9.40, 9.92)                     # Metal3
+VDD_WIDTH = 0.60
+MCB_RISE  = 32.00
+
+
+def bar_drop(component, bar, x, y_from, layer):
+    """Pad, vias and a vertical of the given metal from y_from onto a gate bar."""
+    top = bar[3] + 0.12
+    draw.rect(component, L.METAL2, x - 0.15, bar[1], x + 0.15, top)
+    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
+    vline(component, layer, x, bar[1], max(top, y_from), 0.15)
+    if layer == 3:
+        draw.vias(component, 2, x - 0.15, bar[1], x + 0.15, bar[3])
+
+
+def draw_left_chains(component, columns, bars, bias_p):
+    # VBC west over the top and down the slot
+    pad = bias_p["VBC"]
+    hline(component, 3, LEFT_SLOT["VBC"] - 0.15, (pad[0] + pad[2]) / 2 + 0.15, VBC_TOP, 0.15)
+    x = LEFT_SLOT["VBC"]
+    stack(component, x, VBC_TOP, 2, 3)
+    vline(component, 2, x, VBC_TURN, VBC_TOP, 0.15)
+    stack(component, x, VBC_TURN, 2, 3)
+    vline(component, 3, x, VBC_LINE, VBC_TURN, 0.15)
+    cascodes = {bit: box for bit, box in zip(BITS + ("B",), bars["VBC"])}
+    rises = [(cascodes[0][0] + cascodes[0][2]) / 2, (cascodes[1][0] + cascodes[1][2]) / 2,
+             (cascodes[2][0] + cascodes[2][2]) / 2, MCB_RISE]
+    hline(component, 3, min(rises + [x]) - 0.15, max(rises) + 0.15, VBC_LINE, 0.15)
+    for rise, group in zip(rises, (0, 1, 2, "B")):
+        bar_drop(component, cascodes[group], rise, VBC_LINE, 3)
+
+    # XB0 and XB1 from their levels over the column and down the slot
+    for bit in (0, 1):
+        level_x, _ = columns["1"][bit]
+        level = XB_LEVEL[bit]
+        top = XB_TOP[bit]
+        slot = LEFT_SLOT[f"XB{bit}"]
+        turn = XB_TURN[bit]
+        stack(component, level_x, level, 2, 3)
+        vline(component, 2, level_x, level - 0.15, top + 0.15, 0.15)
+        hline(component, 2, slot - 0.15, level_x + 0.15, top, 0.15)
+        vline(component, 2, slot, turn - 0.10, top + 0.15, 0.15)
+        bar = bars[f"XB{bit}"][0]
+        target = (bar[0] + bar[2]) / 2
+        hline(component, 2, min(slot, target) - 0.15, max(slot, target) + 0.15, turn, 0.10)
+        bar_drop(component, bar, target, turn, 2)
+        draw.net_label(component, f"XB{bit}", 2, slot, 16.00)
+
+    # VDD from the rail onto the MOFF drain bars
+    half = VDD_WIDTH / 2
+    draw.rect(component, L.METAL2, VDD_X - half, VBC_TURN - half, VDD_X + half, T.VDD_Y - 0.16)
+    draw.vias(component, 1, VDD_X - half, T.VDD_Y - 0.86, VDD_X + half, T.VDD_Y - 0.16)
+    draw.vias(component, 2, VDD_X - half, VBC_TURN - half, VDD_X + half, VBC_TURN + half)
+    draw.rect(component, L.METAL3, VDD_X - half, VDD_LINE[0], VDD_X + half, VBC_TURN + half)
+    drains = [bars[f"VDD{bit}"] for bit in (0, 1, 2)]
+    draw.rect(component, L.METAL3, min(d[0] for d in drains), VDD_LINE[0], VDD_X + half, VDD_LINE[1])
+    for drain in drains:
+        draw.vias(component, 2, *drain)
