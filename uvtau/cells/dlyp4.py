@@ -550,6 +550,7 @@ def build():
     draw_low_level(component, npns, bias_p, bias_n, driver_n)
     draw_mirror_gate(component, bias_p, tails)
     draw_left_chains(component, columns, bars, bias_p)
+    draw_steering_gates(component, bars, rhigh)
     return component
 
 
@@ -706,7 +707,6 @@ def draw_low_level_emitter(component, npns, tails):
 SLOT_XB = 108.05
 SLOT_VBC = 108.60
 SLOT_VDD = (109.05, 109.75)
-TOP_LINE = 25.00                             # Metal2 across the top
 LOW_LINE = 4.40                              # Metal3 along the tail row
 CAP_LINE = (1.87, 2.24)                      # Metal2 over the MVK and MVD gate bars
 
@@ -738,8 +738,9 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
     source_x = (pad[0] + pad[2]) / 2
     vline(component, 2, source_x, pad[1], VBC_TOP + 0.15, 0.15)
     stack(component, source_x, VBC_TOP, 2, 3)
-    hline(component, 2, source_x - 0.15, SLOT_VBC + 0.15, TOP_LINE, 0.15)
-    vline(component, 2, SLOT_VBC, 12.00, TOP_LINE + 0.15, 0.15)
+    hline(component, 3, source_x - 0.15, SLOT_VBC + 0.15, VBC_TOP, 0.15)
+    stack(component, SLOT_VBC, VBC_TOP, 2, 3)
+    vline(component, 2, SLOT_VBC, 12.00, VBC_TOP + 0.15, 0.15)
     stack(component, SLOT_VBC, 12.00, 2, 3)
     vline(component, 3, SLOT_VBC, LOW_LINE - 0.15, 12.00, 0.15)
 
@@ -887,3 +888,39 @@ def draw_left_chains(component, columns, bars, bias_p):
     draw.rect(component, L.METAL3, min(d[0] for d in drains), VDD_LINE[0], VDD_X + half, VDD_LINE[1])
     for drain in drains:
         draw.vias(component, 2, *drain)
+
+
+# ---- steering gates through the field gaps -----------------------------------
+# XT2 and XT3 leave RT2 and RT3 on Metal2, cross the top on Metal3 and drop
+# between the resistor columns; XB2 drops from its level the same way.
+XT_TOP  = 25.90                              # Metal3
+XT_DROP = {2: 26.20, 3: 88.00}
+XT_TURN = 12.05                              # Metal2 above the gate bars
+XB2_DROP = 27.20
+
+
+def draw_steering_gates(component, bars, rhigh):
+    for bit in (2, 3):
+        _, head = rhigh[("RT", bit)]
+        x = (head[0] + head[2]) / 2
+        y = (head[1] + head[3]) / 2
+        draw.vias(component, 1, head[0], head[1], head[2], head[3])
+        draw.rect(component, L.METAL2, x - 0.15, head[1], x + 0.15, head[3])
+        vline(component, 2, x, y, XT_TOP + 0.15, 0.15)
+        stack(component, x, XT_TOP, 2, 3)
+        drop = XT_DROP[bit]
+        hline(component, 3, min(x, drop) - 0.15, max(x, drop) + 0.15, XT_TOP, 0.15)
+        stack(component, drop, XT_TOP, 2, 3)
+        bar = bars[f"XT{bit}"][0]
+        target = (bar[0] + bar[2]) / 2
+        if bar[0] + 0.20 < drop < bar[2] - 0.20:
+            bar_drop(component, bar, drop, XT_TOP, 2)
+        else:
+            vline(component, 2, drop, XT_TURN - 0.10, XT_TOP, 0.15)
+            hline(component, 2, min(drop, target) - 0.15, max(drop, target) + 0.15, XT_TURN, 0.10)
+            bar_drop(component, bar, target, XT_TURN, 2)
+        draw.net_label(component, f"XT{bit}", 2, drop, 16.00)
+
+    stack(component, XB2_DROP, XB_LEVEL[2], 2, 3)
+    bar_drop(component, bars["XB2"][0], XB2_DROP, XB_LEVEL[2], 2)
+    draw.net_label(component, "XB2", 2, XB2_DROP, 16.00)
