@@ -551,6 +551,7 @@ def build():
     draw_mirror_gate(component, bias_p, tails)
     draw_left_chains(component, columns, bars, bias_p)
     draw_steering_gates(component, bars, rhigh)
+    label_drivers(component, bars, rhigh, driver_n)
     return component
 
 
@@ -840,7 +841,7 @@ def bar_drop(component, bar, x, y_from, layer):
     top = bar[3] + 0.12
     draw.rect(component, L.METAL2, x - 0.15, bar[1], x + 0.15, top)
     draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
-    vline(component, layer, x, bar[1], max(top, y_from), 0.15)
+    vline(component, layer, x, min(bar[1], y_from), max(top, y_from), 0.15)
     if layer == 3:
         draw.vias(component, 2, x - 0.15, bar[1], x + 0.15, bar[3])
 
@@ -924,3 +925,18 @@ def draw_steering_gates(component, bars, rhigh):
     stack(component, XB2_DROP, XB_LEVEL[2], 2, 3)
     bar_drop(component, bars["XB2"][0], XB2_DROP, XB_LEVEL[2], 2)
     draw.net_label(component, "XB2", 2, XB2_DROP, 16.00)
+
+
+# ---- driver net names --------------------------------------------------------
+# One label per net, on the piece that the net must reach in any routing.
+
+def label_drivers(component, bars, rhigh, driver_n):
+    for bit in BITS:
+        inner, _ = rhigh[("RD", bit)]
+        draw.net_label(component, f"DI{bit}", 1, (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2)
+        for stage, net in (("first", "DF"), ("second", "DT")):
+            device = driver_n[(stage, bit)]
+            draw.net_label(component, f"{net}{bit}", 1, device.strip(1), (device.bottom + device.top) / 2)
+    for bit in (0, 1):
+        bar = bars[f"XT{bit}"][0]
+        draw.net_label(component, f"XT{bit}", 1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
