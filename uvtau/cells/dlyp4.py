@@ -898,6 +898,7 @@ XT_TOP  = 25.90                              # Metal3
 XT_DROP = {2: 26.20, 3: 88.00}
 XT_TURN = 12.05                              # Metal2 above the gate bars
 XB2_DROP = 27.20
+XT0_LINE = 8.80                              # Metal3, between the NV and VDD lines
 
 
 def draw_steering_gates(component, bars, rhigh):
@@ -922,6 +923,20 @@ def draw_steering_gates(component, bars, rhigh):
             bar_drop(component, bar, target, XT_TURN, 2)
         draw.net_label(component, f"XT{bit}", 2, drop, 16.00)
 
+    # XT0 from RT0 down past QXL, west under the VDD line and up onto MON0
+    _, head = rhigh[("RT", 0)]
+    x = (head[0] + head[2]) / 2
+    y = (head[1] + head[3]) / 2
+    draw.vias(component, 1, head[0], head[1], head[2], head[3])
+    draw.rect(component, L.METAL2, x - 0.15, head[1], x + 0.15, head[3])
+    vline(component, 2, x, XT0_LINE - 0.15, y, 0.15)
+    stack(component, x, XT0_LINE, 2, 3)
+    bar = bars["XT0"][0]
+    target = (bar[0] + bar[2]) / 2
+    hline(component, 3, target - 0.15, x + 0.15, XT0_LINE, 0.15)
+    bar_drop(component, bar, target, XT0_LINE, 3)
+    draw.net_label(component, "XT0", 3, (x + target) / 2, XT0_LINE)
+
     stack(component, XB2_DROP, XB_LEVEL[2], 2, 3)
     bar_drop(component, bars["XB2"][0], XB2_DROP, XB_LEVEL[2], 2)
     draw.net_label(component, "XB2", 2, XB2_DROP, 16.00)
@@ -937,6 +952,6 @@ def label_drivers(component, bars, rhigh, driver_n):
         for stage, net in (("first", "DF"), ("second", "DT")):
             device = driver_n[(stage, bit)]
             draw.net_label(component, f"{net}{bit}", 1, device.strip(1), (device.bottom + device.top) / 2)
-    for bit in (0, 1):
+    for bit in (1,):
         bar = bars[f"XT{bit}"][0]
         draw.net_label(component, f"XT{bit}", 1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
