@@ -458,6 +458,12 @@ def draw_driver_nmos(component):
             B.widen(component, device, 0, device.bottom, device.top)
             B.widen(component, device, 1, device.bottom, device.top)
             B.gate_bar(component, device, False)
+            drains = device.strips(1)
+            if len(drains) > 1:
+                y = device.bottom + 0.20
+                hline(component, 2, drains[0] - 0.15, drains[-1] + 0.15, y, 0.15)
+                for strip in drains:
+                    draw.vias(component, 1, strip - 0.15, y - 0.15, strip + 0.15, y + 0.15)
             placed[(stage, bit)] = device
             x = device.right + DRIVER_GAP
     return placed
