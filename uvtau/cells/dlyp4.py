@@ -943,6 +943,21 @@ def draw_steering_gates(component, bars, rhigh):
     bar_drop(component, bar, target, XT0_LINE, 3)
     draw.net_label(component, "XT0", 3, (x + target) / 2, XT0_LINE)
 
+    # RB0 and RB1 up onto their levels from their right heads
+    for bit, top in ((0, 3), (1, 2)):
+        _, head = rhigh[("RB", bit)]
+        x = (head[0] + head[2]) / 2
+        y = (head[1] + head[3]) / 2
+        draw.vias(component, 1, head[0], head[1], head[2], head[3])
+        draw.rect(component, L.METAL2, x - 0.17, head[1], x + 0.17, head[3])
+        level = XB_LEVEL[bit]
+        if top == 3:
+            draw.vias(component, 2, x - 0.15, head[1], x + 0.15, head[3])
+            vline(component, 3, x, head[1], level, 0.15)
+        else:
+            vline(component, 2, x, head[1], level + 0.15, 0.15)
+            stack(component, x, level, 2, 3)
+
     stack(component, XB2_DROP, XB_LEVEL[2], 2, 3)
     bar_drop(component, bars["XB2"][0], XB2_DROP, XB_LEVEL[2], 2)
     draw.net_label(component, "XB2", 2, XB2_DROP, 16.00)
