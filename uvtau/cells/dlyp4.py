@@ -153,6 +153,16 @@ def hline(component, metal, x0, x1, y, half):
     draw.rect(component, L.METALS[metal], min(x0, x1), y - half, max(x0, x1), y + half)
 
 
+def bar_drop(component, bar, x, y_from, layer):
+    """Pad, vias and a vertical of the given metal from y_from onto a gate bar."""
+    top = bar[3] + 0.12
+    draw.rect(component, L.METAL2, x - 0.15, bar[1], x + 0.15, top)
+    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
+    vline(component, layer, x, min(bar[1], y_from), max(top, y_from), 0.15)
+    if layer == 3:
+        draw.vias(component, 2, x - 0.15, bar[1], x + 0.15, bar[3])
+
+
 @functools.cache
 def npn_boxes(nx):
     """Emitter Metal2, base and collector Metal1 of an npn13G2, from its first emitter."""
@@ -718,22 +728,12 @@ LOW_LINE = 4.40                              # Metal3 along the tail row
 CAP_LINE = (1.87, 2.24)                      # Metal2 over the MVK and MVD gate bars
 
 
-def gate_drop(component, bar, x, y_from, layer=2):
-    """Metal2 (or Metal3) from y_from down onto a gate bar at x, with its vias."""
-    middle = (bar[1] + bar[3]) / 2
-    vline(component, layer, x, min(middle, y_from), max(bar[3] + 0.12, y_from), 0.15)
-    draw.rect(component, L.METAL2, x - 0.15, bar[1], x + 0.15, bar[3] + 0.12)
-    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
-    if layer == 3:
-        draw.vias(component, 2, x - 0.15, bar[1], x + 0.15, bar[3])
-
-
 def draw_right_chain(component, columns, bars, bias_p, bias_n):
     # XB3 from its level down onto MOFF3
     level = XB_LEVEL[3]
     hline(component, 3, columns["2"][3][0], SLOT_XB + 0.15, level, LEVEL_HALF)
     stack(component, SLOT_XB, level, 2, 3)
-    gate_drop(component, bars["XB3"][0], SLOT_XB, level + 0.15)
+    bar_drop(component, bars["XB3"][0], SLOT_XB, level + 0.15, 2)
 
     # MOFF3 drains up to the rail
     vdd = bars["VDD3"]
@@ -756,7 +756,7 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
     drain = mvd.strip(1)
     hline(component, 3, drain - 0.15, SLOT_VBC + 0.15, LOW_LINE, 0.15)
     rise_x = bars["VBC"][0][0] + 0.30
-    gate_drop(component, bars["VBC"][0], rise_x, LOW_LINE, layer=3)
+    bar_drop(component, bars["VBC"][0], rise_x, LOW_LINE, 3)
     draw.via_stack(component, drain - 0.15, LOW_LINE - 0.15, drain + 0.15, LOW_LINE + 0.15, 1, 3)
     vline(component, 2, drain, CAP_LINE[0], 4.45, 0.15)
     draw.rect(component, L.METAL2, mvk.bar[0], CAP_LINE[0], drain + 0.15, CAP_LINE[1])
@@ -840,16 +840,6 @@ VDD_X     = 36.50
 VDD_LINE  = (9.40, 9.92)                     # Metal3
 VDD_WIDTH = 0.60
 MCB_RISE  = 32.00
-
-
-def bar_drop(component, bar, x, y_from, layer):
-    """Pad, vias and a vertical of the given metal from y_from onto a gate bar."""
-    top = bar[3] + 0.12
-    draw.rect(component, L.METAL2, x - 0.15, bar[1], x + 0.15, top)
-    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
-    vline(component, layer, x, min(bar[1], y_from), max(top, y_from), 0.15)
-    if layer == 3:
-        draw.vias(component, 2, x - 0.15, bar[1], x + 0.15, bar[3])
 
 
 def draw_left_chains(component, columns, bars, bias_p):
