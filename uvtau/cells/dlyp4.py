@@ -94,8 +94,16 @@ HEAD_GAP      = 0.18                         # poly between the RS and RP heads
 BIAS_P_X   = 70.40
 BIAS_TOP   = 24.70
 BIAS_N_X   = 77.50
-DRIVER_P_X = 36.00
 DRIVER_P_Y = 22.70
+# Left edges of the driver PMOS. The strapped ones (bits 2 and 3) keep their
+# drain straps clear of the Metal2 risers that cross the row (VDD, QF2's
+# supply, XT2, XL, XT3 and QF1's supply), and the row's ntap sits under QF2's
+# supply, within 20 um of every PMOS (LU.a).
+DRIVER_P_X = {("first", 3): 36.15, ("first", 1): 43.79, ("second", 1): 46.15,
+              ("second", 3): 50.14, ("first", 0): 57.78, ("first", 2): 59.46,
+              ("second", 0): 63.58, ("second", 2): 65.38}
+DRIVER_TAP_X = 48.67
+DRAIN_STRAP = (23.55, 23.85)                 # Metal2 over the driver PMOS drains
 DRIVER_N_Y = 2.45
 DRIVER_N_X = {0: 4.40, 1: 25.50, 2: 12.00, 3: 104.20}
 DRIVER_GAP = 0.30
@@ -441,21 +449,32 @@ def draw_npns(component):
 def draw_driver_pmos(component):
     """Both inverters' PMOS of every bit in one row; returns them by (stage, bit)."""
     placed = {}
-    x = DRIVER_P_X
-    for bit in (3, 2, 1, 0):
-        if bit == 2:
-            x += TAP_SLOT - DRIVER_GAP
-        for stage in ("first", "second"):
-            size = INVERTER[bit][1]
-            device = B.Mos(component, size, x, DRIVER_P_Y, pmos=True)
-            B.widen(component, device, 0, device.bottom, T.VDD_Y)
-            B.widen(component, device, 1, device.bottom, device.top)
-            B.gate_bar(component, device, True)
-            placed[(stage, bit)] = device
-            x = device.right + DRIVER_GAP
-    row = list(placed.values())
-    B.pmos_frame(component, row[:2])
-    B.pmos_frame(component, row[2:])
+    for (stage, bit), x in DRIVER_P_X.items():
+        device = B.Mos(component, INVERTER[bit][1], x, DRIVER_P_Y, pmos=True)
+        B.widen(component, device, 0, device.bottom, T.VDD_Y)
+        B.widen(component, device, 1, device.bottom, device.top)
+        B.gate_bar(component, device, True)
+        drains = device.strips(1)
+        if len(drains) > 1:
+            hline(component, 2, drains[0] - 0.15, drains[-1] + 0.15, sum(DRAIN_STRAP) / 2, 0.15)
+            for strip in drains:
+                draw.vias(component, 1, strip - 0.15, DRAIN_STRAP[0], strip + 0.15, DRAIN_STRAP[1])
+        placed[(stage, bit)] = device
+
+    # one frame for each run of abutting devices
+    row = sorted(placed.values(), key=lambda device: device.x)
+    runs = [[row[0]]]
+    for device in row[1:]:
+        if device.x - runs[-1][-1].right < 1.00:
+            runs[-1].append(device)
+        else:
+            runs.append([device])
+    for run in runs:
+        B.pmos_frame(component, run)
+    # NWell and ThickGateOx closed over the tap between runs (TGO.e)
+    for left, right in zip(runs, runs[1:]):
+        for layer in (L.NWELL, L.THICKGATEOX):
+            draw.rect(component, layer, left[-1].right, DRIVER_P_Y - B.WELL_EDGE, right[0].x, T.HEIGHT)
     return placed
 
 
@@ -539,7 +558,7 @@ def build():
     component = gf.Component(NAME)
     draw.row_frame(
         component, WIDTH,
-        ntap_x=[51.78, 80.00],
+        ntap_x=[DRIVER_TAP_X, 80.00],
         ptap_x=draw.tap_positions(WIDTH, T.PTAP_SIZE),
     )
 
