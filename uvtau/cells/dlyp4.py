@@ -478,6 +478,21 @@ def draw_driver_pmos(component):
     return placed
 
 
+def draw_driver_links(component, driver_p):
+    """DF from a first PMOS drain onto the gate bar of the second beside it."""
+    for bit in BITS:
+        first, second = driver_p[("first", bit)], driver_p[("second", bit)]
+        if not 0 < second.x - first.right < 1.00 or len(first.strips(1)) > 1:
+            continue
+        drain = first.strip(1)
+        gate = second.gate(0)
+        y = DRIVER_P_Y - 0.40
+        draw.vias(component, 1, drain - 0.15, DRIVER_P_Y + 0.10, drain + 0.15, DRIVER_P_Y + 0.45)
+        vline(component, 2, drain, y - 0.15, DRIVER_P_Y + 0.45, 0.15)
+        hline(component, 2, drain - 0.15, gate + 0.15, y, 0.15)
+        draw.vias(component, 1, gate - 0.15, y - 0.15, gate + 0.15, y + 0.15)
+
+
 def draw_driver_nmos(component):
     placed = {}
     for bit, x in DRIVER_N_X.items():
@@ -570,6 +585,7 @@ def build():
               for left, side in ((True, "1"), (False, "2"))}
     bias_p = B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
     driver_p = draw_driver_pmos(component)
+    draw_driver_links(component, driver_p)
     driver_n = draw_driver_nmos(component)
     bias_n = draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
