@@ -100,16 +100,29 @@ DRIVER_P_Y = 22.70
 # supply, XT2, XL, XT3 and QF1's supply), and the row's ntap sits under QF2's
 # supply, within 20 um of every PMOS (LU.a).
 DRIVER_P_X = {("first", 3): 36.15, ("first", 1): 43.79, ("second", 1): 46.15,
-              ("second", 3): 50.14, ("first", 0): 57.78, ("first", 2): 59.46,
-              ("second", 0): 63.58, ("second", 2): 65.38}
-DRIVER_TAP_X = 48.67
+              ("second", 3): 49.94, ("first", 0): 57.58, ("first", 2): 59.06,
+              ("second", 0): 63.18, ("second", 2): 65.38}
+DRIVER_TAP_X = 48.58
 DRAIN_STRAP = (23.55, 23.85)                 # Metal2 over the driver PMOS drains
-DRIVER_N_Y = 2.45
-DRIVER_N_X = {0: 4.40, 1: 25.50, 2: 12.00, 3: 104.20}
+DRIVER_N_Y = 19.70                           # pSD.j1 clear of the npn band
+XL_TOP = (19.20, 19.50)                      # Metal1 under the driver NMOS
+DRIVER_TGO = (0.52, 69.78)                   # ThickGateOx margin, right end at the bias well
+# Left edges of the driver NMOS, each under its PMOS as far as the row allows
+# and 0.62 um clear of the bias PMOS well (NW.d1).
+DRIVER_N_X = {("first", 3): 36.15, ("first", 1): 43.69, ("second", 1): 46.35,
+              ("second", 3): 49.94, ("first", 0): 56.90, ("first", 2): 58.48,
+              ("second", 0): 63.00, ("second", 2): 64.93}
+N_STRAP = (20.10, 20.40)                     # Metal2 over the driver NMOS drains
+# Metal2 from each NMOS drain up to its PMOS drain, at these x
+DRAIN_LINK = {("first", 3): 39.24, ("second", 3): 53.03, ("first", 2): 61.57,
+              ("second", 2): 68.02}
+# DF on Metal3 under the XB levels, from the first stage to the second's gate
+DF_TRACK = {3: (21.45, 51.50), 2: (21.45, 66.50), 0: (20.60, 63.35)}
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
-INVERTER = {0: ((1.0, 0.6, 1), (2.0, 0.5, 1)), 1: ((2.0, 0.6, 1), (4.0, 0.5, 2)),
-            2: ((4.0, 0.6, 2), (8.0, 0.5, 4)), 3: ((8.0, 0.6, 4), (16.0, 0.5, 8))}
+# The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
+INVERTER = {0: ((1.0, 0.6, 1), (2.0, 0.5, 1)), 1: ((2.0, 0.6, 2), (4.0, 0.5, 2)),
+            2: ((4.0, 0.6, 4), (8.0, 0.5, 4)), 3: ((8.0, 0.6, 5), (16.0, 0.5, 8))}
 MXK = (8.0, 2.0, 2)
 MVK = (8.0, 2.0, 2)
 MVD = (2.5, 2.0, 1)
@@ -126,14 +139,16 @@ RES_END    = 0.61                            # implants beyond the body
 RES_SIDE   = 0.18
 # rhigh lanes: (left implant edge, body bottom, resistors left to right)
 LANES = [
-    (36.00, 19.90, [("RT", 0), ("RB", 0)]),
-    (36.00, 21.25, [("RT", 1), ("RT", 2), ("RT", 3), ("RB", 1)]),
+    (40.60, 10.75, [("RT", 0), ("RT", 2), ("RB", 1)]),
+    (49.30, 9.35,  [("RT", 1)]),
+    (68.80, 9.35,  [("RB", 0)]),
+    (104.60, 3.00, [("RT", 3)]),
     (49.50, 8.00,  [("RD", 0), ("RD", 1), ("RD", 2)]),
     (69.60, 8.00,  [("RD", 3), ("RB", 2), ("RB", 3)]),
 ]
 # ThickGateOx is opened over the resistors of the chain row, 0.86 um clear
 # of the tails' and chains' own (TGO.e).
-TGO_HOLE = (40.20, 7.63, 81.40, T.TGO_BAND[1])
+TGO_HOLES = [(40.20, 7.63, 81.40, T.TGO_BAND[1]), (104.40, 2.60, 110.52, 3.90)]
 LANE_GAP = 0.45
 
 
@@ -487,30 +502,72 @@ def draw_driver_links(component, driver_p):
         drain = first.strip(1)
         gate = second.gate(0)
         y = DRIVER_P_Y - 0.40
-        draw.vias(component, 1, drain - 0.15, DRIVER_P_Y + 0.10, drain + 0.15, DRIVER_P_Y + 0.45)
+        draw.vias(component, 1, drain - 0.15, DRIVER_P_Y + 0.15, drain + 0.15, DRIVER_P_Y + 0.45)
         vline(component, 2, drain, y - 0.15, DRIVER_P_Y + 0.45, 0.15)
         hline(component, 2, drain - 0.15, gate + 0.15, y, 0.15)
         draw.vias(component, 1, gate - 0.15, y - 0.15, gate + 0.15, y + 0.15)
 
 
-def draw_driver_nmos(component):
+def draw_driver_nmos(component, driver_p):
     placed = {}
-    for bit, x in DRIVER_N_X.items():
-        for stage in ("first", "second"):
-            size = INVERTER[bit][0]
-            device = B.Mos(component, size, x, DRIVER_N_Y)
-            B.widen(component, device, 0, device.bottom, device.top)
-            B.widen(component, device, 1, device.bottom, device.top)
-            B.gate_bar(component, device, False)
-            drains = device.strips(1)
-            if len(drains) > 1:
-                y = device.bottom + 0.20
-                hline(component, 2, drains[0] - 0.15, drains[-1] + 0.15, y, 0.15)
-                for strip in drains:
-                    draw.vias(component, 1, strip - 0.15, y - 0.15, strip + 0.15, y + 0.15)
-            placed[(stage, bit)] = device
-            x = device.right + DRIVER_GAP
+    for (stage, bit), pmos in driver_p.items():
+        size = INVERTER[bit][0]
+        device = B.Mos(component, size, DRIVER_N_X[(stage, bit)], DRIVER_N_Y)
+        B.widen(component, device, 0, XL_TOP[0], device.top)
+        B.widen(component, device, 1, device.bottom, device.top)
+        bar = B.gate_bar(component, device, False)
+        device.bar = bar
+        reach = L.CONT_SIZE / 2 + L.CONT_METAL_ENCLOSURE
+        upper = (pmos.gate(0) - reach, pmos.gate(pmos.fingers - 1) + reach)
+        x0, x1 = max(bar[0], upper[0]), min(bar[2], upper[1])
+        if x1 - x0 < 0.26:
+            # bar out under the PMOS gates
+            device.bar = (min(bar[0], upper[0]), bar[1], max(bar[2], upper[1]), bar[3])
+            draw.rect(component, L.METAL1, *device.bar)
+            x0, x1 = upper
+        draw.rect(component, L.METAL1, x0, bar[1], x1, DRIVER_P_Y - 0.30)
+        placed[(stage, bit)] = device
+    sources = [x for device in placed.values() for x in device.strips(0)]
+    draw.rect(component, L.METAL1, min(sources) - 0.15, XL_TOP[0], max(sources) + 0.15, XL_TOP[1])
+    draw.vias(component, 1, XL_X - 0.15, XL_TOP[0], XL_X + 0.15, XL_TOP[1])
+
+    # one ThickGateOx from the NMOS up to the PMOS row and the bias PMOS (TGO.e)
+    left = min(device.x for device in placed.values()) - DRIVER_TGO[0]
+    draw.rect(component, L.THICKGATEOX, left, DRIVER_N_Y - DRIVER_TGO[0], DRIVER_TGO[1], T.TGO_P_BAND[0])
     return placed
+
+
+def draw_inverters(component, driver_p, driver_n):
+    """NMOS drains strapped and up to their PMOS drains, DF across to the second gates."""
+    for key, nmos in driver_n.items():
+        pmos = driver_p[key]
+        drains = nmos.strips(1)
+        middle = sum(N_STRAP) / 2
+        hline(component, 2, drains[0] - 0.15, drains[-1] + 0.15, middle, 0.15)
+        for strip in drains:
+            draw.vias(component, 1, strip - 0.15, N_STRAP[0], strip + 0.15, N_STRAP[1])
+        if key in DRAIN_LINK:
+            x = DRAIN_LINK[key]
+            vline(component, 2, x, N_STRAP[0], DRAIN_STRAP[1], 0.15)
+        else:
+            # one drain each, joined over a jog under the PMOS
+            x, upper = drains[0], pmos.strip(1)
+            y = DRIVER_P_Y + 0.30
+            draw.vias(component, 1, upper - 0.15, y - 0.15, upper + 0.15, y + 0.15)
+            vline(component, 2, x, N_STRAP[0], y + 0.15, 0.15)
+            hline(component, 2, min(x, upper) - 0.15, max(x, upper) + 0.15, y, 0.15)
+        driver_p[key].link = x
+
+    for bit, (y, target) in DF_TRACK.items():
+        x = driver_p[("first", bit)].link
+        stack(component, x, y, 2, 3)
+        hline(component, 3, x - 0.15, target + 0.15, y, 0.15)
+        bar = driver_n[("second", bit)].bar
+        if not bar[0] + 0.15 <= target <= bar[2] - 0.15:
+            draw.rect(component, L.METAL1, min(bar[0], target - 0.15), bar[1], max(bar[2], target + 0.15), bar[3])
+        draw.rect(component, L.METAL2, target - 0.15, min(bar[1], y - 0.15), target + 0.15, max(bar[3], y + 0.15))
+        draw.vias(component, 1, target - 0.15, bar[1], target + 0.15, bar[3])
+        draw.vias(component, 2, target - 0.15, y - 0.15, target + 0.15, y + 0.15)
 
 
 def draw_bias_nmos(component):
@@ -561,8 +618,10 @@ def open_thick_oxide(component):
     """Cut ThickGateOx over the resistors of the chain row; the kit's LVS deck takes none under it."""
     layout = component.kcl.layout
     shapes = component.kdb_cell.shapes(layout.layer(*L.THICKGATEOX))
-    hole = kdb.DBox(*TGO_HOLE)
-    kept = kdb.Region(shapes) - kdb.Region(hole.to_itype(layout.dbu))
+    holes = kdb.Region()
+    for hole in TGO_HOLES:
+        holes.insert(kdb.DBox(*hole).to_itype(layout.dbu))
+    kept = kdb.Region(shapes) - holes
     shapes.clear()
     shapes.insert(kept)
 
@@ -586,7 +645,7 @@ def build():
     bias_p = B.bias_pmos(component, BIAS_P_X, BIAS_TOP)
     driver_p = draw_driver_pmos(component)
     draw_driver_links(component, driver_p)
-    driver_n = draw_driver_nmos(component)
+    driver_n = draw_driver_nmos(component, driver_p)
     bias_n = draw_bias_nmos(component)
     rhigh = draw_rhigh(component)
     open_thick_oxide(component)
@@ -602,6 +661,7 @@ def build():
     draw_mirror_gate(component, bias_p, tails)
     draw_left_chains(component, columns, bars, bias_p)
     draw_steering_gates(component, bars, rhigh)
+    draw_inverters(component, driver_p, driver_n)
     label_drivers(component, bars, rhigh, driver_n)
     return component
 
@@ -806,6 +866,7 @@ def draw_right_chain(component, columns, bars, bias_p, bias_n):
 # One Metal2 line from QXL up to the XL level and down to a Metal3 line along
 # the tail row, which reaches MXK and every driver NMOS source.
 XL_X    = 58.60
+XL_RISE = 57.43                              # through the driver rows
 XL_LINE = 3.70                               # Metal3
 XL_TURN = 7.30                               # clear of the NV line and MTF1's bus
 
@@ -813,8 +874,10 @@ XL_TURN = 7.30                               # clear of the NV line and MTF1's b
 def draw_low_level(component, npns, bias_p, bias_n, driver_n):
     x0, y0, x1, y1 = npns["QXL"]["XL"]
     draw.vias(component, 1, XL_X - 0.15, y0, XL_X + 0.15, y1)
-    vline(component, 2, XL_X, XL_TURN - 0.15, XB_LEVEL["B"] + 0.15, 0.15)
-    stack(component, XL_X, XB_LEVEL["B"], 2, 3)
+    vline(component, 2, XL_X, XL_TURN - 0.15, XL_TOP[1], 0.15)
+    hline(component, 2, XL_RISE - 0.15, XL_X + 0.15, sum(XL_TOP) / 2, 0.15)
+    vline(component, 2, XL_RISE, XL_TOP[0], XB_LEVEL["B"] + 0.15, 0.15)
+    stack(component, XL_RISE, XB_LEVEL["B"], 2, 3)
     stack(component, XL_X, XL_TURN, 2, 3)
     vline(component, 3, XL_X, XL_LINE, XL_TURN, 0.15)
 
@@ -825,14 +888,9 @@ def draw_low_level(component, npns, bias_p, bias_n, driver_n):
     stack(component, middle, XB_LEVEL["B"], 2, 3)
 
     # along the tail row
-    sources = [x for device in driver_n.values() for x in device.strips(0)]
-    hline(component, 3, min(sources) - 0.15, max(sources) + 0.15, XL_LINE, 0.15)
-    for device in driver_n.values():
-        for x in device.strips(0):
-            draw.rect(component, L.METAL1, x - 0.15, device.bottom, x + 0.15, XL_LINE + 0.25)
-            draw.via_stack(component, x - 0.15, XL_LINE - 0.25, x + 0.15, XL_LINE + 0.25, 1, 3)
     bar = bias_n["MXK"].bar
     x = (bar[0] + bar[2]) / 2 - 0.60
+    hline(component, 3, XL_X - 0.15, x + 0.15, XL_LINE, 0.15)
     vline(component, 2, x, bar[1], XL_LINE + 0.15, 0.15)
     draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
     stack(component, x, XL_LINE, 2, 3)
@@ -933,29 +991,8 @@ XT0_LINE = 8.80                              # Metal3, between the NV and VDD li
 
 
 def draw_steering_gates(component, bars, rhigh):
-    for bit in (2, 3):
-        _, head = rhigh[("RT", bit)]
-        x = (head[0] + head[2]) / 2
-        y = (head[1] + head[3]) / 2
-        draw.vias(component, 1, head[0], head[1], head[2], head[3])
-        draw.rect(component, L.METAL2, x - 0.15, head[1], x + 0.15, head[3])
-        vline(component, 2, x, y, XT_TOP + 0.15, 0.15)
-        stack(component, x, XT_TOP, 2, 3)
-        drop = XT_DROP[bit]
-        hline(component, 3, min(x, drop) - 0.15, max(x, drop) + 0.15, XT_TOP, 0.15)
-        stack(component, drop, XT_TOP, 2, 3)
-        bar = bars[f"XT{bit}"][0]
-        target = (bar[0] + bar[2]) / 2
-        if bar[0] + 0.20 < drop < bar[2] - 0.20:
-            bar_drop(component, bar, drop, XT_TOP, 2)
-        else:
-            vline(component, 2, drop, XT_TURN - 0.10, XT_TOP, 0.15)
-            hline(component, 2, min(drop, target) - 0.15, max(drop, target) + 0.15, XT_TURN, 0.10)
-            bar_drop(component, bar, target, XT_TURN, 2)
-        draw.net_label(component, f"XT{bit}", 2, drop, 16.00)
-
-    # XT0 from RT0 down past QXL, west under the VDD line and up onto MON0
-    _, head = rhigh[("RT", 0)]
+    # XT0 from RT0 down past the EP line, west under the VDD line and up onto MON0
+    head, _ = rhigh[("RT", 0)]
     x = (head[0] + head[2]) / 2
     y = (head[1] + head[3]) / 2
     draw.vias(component, 1, head[0], head[1], head[2], head[3])
@@ -967,21 +1004,6 @@ def draw_steering_gates(component, bars, rhigh):
     hline(component, 3, target - 0.15, x + 0.15, XT0_LINE, 0.15)
     bar_drop(component, bar, target, XT0_LINE, 3)
     draw.net_label(component, "XT0", 3, (x + target) / 2, XT0_LINE)
-
-    # RB0 and RB1 up onto their levels from their right heads
-    for bit, top in ((0, 3), (1, 2)):
-        _, head = rhigh[("RB", bit)]
-        x = (head[0] + head[2]) / 2
-        y = (head[1] + head[3]) / 2
-        draw.vias(component, 1, head[0], head[1], head[2], head[3])
-        draw.rect(component, L.METAL2, x - 0.17, head[1], x + 0.17, head[3])
-        level = XB_LEVEL[bit]
-        if top == 3:
-            draw.vias(component, 2, x - 0.15, head[1], x + 0.15, head[3])
-            vline(component, 3, x, head[1], level, 0.15)
-        else:
-            vline(component, 2, x, head[1], level + 0.15, 0.15)
-            stack(component, x, level, 2, 3)
 
     stack(component, XB2_DROP, XB_LEVEL[2], 2, 3)
     bar_drop(component, bars["XB2"][0], XB2_DROP, XB_LEVEL[2], 2)
