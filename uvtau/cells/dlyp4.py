@@ -988,6 +988,9 @@ XT_DROP = {2: 26.20, 3: 88.00}
 XT_TURN = 12.05                              # Metal2 above the gate bars
 XB2_DROP = 27.20
 XT0_LINE = 8.80                              # Metal3, between the NV and VDD lines
+XT3_LINE = 3.70                              # Metal3 along the tail row, east of XL's
+XT3_X    = 81.00                             # between the chain-row lanes and chain 3
+XT3_TURN = 9.55                              # Metal3 to Metal2 under the EP bridge
 
 
 def draw_steering_gates(component, bars, rhigh):
@@ -1008,6 +1011,23 @@ def draw_steering_gates(component, bars, rhigh):
     stack(component, XB2_DROP, XB_LEVEL[2], 2, 3)
     bar_drop(component, bars["XB2"][0], XB2_DROP, XB_LEVEL[2], 2)
     draw.net_label(component, "XB2", 2, XB2_DROP, 16.00)
+
+    # XT3 from RT3 west along the tail row, up beside chain 3 onto MON3
+    head, _ = rhigh[("RT", 3)]
+    x = (head[0] + head[2]) / 2
+    draw.vias(component, 1, head[0], head[1], head[2], head[3])
+    vline(component, 2, x, head[1], XT3_LINE + 0.15, 0.15)
+    stack(component, x, XT3_LINE, 2, 3)
+    hline(component, 3, XT3_X - 0.15, x + 0.15, XT3_LINE, 0.15)
+    vline(component, 3, XT3_X, XT3_LINE, XT3_TURN + 0.15, 0.15)
+    stack(component, XT3_X, XT3_TURN, 2, 3)
+    bar = bars["XT3"][0]
+    middle = (bar[1] + bar[3]) / 2
+    target = bar[0] + 0.25
+    vline(component, 2, XT3_X, XT3_TURN - 0.15, middle + 0.15, 0.15)
+    hline(component, 2, XT3_X - 0.15, target + 0.15, middle, 0.15)
+    draw.vias(component, 1, target - 0.15, bar[1], target + 0.15, bar[3])
+    draw.net_label(component, "XT3", 3, (XT3_X + x) / 2, XT3_LINE)
 
 
 # ---- driver net names --------------------------------------------------------
