@@ -118,6 +118,13 @@ DRAIN_LINK = {("first", 3): 39.24, ("second", 3): 53.03, ("first", 2): 61.57,
               ("second", 2): 68.02}
 # DF on Metal3 under the XB levels, from the first stage to the second's gate
 DF_TRACK = {3: (21.45, 51.50), 2: (21.45, 66.50), 0: (20.60, 63.35)}
+# DI risers to the first gates, DI0 along the chain row and DI1 over the npns
+DI_RISE  = {0: 55.58, 1: 44.10, 2: 62.45}
+DI_LINE  = 9.45                              # Metal3
+DI1_LINE = 19.10                             # Metal3
+DT0_TOP  = 19.70                             # Metal3 under the driver NMOS
+DT0_LOW  = 11.20                             # Metal3 over the EP bridge
+DT0_X    = 60.00
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
 # The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
@@ -570,6 +577,72 @@ def draw_inverters(component, driver_p, driver_n):
         draw.vias(component, 2, target - 0.15, y - 0.15, target + 0.15, y + 0.15)
 
 
+def widen_bar(component, bar, x):
+    """Metal1 bar out to a via at x."""
+    draw.rect(component, L.METAL1, min(bar[0], x - 0.15), bar[1], max(bar[2], x + 0.15), bar[3])
+    draw.vias(component, 1, x - 0.15, bar[1], x + 0.15, bar[3])
+
+
+def draw_driver_routes(component, rhigh, driver_p, driver_n):
+    """DI from the RD heads up to the first gates, DT0 and DF0 down to RT0 and RB0."""
+    # DI2 straight up beside MIN2
+    inner, _ = rhigh[("RD", 2)]
+    x, y = (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2
+    draw.vias(component, 1, *inner)
+    hline(component, 2, x - 0.15, DI_RISE[2] + 0.15, y, 0.15)
+    bar = driver_n[("first", 2)].bar
+    vline(component, 2, DI_RISE[2], y - 0.15, bar[3], 0.15)
+    widen_bar(component, bar, DI_RISE[2])
+
+    # DI0 east on Metal3 under the EP bridge, then up past MJN3
+    inner, _ = rhigh[("RD", 0)]
+    x, y = (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2
+    draw.vias(component, 1, *inner)
+    vline(component, 2, x, y - 0.15, DI_LINE + 0.15, 0.15)
+    stack(component, x, DI_LINE, 2, 3)
+    hline(component, 3, x - 0.15, DI_RISE[0] + 0.15, DI_LINE, 0.15)
+    stack(component, DI_RISE[0], DI_LINE, 2, 3)
+    bar = driver_n[("first", 0)].bar
+    vline(component, 2, DI_RISE[0], DI_LINE - 0.15, bar[3], 0.15)
+    widen_bar(component, bar, DI_RISE[0])
+
+    # DI1 up over QXL and west on Metal3 under the driver NMOS
+    inner, _ = rhigh[("RD", 1)]
+    x, y = (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2
+    draw.vias(component, 1, *inner)
+    vline(component, 2, x, y - 0.15, DI1_LINE + 0.15, 0.15)
+    stack(component, x, DI1_LINE, 2, 3)
+    hline(component, 3, DI_RISE[1] - 0.15, x + 0.15, DI1_LINE, 0.15)
+    stack(component, DI_RISE[1], DI1_LINE, 2, 3)
+    bar = driver_n[("first", 1)].bar
+    vline(component, 2, DI_RISE[1], DI1_LINE - 0.15, bar[3], 0.15)
+    widen_bar(component, bar, DI_RISE[1])
+
+    # DT0 west under MIN2, down between QXL and QF1 and east onto RT0
+    _, head = rhigh[("RT", 0)]
+    x = driver_p[("second", 0)].link
+    stack(component, x, DT0_TOP, 2, 3)
+    vline(component, 2, x, DT0_TOP - 0.15, N_STRAP[1], 0.15)
+    hline(component, 3, DT0_X - 0.15, x + 0.15, DT0_TOP, 0.15)
+    stack(component, DT0_X, DT0_TOP, 2, 3)
+    vline(component, 2, DT0_X, DT0_LOW - 0.15, DT0_TOP + 0.15, 0.15)
+    stack(component, DT0_X, DT0_LOW, 2, 3)
+    hline(component, 3, DT0_X - 0.15, x + 0.15, DT0_LOW, 0.15)
+    draw.rect(component, L.METAL1, x - 0.15, head[1], head[2], head[3])
+    draw.vias(component, 1, x - 0.15, head[1], x + 0.15, head[3])
+    draw.rect(component, L.METAL2, x - 0.15, head[1], x + 0.15, DT0_LOW + 0.15)
+    stack(component, x, DT0_LOW, 2, 3)
+
+    # DF0 on along its track and down onto RB0
+    head, _ = rhigh[("RB", 0)]
+    y, start = DF_TRACK[0]
+    x = (head[0] + head[2]) / 2
+    hline(component, 3, start - 0.15, x + 0.15, y, 0.15)
+    stack(component, x, y, 2, 3)
+    draw.vias(component, 1, *head)
+    vline(component, 2, x, head[1], y + 0.15, 0.15)
+
+
 def draw_bias_nmos(component):
     """MXK, MVK and MVD on the tail row, gates strapped below, sources to VSS."""
     placed = {}
@@ -662,6 +735,7 @@ def build():
     draw_left_chains(component, columns, bars, bias_p)
     draw_steering_gates(component, bars, rhigh)
     draw_inverters(component, driver_p, driver_n)
+    draw_driver_routes(component, rhigh, driver_p, driver_n)
     label_drivers(component, bars, rhigh, driver_n)
     return component
 
