@@ -125,6 +125,7 @@ DI1_LINE = 19.10                             # Metal3
 DT0_TOP  = 19.70                             # Metal3 under the driver NMOS
 DT0_LOW  = 11.20                             # Metal3 over the EP bridge
 DT0_X    = 60.00
+XB0_RISE = 78.86                             # between the bias block and the CP riser
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
 # The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
@@ -641,6 +642,14 @@ def draw_driver_routes(component, rhigh, driver_p, driver_n):
     stack(component, x, y, 2, 3)
     draw.vias(component, 1, *head)
     vline(component, 2, x, head[1], y + 0.15, 0.15)
+
+    # XB0 from RB0 up beside the bias block onto its level
+    _, head = rhigh[("RB", 0)]
+    x, y = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+    draw.vias(component, 1, *head)
+    hline(component, 2, x - 0.15, XB0_RISE + 0.15, y, 0.15)
+    vline(component, 2, XB0_RISE, y - 0.15, XB_LEVEL[0] + 0.15, 0.15)
+    stack(component, XB0_RISE, XB_LEVEL[0], 2, 3)
 
 
 def draw_bias_nmos(component):
