@@ -126,6 +126,9 @@ DT0_TOP  = 19.70                             # Metal3 under the driver NMOS
 DT0_LOW  = 11.20                             # Metal3 over the EP bridge
 DT0_X    = 60.00
 XB0_RISE = 78.86                             # between the bias block and the CP riser
+DF2_LINE = 18.90                             # Metal3 over the CP link
+DF2_DROP = 77.60
+XB0_TURN = 19.65                             # Metal2 under the bias block
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
 # The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
@@ -643,12 +646,25 @@ def draw_driver_routes(component, rhigh, driver_p, driver_n):
     draw.vias(component, 1, *head)
     vline(component, 2, x, head[1], y + 0.15, 0.15)
 
-    # XB0 from RB0 up beside the bias block onto its level
+    # DF2 from MIN2's drain link east over the CP link and down onto RB2
+    _, head = rhigh[("RB", 2)]
+    x, y = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+    start = driver_p[("first", 2)].link
+    vline(component, 2, start, DF2_LINE - 0.15, N_STRAP[1], 0.15)
+    stack(component, start, DF2_LINE, 2, 3)
+    hline(component, 3, start - 0.15, DF2_DROP + 0.15, DF2_LINE, 0.15)
+    stack(component, DF2_DROP, DF2_LINE, 2, 3)
+    vline(component, 2, DF2_DROP, y - 0.15, DF2_LINE + 0.15, 0.15)
+    hline(component, 2, x - 0.15, DF2_DROP + 0.15, y, 0.15)
+    draw.vias(component, 1, *head)
+
+    # XB0 from RB0 up between the RB2 drop and the bias block onto its level
     _, head = rhigh[("RB", 0)]
     x, y = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
     draw.vias(component, 1, *head)
-    hline(component, 2, x - 0.15, XB0_RISE + 0.15, y, 0.15)
-    vline(component, 2, XB0_RISE, y - 0.15, XB_LEVEL[0] + 0.15, 0.15)
+    vline(component, 2, x, y - 0.15, XB0_TURN + 0.15, 0.15)
+    hline(component, 2, x - 0.15, XB0_RISE + 0.15, XB0_TURN, 0.15)
+    vline(component, 2, XB0_RISE, XB0_TURN - 0.15, XB_LEVEL[0] + 0.15, 0.15)
     stack(component, XB0_RISE, XB_LEVEL[0], 2, 3)
 
 
