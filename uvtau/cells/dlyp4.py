@@ -129,6 +129,9 @@ XB0_RISE = 78.86                             # between the bias block and the CP
 DF2_LINE = 18.90                             # Metal3 over the CP link
 DF2_DROP = 77.60
 XB0_TURN = 19.65                             # Metal2 under the bias block
+DT1_TOP  = 19.70                             # Metal3, west of DT0's
+DT1_LOW  = 12.50                             # Metal3 over QXL
+DT1_X    = (56.50, 61.20)                    # Metal3 down, Metal2 down
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
 # The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
@@ -656,6 +659,20 @@ def draw_driver_routes(component, rhigh, driver_p, driver_n):
     stack(component, DF2_DROP, DF2_LINE, 2, 3)
     vline(component, 2, DF2_DROP, y - 0.15, DF2_LINE + 0.15, 0.15)
     hline(component, 2, x - 0.15, DF2_DROP + 0.15, y, 0.15)
+    draw.vias(component, 1, *head)
+
+    # DT1 east under the driver NMOS, down over QXL and onto RT1
+    _, head = rhigh[("RT", 1)]
+    y = (head[1] + head[3]) / 2
+    start = driver_p[("second", 1)].link
+    vline(component, 2, start, DT1_TOP - 0.15, N_STRAP[1], 0.15)
+    stack(component, start, DT1_TOP, 2, 3)
+    hline(component, 3, start - 0.15, DT1_X[0] + 0.15, DT1_TOP, 0.15)
+    vline(component, 3, DT1_X[0], DT1_LOW - 0.15, DT1_TOP + 0.15, 0.15)
+    hline(component, 3, DT1_X[0] - 0.15, DT1_X[1] + 0.15, DT1_LOW, 0.15)
+    stack(component, DT1_X[1], DT1_LOW, 2, 3)
+    vline(component, 2, DT1_X[1], head[1], DT1_LOW + 0.15, 0.15)
+    draw.rect(component, L.METAL2, DT1_X[1] - 0.15, head[1], head[2] + 0.02, head[3])
     draw.vias(component, 1, *head)
 
     # XB0 from RB0 up between the RB2 drop and the bias block onto its level
