@@ -132,6 +132,8 @@ XB0_TURN = 19.65                             # Metal2 under the bias block
 DT1_TOP  = 19.70                             # Metal3, west of DT0's
 DT1_LOW  = 12.50                             # Metal3 over QXL
 DT1_X    = (56.50, 61.20)                    # Metal3 down, Metal2 down
+DT2_TOP  = 19.65                             # Metal3 under the bias block
+DT2_X    = 71.20
 DRIVER_GAP = 0.30
 # (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
 # The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
@@ -673,6 +675,18 @@ def draw_driver_routes(component, rhigh, driver_p, driver_n):
     stack(component, DT1_X[1], DT1_LOW, 2, 3)
     vline(component, 2, DT1_X[1], head[1], DT1_LOW + 0.15, 0.15)
     draw.rect(component, L.METAL2, DT1_X[1] - 0.15, head[1], head[2] + 0.02, head[3])
+    draw.vias(component, 1, *head)
+
+    # DT2 east under the bias block, down beside QSW2 and onto RT2
+    _, head = rhigh[("RT", 2)]
+    y = (head[1] + head[3]) / 2
+    start = driver_p[("second", 2)].link
+    vline(component, 2, start, DT2_TOP - 0.15, N_STRAP[1], 0.15)
+    stack(component, start, DT2_TOP, 2, 3)
+    hline(component, 3, start - 0.15, DT2_X + 0.15, DT2_TOP, 0.15)
+    stack(component, DT2_X, DT2_TOP, 2, 3)
+    vline(component, 2, DT2_X, y - 0.15, DT2_TOP + 0.15, 0.15)
+    hline(component, 2, DT2_X - 0.15, head[2], y, 0.15)
     draw.vias(component, 1, *head)
 
     # XB0 from RB0 up between the RB2 drop and the bias block onto its level
