@@ -95,10 +95,9 @@ BIAS_P_X   = 70.40
 BIAS_TOP   = 24.70
 BIAS_N_X   = 77.50
 DRIVER_P_Y = 22.70
-# Left edges of the driver PMOS. The strapped ones (bits 2 and 3) keep their
-# drain straps clear of the Metal2 risers that cross the row (VDD, QF2's
-# supply, XT2, XL, XT3 and QF1's supply), and the row's ntap sits under QF2's
-# supply, within 20 um of every PMOS (LU.a).
+# Left edges of the driver PMOS. Every drain via and strap keeps clear of the
+# Metal2 risers that cross the row (VDD, QF2's supply, XL and QF1's supply),
+# and the row's ntap sits under QF2's supply, within 20 um of every PMOS (LU.a).
 DRIVER_P_X = {("first", 3): 36.15, ("first", 1): 43.79, ("second", 1): 46.15,
               ("second", 3): 49.94, ("first", 0): 57.58, ("first", 2): 59.06,
               ("second", 0): 63.18, ("second", 2): 65.38}
@@ -135,8 +134,9 @@ DT1_X    = (56.50, 61.20)                    # Metal3 down, Metal2 down
 DT2_TOP  = 19.65                             # Metal3 under the bias block
 DT2_X    = 71.20
 DRIVER_GAP = 0.30
-# (w, l, ng) of the NMOS and PMOS of each inverter, as in the schematic.
-# The NMOS are folded into fingers of at most 1.6 um to fit under the PMOS row.
+# (w, l, ng) of the NMOS and PMOS of each inverter. The NMOS are folded into
+# fingers of at most 1.6 um to fit under the PMOS row, so that MIN1 to MJN3
+# have more fingers than the schematic gives them.
 INVERTER = {0: ((1.0, 0.6, 1), (2.0, 0.5, 1)), 1: ((2.0, 0.6, 2), (4.0, 0.5, 2)),
             2: ((4.0, 0.6, 4), (8.0, 0.5, 4)), 3: ((8.0, 0.6, 5), (16.0, 0.5, 8))}
 MXK = (8.0, 2.0, 2)
@@ -162,8 +162,8 @@ LANES = [
     (49.50, 8.00,  [("RD", 0), ("RD", 1), ("RD", 2)]),
     (69.60, 8.00,  [("RD", 3), ("RB", 2), ("RB", 3)]),
 ]
-# ThickGateOx is opened over the resistors of the chain row, 0.86 um clear
-# of the tails' and chains' own (TGO.e).
+# ThickGateOx is opened over the resistors of the chain row and over RT3 on
+# the tail row, 0.86 um clear of the devices' own (TGO.e).
 TGO_HOLES = [(40.20, 7.63, 81.40, T.TGO_BAND[1]), (104.40, 2.60, 110.52, 3.90)]
 LANE_GAP = 0.45
 
@@ -744,7 +744,7 @@ def draw_rhigh(component):
 
 
 def open_thick_oxide(component):
-    """Cut ThickGateOx over the resistors of the chain row; the kit's LVS deck takes none under it."""
+    """Cut ThickGateOx over the rhigh lanes; the kit's LVS deck takes none under it."""
     layout = component.kcl.layout
     shapes = component.kdb_cell.shapes(layout.layer(*L.THICKGATEOX))
     holes = kdb.Region()
@@ -1110,12 +1110,9 @@ def draw_left_chains(component, columns, bars, bias_p):
         draw.vias(component, 2, *drain)
 
 
-# ---- steering gates through the field gaps -----------------------------------
-# XT2 and XT3 leave RT2 and RT3 on Metal2, cross the top on Metal3 and drop
-# between the resistor columns; XB2 drops from its level the same way.
-XT_TOP  = 25.90                              # Metal3
-XT_DROP = {2: 26.20, 3: 88.00}
-XT_TURN = 12.05                              # Metal2 above the gate bars
+# ---- steering gates -----------------------------------------------------------
+# XT0 runs west under the VDD line, XT3 along the tail row and up beside
+# chain 3, and XB2 drops from its level through the left field gap.
 XB2_DROP = 27.20
 XT0_LINE = 8.80                              # Metal3, between the NV and VDD lines
 XT3_LINE = 3.70                              # Metal3 along the tail row, east of XL's
