@@ -121,6 +121,8 @@ DF_TRACK = {3: (21.45, 51.50), 2: (21.45, 66.50), 0: (20.60, 63.35)}
 DI_RISE  = {0: 55.58, 1: 44.10, 2: 62.45}
 DI_LINE  = 9.45                              # Metal3
 DI1_LINE = 19.10                             # Metal3
+DI3_LINE = 11.95                             # Metal3 between DT0's and DT1's
+DI3_RISE = 42.85
 DT0_TOP  = 19.70                             # Metal3 under the driver NMOS
 DT0_LOW  = 11.20                             # Metal3 over the EP bridge
 DT0_X    = 60.00
@@ -627,6 +629,21 @@ def draw_driver_routes(component, rhigh, driver_p, driver_n):
     vline(component, 2, DI_RISE[1], DI1_LINE - 0.15, bar[3], 0.15)
     widen_bar(component, bar, DI_RISE[1])
 
+    # DI3 west over the EP bridge and up past MIN1 onto MIP3's gate
+    inner, _ = rhigh[("RD", 3)]
+    x, y = (inner[0] + inner[2]) / 2, (inner[1] + inner[3]) / 2
+    draw.vias(component, 1, *inner)
+    vline(component, 2, x, y - 0.15, DI3_LINE + 0.15, 0.15)
+    stack(component, x, DI3_LINE, 2, 3)
+    hline(component, 3, DI3_RISE - 0.15, x + 0.15, DI3_LINE, 0.15)
+    stack(component, DI3_RISE, DI3_LINE, 2, 3)
+    upper = driver_p[("first", 3)]
+    reach = L.CONT_SIZE / 2 + L.CONT_METAL_ENCLOSURE
+    bar = (upper.gate(0) - reach, DRIVER_P_Y - B.STRAP_GAP - B.STRAP_DEPTH - B.BAR_REACH,
+           upper.gate(upper.fingers - 1) + reach, DRIVER_P_Y - B.STRAP_GAP - B.BAR_INSET)
+    vline(component, 2, DI3_RISE, DI3_LINE - 0.15, bar[3], 0.15)
+    widen_bar(component, bar, DI3_RISE)
+
     # DT0 west under MIN2, down between QXL and QF1 and east onto RT0
     _, head = rhigh[("RT", 0)]
     x = driver_p[("second", 0)].link
@@ -1030,13 +1047,13 @@ def draw_low_level(component, npns, bias_p, bias_n, driver_n):
 # ---- mirror gate NV ----------------------------------------------------------
 # From MVS along the chain row on Metal3, under the EP bridge, and up on
 # Metal2 beside the bias PMOS to their gate line.
-NV_X    = 69.90
+NV_X    = 70.60                              # clear of RD3's inner head
 NV_LINE = 8.20                               # Metal3
 
 
 def draw_mirror_gate(component, bias_p, tails):
     line = bias_p["NV"]
-    draw.rect(component, L.METAL2, NV_X - 0.15, line[1], line[0] + 0.01, line[3])
+    draw.rect(component, L.METAL2, min(NV_X - 0.15, line[0]), line[1], max(NV_X + 0.15, line[0] + 0.01), line[3])
     vline(component, 2, NV_X, NV_LINE - 0.15, line[3], 0.15)
     stack(component, NV_X, NV_LINE, 2, 3)
 
