@@ -15,12 +15,14 @@ from uvtau import benchdata, headroom  # noqa: E402
 DLYP4_CHAINS = tuple(f"x{index}" for index in range(1, 9))
 
 # Benches whose settled states are ngspice operating points, with the base
-# current sweep in the deck.
+# current sweep in the deck, and the raw file that each tran line of the deck
+# writes, in the deck's order.
 
-# bench                 cell instances under test        operating points  at the crossing
+# bench                 cell instances under test        operating points  at the crossing  transients
 BENCHES = {
-    "headroom_dlye_x1":  (("x1", "x2", "x3", "x4"),  ("a_high", "a_low"), ("crossing",)),
-    "headroom_itail_pd": (("xbias", "x1"),           ("pd_low", "pd_high"), ()),
+    "headroom_dlye_x1":  (("x1", "x2", "x3", "x4"),  ("a_high", "a_low"), ("crossing",),
+                          ("tran.raw", "edges.raw")),
+    "headroom_itail_pd": (("xbias", "x1"),           ("pd_low", "pd_high"), (), ("tran.raw",)),
 }
 
 # Benches whose settled states are held in their one transient, up to a pause
@@ -52,17 +54,31 @@ def load_state(folder, state, listing, supply):
     return headroom.load_state(folder, state, listing, supply, supply_node=SUPPLY)
 
 
+def read_transients(folder, files):
+    """Each transient of the deck, checked to have reached its stop time and
+    labelled by its raw file's name."""
+    stops = benchdata.transient_stops(os.path.join(folder, "run.sp"))
+    if len(stops) != len(files):
+        raise benchdata.BenchDataError(f"{folder}: {len(stops)} tran lines, "
+                                       f"{len(files)} expected ({', '.join(files)})")
+    transients = []
+    for name, stop in zip(files, stops):
+        path = os.path.join(folder, name)
+        raw = benchdata.read_raw(path)
+        benchdata.check_transient(raw, stop, path)
+        transients.append((os.path.splitext(name)[0], raw))
+    return transients
+
+
 def measure_ops(folder, bench, supply):
-    cells, states, crossing_states = BENCHES[bench]
+    cells, states, crossing_states, files = BENCHES[bench]
     benchdata.check_log(os.path.join(folder, "run.log"))
     listing = benchdata.read_listing(os.path.join(folder, "listing.txt"))
     settled = [load_state(folder, state, listing, supply) for state in states]
     crossings = [load_state(folder, state, listing, supply) for state in crossing_states]
-    raw_path = os.path.join(folder, "tran.raw")
-    raw = benchdata.read_raw(raw_path)
-    benchdata.check_transient(raw, benchdata.transient_stop(os.path.join(folder, "run.sp")), raw_path)
+    transients = read_transients(folder, files)
     table = headroom.sweep_table(benchdata.read_raw(os.path.join(folder, "avalanche.raw")))
-    return headroom.evaluate(listing, settled, raw, table, cells, BIAS_NETS, crossings)
+    return headroom.evaluate(listing, settled, transients, table, cells, BIAS_NETS, crossings)
 
 
 def measure_transient(folder, bench, supply):

@@ -1,4 +1,4 @@
-headroom of three chained DLYE_X1 stages
+headroom of chained DLYE_X1 stages
 * ==============================================================================
 * headroom_dlye_x1.sp  DLYE_X1 chain settled, switching and powering up
 * ==============================================================================
@@ -10,10 +10,11 @@ headroom of three chained DLYE_X1 stages
 .option savecurrents method=gear rshunt=1e12
 
 * ---- supply ------------------------------------------------------------------
-* The DC value holds for both settled states. The transient starts from 0 V,
-* ramps the supply and then switches the chain.
-vsup VDD 0 dc {vdd} pwl(0 0 20n {vdd})
-vss  VSS 0 0
+* vsup holds the supply for the settled states and the edge transient. vramp,
+* in series, starts the power-up transient from 0 V and ramps the supply.
+vsup  VDD vramp dc {vdd}
+vramp vramp 0 dc 0 pwl(0 {-vdd} 20n 0)
+vss   VSS 0 0
 
 * ---- reference current -------------------------------------------------------
 vref_set iref_r VSS 0.4
@@ -71,8 +72,19 @@ print all > op_crossing.txt
 dc vav_c 1.0 6.0 10m
 write avalanche.raw
 
-* ---- power-up and edges ------------------------------------------------------
-tran 1p 67n 0 10p
+* ---- power-up ----------------------------------------------------------------
+* The supply ramps and the chain settles with A high; the edges follow in
+* their own run.
+tran 1p 58n 0 10p
 write tran.raw
+
+* ---- input edges -------------------------------------------------------------
+* From the settled state with A high and the supply held, three periods of
+* the inputs. A switch's collector overshoots VDD and its common emitter dips
+* for 2 to 3 ps while it takes the current over, so no step exceeds 0.2 ps.
+alter @vramp[pwl] = [ 0 0 1 0 ]
+alter @vstate[pulse] = [ 0 1 0.2n 20p 20p 980p 2n 3 ]
+tran 0.1p 6.2n 0 0.2p
+write edges.raw
 .endc
 .end

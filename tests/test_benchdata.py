@@ -226,6 +226,14 @@ def test_transient_stop_and_completion(tmp_path):
         benchdata.check_transient({"time": numpy.array([0.0, 51e-9])}, stop, "tran.raw")
 
 
+def test_transient_stops_keep_the_deck_order(tmp_path):
+    deck = write(tmp_path, "run.sp", "t\n.control\ntran 1p 58n 0 10p\nop\ntran 0.1p 6.2n 0 0.2p\n.endc\n")
+    assert benchdata.transient_stops(deck) == pytest.approx([58e-9, 6.2e-9])
+    assert benchdata.transient_stops(write(tmp_path, "op.sp", "t\nop\n")) == []
+    with pytest.raises(BenchDataError, match="without a stop"):
+        benchdata.transient_stops(write(tmp_path, "bad.sp", "t\ntran 1p 5n\ntran 1p\n"))
+
+
 @pytest.mark.parametrize("text", ["t\nop\n", "t\ntran 1p 5n\ntran 1p 6n\n", "t\ntran 1p\n"])
 def test_deck_without_one_tran_fails(tmp_path, text):
     with pytest.raises(BenchDataError):

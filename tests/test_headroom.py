@@ -10,6 +10,7 @@ import sys
 import numpy
 import pytest
 
+import bench_cases
 from uvtau import benchdata, headroom
 from uvtau.headroom import HeadroomError
 
@@ -380,3 +381,71 @@ def test_state_at_another_supply_fails(root, supply, passes):
     else:
         with pytest.raises(HeadroomError, match="not the bench's"):
             post.load_state(folder, "a_high", listing, supply)
+
+
+# ---- several transients ------------------------------------------------------
+
+def with_vce(bench, vce):
+    raw = dict(bench["raw"])
+    raw["v(e1)"] = raw["v(e1)"].copy()
+    raw["v(e1)"][2] = 2.9 - vce
+    return raw
+
+
+@pytest.mark.parametrize("first, second", [(1.95, 2.02), (2.02, 1.95)])
+def test_worst_vce_is_taken_across_transients_in_either_order(first, second):
+    bench = small_bench()
+    transients = [("tran", with_vce(bench, first)), ("edges", with_vce(bench, second))]
+    result = headroom.evaluate(bench["listing"], bench["states"], transients, bench["table"], ("x1",))
+    value, device, place = result["worst"]["vce_transient_max"]
+    assert value == pytest.approx(2.02)
+    assert device == SWITCH
+    assert place.startswith("tran " if first > second else "edges ")
+    assert result["violations"] == 1
+
+
+def test_no_transient_fails():
+    bench = small_bench()
+    with pytest.raises(HeadroomError, match="no transient"):
+        headroom.evaluate(bench["listing"], bench["states"], [], bench["table"], ("x1",))
+
+
+def transient_folder(folder, trans, raws):
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write("t\n.control\n" + "".join(f"tran 1p {stop}\n" for stop in trans) + ".endc\n")
+    for name, stop in raws.items():
+        bench_cases.write_raw(os.path.join(folder, name), {"time": [0.0, stop], "v(a)": [0.0, 1.0]})
+
+
+def test_post_script_reads_each_transient_under_its_label(root, tmp_path):
+    post = post_module(root)
+    transient_folder(tmp_path, ("58n", "6.2n"), {"tran.raw": 58e-9, "edges.raw": 6.2e-9})
+    transients = post.read_transients(str(tmp_path), ("tran.raw", "edges.raw"))
+    assert [label for label, _ in transients] == ["tran", "edges"]
+    assert transients[1][1]["time"][-1] == pytest.approx(6.2e-9)
+
+
+@pytest.mark.parametrize("trans, raws, message", [
+    (("58n", "6.2n"), {"tran.raw": 58e-9}, "missing"),
+    (("58n", "6.2n"), {"tran.raw": 58e-9, "edges.raw": 6.1e-9}, "ends at"),
+    (("58n",), {"tran.raw": 58e-9, "edges.raw": 6.2e-9}, "1 tran lines, 2 expected"),
+])
+def test_post_script_fails_on_a_missing_or_short_transient(root, tmp_path, trans, raws, message):
+    post = post_module(root)
+    transient_folder(tmp_path, trans, raws)
+    with pytest.raises(benchdata.BenchDataError, match=message):
+        post.read_transients(str(tmp_path), ("tran.raw", "edges.raw"))
+
+
+def test_deck_resolves_its_input_edges(root):
+    # Each tran line writes one raw file of the post script's list, and the
+    # edge transient takes no step over 0.2 ps, the width that resolves the
+    # 2 to 3 ps peak of a switch's Vce as it takes the current over.
+    post = post_module(root)
+    deck = os.path.join(root, "benches", "headroom_dlye_x1.sp")
+    lines = [line.split() for line in open(deck) if line.split()]
+    trans = [fields for fields in lines if fields[0] == "tran"]
+    writes = [fields[1] for fields in lines if fields[0] == "write" and fields[1] != "avalanche.raw"]
+    assert writes == list(post.BENCHES["headroom_dlye_x1"][3])
+    edges = trans[writes.index("edges.raw")]
+    assert benchdata.spice_number(edges[4]) <= 0.2e-12

@@ -274,8 +274,8 @@ def check_log(path):
                 raise BenchDataError(f"{path}:{number}: ngspice reported '{line.strip()[:100]}'")
 
 
-def transient_stop(deck):
-    """Stop time of the one tran line of a deck."""
+def transient_stops(deck):
+    """Stop times of the tran lines of a deck, in their order."""
     stops = []
     for line in read_text(deck).splitlines():
         fields = line.split()
@@ -283,6 +283,12 @@ def transient_stop(deck):
             if len(fields) < 3:
                 raise BenchDataError(f"{deck}: tran line without a stop time")
             stops.append(spice_number(fields[2]))
+    return stops
+
+
+def transient_stop(deck):
+    """Stop time of the one tran line of a deck."""
+    stops = transient_stops(deck)
     if len(stops) != 1:
         raise BenchDataError(f"{deck}: {len(stops)} tran lines, one expected")
     return stops[0]

@@ -452,10 +452,15 @@ def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",), crossings=(
     """Headroom of the cells under test: figures, worst devices and breaches.
 
     states: list of {"name", "nodes", "npn", "mos"} with shown rows by full name.
-    raw: transient vectors by name. table: from base_ratio_table.
+    raw: transient vectors by name, or a list of (label, vectors) for a
+    bench with several transients, each judged under its label.
+    table: from base_ratio_table.
     crossings: operating points with the inputs at their crossing, judged
     for the tail margin only.
     """
+    transients = [("transient", raw)] if isinstance(raw, dict) else list(raw)
+    if not transients:
+        raise HeadroomError("no transient")
     npn, mos = cell_devices(listing, cells)
     judge = Judge()
     npn_branch = judge_settled(judge, npn, mos, states, bias_nets)
@@ -463,7 +468,8 @@ def evaluate(listing, states, raw, table, cells, bias_nets=("vbn",), crossings=(
     if crossings:
         judge_crossing(judge, mos, states, crossings, bias_nets)
         rules += list(CROSSING_RULES)
-    judge_transient(judge, npn, mos, raw, npn_branch, table)
+    for label, vectors in transients:
+        judge_transient(judge, npn, mos, vectors, npn_branch, table, label)
     result = judge.result(rules)
     result["thermal"] = thermal_rises(npn, states)
     return result
