@@ -13,8 +13,8 @@ RL1  VDD CN VSS rppd w=2u l=2.825u b=0 m=1
 RL2  VDD CP VSS rppd w=2u l=2.825u b=0 m=1
 
 * ---- emitter followers -------------------------------------------------------
-QF1  VDD CP Y  VSS npn13G2 le=900e-9 we=70.0n m=1
-QF2  VDD CN YN VSS npn13G2 le=900e-9 we=70.0n m=1
+QF1  VDD CP Y  VSS npn13G2 le=900e-9 we=70.0n Nx=2 m=1
+QF2  VDD CN YN VSS npn13G2 le=900e-9 we=70.0n Nx=2 m=1
 
 * ---- series resistors, 0.5 V at each follower and 0.25 V at the pair ---------
 RF1  Y   TY  VSS rppd w=1.4u l=2.445u b=0 m=1

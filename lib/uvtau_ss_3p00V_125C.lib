@@ -42,15 +42,15 @@ library (uvtau_ss_3p00V_125C) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.05");
   }
   cell (DLYE_X1) {
-    area : 1016.0640;
-    cell_leakage_power : 7940408.760;
+    area : 1117.6704;
+    cell_leakage_power : 7957257.150;
     leakage_power () {
       when : "!A & AN";
-      value : 7940408.760;
+      value : 7957257.150;
     }
     leakage_power () {
       when : "A & !AN";
-      value : 7940408.760;
+      value : 7957257.150;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
@@ -68,11 +68,11 @@ library (uvtau_ss_3p00V_125C) {
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.47475;
+      capacitance : 0.47308;
     }
     pin (VBP) {
       direction : input;
-      capacitance : 0.00374;
+      capacitance : 0.00409;
     }
     pin (Y) {
       direction : output;
@@ -84,62 +84,62 @@ library (uvtau_ss_3p00V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_fall (delay_5x5) {
-          index_1 ("0.00693, 0.00795, 0.00952, 0.01134, 0.01326");
-          values ("0.00673, 0.00717, 0.00796, 0.00976, 0.01623",\
-          "0.00633, 0.00674, 0.00754, 0.00933, 0.01578",\
-          "0.00579, 0.00621, 0.00700, 0.00877, 0.01519",\
-          "0.00518, 0.00559, 0.00637, 0.00812, 0.01449",\
-          "0.00449, 0.00491, 0.00566, 0.00739, 0.01372");
+          index_1 ("0.00791, 0.00873, 0.01004, 0.01164, 0.01339");
+          values ("0.00742, 0.00780, 0.00850, 0.01012, 0.01605",\
+          "0.00700, 0.00737, 0.00807, 0.00968, 0.01562",\
+          "0.00649, 0.00686, 0.00755, 0.00915, 0.01506",\
+          "0.00590, 0.00627, 0.00696, 0.00854, 0.01442",\
+          "0.00525, 0.00561, 0.00629, 0.00785, 0.01370");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00693, 0.00795, 0.00952, 0.01134, 0.01326");
-          values ("0.00756, 0.00766, 0.00811, 0.00992, 0.01839",\
-          "0.00752, 0.00764, 0.00809, 0.00988, 0.01838",\
-          "0.00757, 0.00767, 0.00811, 0.00988, 0.01835",\
-          "0.00769, 0.00779, 0.00822, 0.00992, 0.01832",\
-          "0.00786, 0.00796, 0.00836, 0.01001, 0.01829");
+          index_1 ("0.00791, 0.00873, 0.01004, 0.01164, 0.01339");
+          values ("0.00843, 0.00853, 0.00889, 0.01041, 0.01828",\
+          "0.00837, 0.00848, 0.00884, 0.01037, 0.01827",\
+          "0.00837, 0.00846, 0.00883, 0.01035, 0.01826",\
+          "0.00843, 0.00852, 0.00889, 0.01037, 0.01823",\
+          "0.00855, 0.00864, 0.00900, 0.01044, 0.01820");
         }
       }
       internal_power () {
         related_pin : "A";
         fall_power (energy_5x5) {
-          index_1 ("0.00693, 0.00795, 0.00952, 0.01134, 0.01326");
-          values ("-0.01070, -0.01069, -0.01065, -0.01051, -0.00977",\
-          "-0.01064, -0.01062, -0.01058, -0.01043, -0.00970",\
-          "-0.01055, -0.01054, -0.01049, -0.01035, -0.00962",\
-          "-0.01046, -0.01044, -0.01039, -0.01025, -0.00953",\
-          "-0.01036, -0.01034, -0.01030, -0.01015, -0.00944");
+          index_1 ("0.00791, 0.00873, 0.01004, 0.01164, 0.01339");
+          values ("-0.01143, -0.01141, -0.01138, -0.01125, -0.01053",\
+          "-0.01136, -0.01134, -0.01131, -0.01118, -0.01046",\
+          "-0.01128, -0.01126, -0.01122, -0.01109, -0.01038",\
+          "-0.01118, -0.01116, -0.01113, -0.01099, -0.01028",\
+          "-0.01108, -0.01106, -0.01102, -0.01089, -0.01019");
         }
       }
       timing () {
         related_pin : "AN";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-          index_1 ("0.00686, 0.00789, 0.00948, 0.01131, 0.01323");
-          values ("0.00430, 0.00457, 0.00503, 0.00592, 0.00821",\
-          "0.00396, 0.00423, 0.00468, 0.00556, 0.00783",\
-          "0.00347, 0.00372, 0.00417, 0.00504, 0.00730",\
-          "0.00288, 0.00313, 0.00357, 0.00442, 0.00667",\
-          "0.00223, 0.00248, 0.00290, 0.00373, 0.00597");
+          index_1 ("0.00785, 0.00867, 0.00999, 0.01160, 0.01337");
+          values ("0.00482, 0.00504, 0.00539, 0.00610, 0.00794",\
+          "0.00450, 0.00471, 0.00506, 0.00576, 0.00759",\
+          "0.00405, 0.00426, 0.00461, 0.00529, 0.00711",\
+          "0.00352, 0.00372, 0.00406, 0.00474, 0.00654",\
+          "0.00290, 0.00311, 0.00345, 0.00411, 0.00589");
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.00686, 0.00789, 0.00948, 0.01131, 0.01323");
-          values ("0.00956, 0.00943, 0.00927, 0.00931, 0.01066",\
-          "0.00994, 0.00980, 0.00963, 0.00965, 0.01093",\
-          "0.01040, 0.01027, 0.01010, 0.01008, 0.01127",\
-          "0.01087, 0.01073, 0.01056, 0.01053, 0.01164",\
-          "0.01131, 0.01119, 0.01103, 0.01098, 0.01201");
+          index_1 ("0.00785, 0.00867, 0.00999, 0.01160, 0.01337");
+          values ("0.01066, 0.01051, 0.01033, 0.01015, 0.01064",\
+          "0.01094, 0.01080, 0.01061, 0.01040, 0.01086",\
+          "0.01130, 0.01116, 0.01096, 0.01075, 0.01115",\
+          "0.01168, 0.01154, 0.01134, 0.01111, 0.01146",\
+          "0.01202, 0.01189, 0.01170, 0.01147, 0.01176");
         }
       }
       internal_power () {
         related_pin : "AN";
         rise_power (energy_5x5) {
-          index_1 ("0.00686, 0.00789, 0.00948, 0.01131, 0.01323");
-          values ("-0.01081, -0.01080, -0.01076, -0.01061, -0.00987",\
-          "-0.01074, -0.01073, -0.01068, -0.01054, -0.00980",\
-          "-0.01066, -0.01064, -0.01060, -0.01045, -0.00973",\
-          "-0.01057, -0.01055, -0.01050, -0.01036, -0.00963",\
-          "-0.01047, -0.01045, -0.01040, -0.01026, -0.00954");
+          index_1 ("0.00785, 0.00867, 0.00999, 0.01160, 0.01337");
+          values ("-0.01157, -0.01155, -0.01152, -0.01139, -0.01067",\
+          "-0.01150, -0.01148, -0.01145, -0.01132, -0.01060",\
+          "-0.01142, -0.01140, -0.01136, -0.01123, -0.01051",\
+          "-0.01132, -0.01130, -0.01126, -0.01113, -0.01042",\
+          "-0.01122, -0.01120, -0.01116, -0.01103, -0.01033");
         }
       }
     }
@@ -153,62 +153,62 @@ library (uvtau_ss_3p00V_125C) {
         related_pin : "AN";
         timing_sense : positive_unate;
         cell_fall (delay_5x5) {
-          index_1 ("0.00686, 0.00789, 0.00948, 0.01131, 0.01323");
-          values ("0.00672, 0.00716, 0.00795, 0.00975, 0.01622",\
-          "0.00632, 0.00674, 0.00754, 0.00933, 0.01578",\
-          "0.00580, 0.00622, 0.00700, 0.00877, 0.01520",\
-          "0.00519, 0.00560, 0.00638, 0.00812, 0.01450",\
-          "0.00450, 0.00492, 0.00567, 0.00740, 0.01373");
+          index_1 ("0.00785, 0.00867, 0.00999, 0.01160, 0.01337");
+          values ("0.00742, 0.00780, 0.00850, 0.01011, 0.01605",\
+          "0.00699, 0.00738, 0.00807, 0.00968, 0.01562",\
+          "0.00650, 0.00686, 0.00755, 0.00915, 0.01506",\
+          "0.00591, 0.00628, 0.00696, 0.00855, 0.01443",\
+          "0.00526, 0.00562, 0.00630, 0.00786, 0.01371");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00686, 0.00789, 0.00948, 0.01131, 0.01323");
-          values ("0.00750, 0.00761, 0.00807, 0.00988, 0.01838",\
-          "0.00746, 0.00759, 0.00804, 0.00985, 0.01837",\
-          "0.00752, 0.00762, 0.00806, 0.00985, 0.01834",\
-          "0.00764, 0.00774, 0.00817, 0.00989, 0.01831",\
-          "0.00781, 0.00792, 0.00832, 0.00998, 0.01828");
+          index_1 ("0.00785, 0.00867, 0.00999, 0.01160, 0.01337");
+          values ("0.00837, 0.00848, 0.00884, 0.01037, 0.01827",\
+          "0.00831, 0.00842, 0.00879, 0.01033, 0.01826",\
+          "0.00832, 0.00841, 0.00878, 0.01032, 0.01824",\
+          "0.00839, 0.00847, 0.00885, 0.01034, 0.01822",\
+          "0.00851, 0.00860, 0.00896, 0.01041, 0.01819");
         }
       }
       internal_power () {
         related_pin : "AN";
         fall_power (energy_5x5) {
-          index_1 ("0.00686, 0.00789, 0.00948, 0.01131, 0.01323");
-          values ("-0.01081, -0.01080, -0.01076, -0.01061, -0.00987",\
-          "-0.01074, -0.01073, -0.01068, -0.01054, -0.00980",\
-          "-0.01066, -0.01064, -0.01060, -0.01045, -0.00973",\
-          "-0.01057, -0.01055, -0.01050, -0.01036, -0.00963",\
-          "-0.01047, -0.01045, -0.01040, -0.01026, -0.00954");
+          index_1 ("0.00785, 0.00867, 0.00999, 0.01160, 0.01337");
+          values ("-0.01157, -0.01155, -0.01152, -0.01139, -0.01067",\
+          "-0.01150, -0.01148, -0.01145, -0.01132, -0.01060",\
+          "-0.01142, -0.01140, -0.01136, -0.01123, -0.01051",\
+          "-0.01132, -0.01130, -0.01126, -0.01113, -0.01042",\
+          "-0.01122, -0.01120, -0.01116, -0.01103, -0.01033");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-          index_1 ("0.00693, 0.00795, 0.00952, 0.01134, 0.01326");
-          values ("0.00426, 0.00453, 0.00499, 0.00588, 0.00817",\
-          "0.00392, 0.00418, 0.00464, 0.00552, 0.00779",\
-          "0.00342, 0.00367, 0.00412, 0.00499, 0.00726",\
-          "0.00283, 0.00308, 0.00351, 0.00437, 0.00662",\
-          "0.00217, 0.00242, 0.00284, 0.00368, 0.00592");
+          index_1 ("0.00791, 0.00873, 0.01004, 0.01164, 0.01339");
+          values ("0.00478, 0.00500, 0.00535, 0.00606, 0.00790",\
+          "0.00445, 0.00466, 0.00501, 0.00571, 0.00755",\
+          "0.00400, 0.00422, 0.00456, 0.00525, 0.00707",\
+          "0.00347, 0.00367, 0.00401, 0.00469, 0.00649",\
+          "0.00285, 0.00305, 0.00339, 0.00405, 0.00584");
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.00693, 0.00795, 0.00952, 0.01134, 0.01326");
-          values ("0.00952, 0.00939, 0.00922, 0.00927, 0.01063",\
-          "0.00989, 0.00976, 0.00959, 0.00960, 0.01089",\
-          "0.01035, 0.01022, 0.01005, 0.01004, 0.01123",\
-          "0.01082, 0.01068, 0.01050, 0.01048, 0.01160",\
-          "0.01126, 0.01114, 0.01098, 0.01093, 0.01196");
+          index_1 ("0.00791, 0.00873, 0.01004, 0.01164, 0.01339");
+          values ("0.01061, 0.01047, 0.01028, 0.01010, 0.01060",\
+          "0.01090, 0.01075, 0.01056, 0.01036, 0.01081",\
+          "0.01125, 0.01110, 0.01092, 0.01070, 0.01111",\
+          "0.01163, 0.01149, 0.01129, 0.01106, 0.01142",\
+          "0.01197, 0.01183, 0.01164, 0.01142, 0.01171");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.00693, 0.00795, 0.00952, 0.01134, 0.01326");
-          values ("-0.01070, -0.01069, -0.01065, -0.01051, -0.00977",\
-          "-0.01064, -0.01062, -0.01058, -0.01043, -0.00970",\
-          "-0.01055, -0.01054, -0.01049, -0.01035, -0.00962",\
-          "-0.01046, -0.01044, -0.01039, -0.01025, -0.00953",\
-          "-0.01036, -0.01034, -0.01030, -0.01015, -0.00944");
+          index_1 ("0.00791, 0.00873, 0.01004, 0.01164, 0.01339");
+          values ("-0.01143, -0.01141, -0.01138, -0.01125, -0.01053",\
+          "-0.01136, -0.01134, -0.01131, -0.01118, -0.01046",\
+          "-0.01128, -0.01126, -0.01122, -0.01109, -0.01038",\
+          "-0.01118, -0.01116, -0.01113, -0.01099, -0.01028",\
+          "-0.01108, -0.01106, -0.01102, -0.01089, -0.01019");
         }
       }
     }

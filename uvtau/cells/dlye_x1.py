@@ -2,6 +2,8 @@
 # dlye_x1.py  ECL delay stage with emitter followers
 # ==============================================================================
 
+import functools
+
 import gdsfactory as gf
 import klayout.db as kdb
 
@@ -22,7 +24,7 @@ PINS = [
     ("VSS", "INOUT",  "GROUND"),
 ]
 
-WIDTH = 38.40
+WIDTH = 42.24
 
 # ---- tails -------------------------------------------------------------------
 TAIL_WIDTH     = 40.0
@@ -30,7 +32,7 @@ TAIL_LENGTH    = 0.8
 TAIL_FINGERS   = 10
 TAILS          = 3
 FINGER_HEIGHT  = 4.0
-ACTIV_X        = 1.35
+ACTIV_X        = 3.27
 ACTIV_Y        = 2.45
 GATE_STRAP     = (1.95, 2.27)
 GATE_CONTACT_Y = 2.10
@@ -41,19 +43,24 @@ BUS_OVERHANG   = 0.40
 # of its two fingers within 1 mA/um of Metal1.
 STRIP_WIDTH    = 0.30
 
-# ---- npn13G2 Nx=1, offsets from the emitter centre ---------------------------
+# ---- npn13G2, offsets from the (first) emitter centre ------------------------
+# The switches are Nx=1. The followers are Nx=2: at Nx=1 their Vbe, added to
+# the switch's at the input crossing, put a switch that takes over at Vce
+# 2.02 V at -40 C, past the 2.0 V rule.
 NPN_Y            = 15.30
 NPN_EMITTER_M2   = (-0.925, -0.785, 0.925, 0.77)
 NPN_BASE_M1      = (-0.975, -1.26, 0.975, -1.02)
 NPN_COLLECTOR_M1 = (-0.925, 1.01, 0.925, 1.25)
-FOLLOWER_X       = 6.72
-SWITCH_X         = 14.88
+EMITTER_PITCH    = 1.85
+FOLLOWER_NX      = 2
+FOLLOWER_X       = 7.68                 # centre of the two emitters
+SWITCH_X         = 16.80
 RISER_WIDTH      = 0.80
 
 # ---- rppd loads, laid on their side ------------------------------------------
 LOAD_W       = 2.0
 LOAD_L       = 2.825
-LOAD_X       = 11.00
+LOAD_X       = 12.92
 LOAD_Y       = 19.90
 HEAD         = (0.13, 0.43)
 HEAD_INSET   = 0.02
@@ -75,12 +82,12 @@ TGO_OPEN      = (2.00, 7.45)            # x inset from each edge, bottom
 LINK_WIDTH       = 0.28
 LINK_N_Y         = 17.50
 LINK_P_Y         = 18.30
-LINK_DROP_X      = 33.12
+LINK_DROP_GAP    = 0.40                 # drop to the follower's emitter Metal2
 STACK_HALF       = 0.20
 PAD_HALF         = 0.21
 PIN_WIDTH        = 0.30
 PIN_GAP          = 0.30
-INPUT_PIN_X      = 12.96
+INPUT_PIN_X      = 14.88
 INPUT_PIN_BOTTOM = 12.60
 
 
@@ -143,6 +150,25 @@ def offset(x, y, box):
     return (x + box[0], y + box[1], x + box[2], y + box[3])
 
 
+@functools.cache
+def npn_boxes(nx):
+    """Emitter Metal2, base and collector Metal1 of an npn13G2, from its first emitter."""
+    cell = devices.npn13g2(nx)
+    layout = cell.kcl.layout
+    m1 = kdb.Region(cell.kdb_cell.begin_shapes_rec(layout.layer(*L.METAL1))).merged()
+    m2 = kdb.Region(cell.kdb_cell.begin_shapes_rec(layout.layer(*L.METAL2))).merged()
+    boxes = [p.bbox().to_dtype(layout.dbu) for p in m1.each()]
+    base = min(boxes, key=lambda b: b.bottom)
+    collector = max(boxes, key=lambda b: b.top)
+    emitter = m2.bbox().to_dtype(layout.dbu)
+    as_tuple = lambda b: (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
+    return as_tuple(emitter), as_tuple(base), as_tuple(collector)
+
+
+def first_emitter(centre, nx):
+    return centre - (nx - 1) * EMITTER_PITCH / 2
+
+
 def draw_riser(component, x, pin_name=None, bus=DRAIN_BUS, emitter=NPN_EMITTER_M2, width=RISER_WIDTH):
     """Emitter Metal2 down to the tail bus below it."""
     half = width / 2
@@ -152,9 +178,9 @@ def draw_riser(component, x, pin_name=None, bus=DRAIN_BUS, emitter=NPN_EMITTER_M
         draw.pin(component, pin_name, 2, x - half, bus[1], x + half, bottom - PIN_GAP)
 
 
-def draw_supply_column(component, x):
-    """Follower collector strip straight up to the VDD rail."""
-    x0, y0, x1, _ = offset(x, NPN_Y, NPN_COLLECTOR_M1)
+def draw_supply_column(component, x, collector=NPN_COLLECTOR_M1):
+    """Follower collector strip straight up to the VDD rail, x at its first emitter."""
+    x0, y0, x1, _ = offset(x, NPN_Y, collector)
     draw.rect(component, L.METAL1, x0, y0, x1, T.HEIGHT)
 
 
@@ -338,24 +364,29 @@ def build():
     follower_right = mirror(FOLLOWER_X)
     switch_left = SWITCH_X
     switch_right = mirror(SWITCH_X)
-    centres = [follower_left, switch_left, switch_right, follower_right]
-    draw.place_npns(component, centres, NPN_Y)
+    first_left = first_emitter(follower_left, FOLLOWER_NX)
+    first_right = first_emitter(follower_right, FOLLOWER_NX)
+    draw.place_npns(component, [first_left, first_right], NPN_Y, nx=FOLLOWER_NX)
+    draw.place_npns(component, [switch_left, switch_right], NPN_Y)
+    emitter, base, collector = npn_boxes(FOLLOWER_NX)
 
     draw_tails(component)
 
     # emitters through their series rppd to the tails
-    draw_follower(component, follower_left, -1, DRAIN_BUS, "Y", "TY")
+    draw_follower(component, follower_left, -1, DRAIN_BUS, "Y", "TY", emitter=emitter)
     draw_pair_tail(component, switch_left, switch_right, DRAIN_BUS)
-    draw_follower(component, follower_right, 1, DRAIN_BUS, "YN", "TYN")
+    draw_follower(component, follower_right, 1, DRAIN_BUS, "YN", "TYN", emitter=emitter)
     open_thick_oxide(component, WIDTH)
 
-    draw_supply_column(component, follower_left)
-    draw_supply_column(component, follower_right)
+    draw_supply_column(component, first_left, collector)
+    draw_supply_column(component, first_right, collector)
     draw_loads(component)
 
-    # CN to the YN follower, CP to the Y follower
-    draw_link(component, switch_left, LINK_N_Y, LINK_DROP_X, follower_right)
-    draw_link(component, switch_right, LINK_P_Y, mirror(LINK_DROP_X), follower_left)
+    # CN to the YN follower, CP to the Y follower, each dropped outside the
+    # follower's emitter Metal2
+    drop_right = first_right + emitter[2] + LINK_DROP_GAP + PIN_WIDTH / 2
+    draw_link(component, switch_left, LINK_N_Y, drop_right, first_right, base)
+    draw_link(component, switch_right, LINK_P_Y, mirror(drop_right), first_left, base)
 
     draw_input_pin(component, "A", switch_left, INPUT_PIN_X)
     draw_input_pin(component, "AN", switch_right, mirror(INPUT_PIN_X))

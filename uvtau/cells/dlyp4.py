@@ -2,8 +2,6 @@
 # dlyp4.py  ECL delay stage with tail DAC and PMOS loads
 # ==============================================================================
 
-import functools
-
 import gdsfactory as gf
 import klayout.db as kdb
 
@@ -40,7 +38,7 @@ UNITS = {"B": 4, 0: 1, 1: 2, 2: 4, 3: 8}
 NPN_NX        = 2
 FOLLOWER_OFF  = 15.50
 SWITCH_OFF    = 5.50
-EMITTER_PITCH = 1.85
+EMITTER_PITCH = E.EMITTER_PITCH
 INPUT_PIN_OFF = 10.32
 LINK_DROP_GAP = 0.40
 
@@ -255,19 +253,9 @@ def hline(component, metal, x0, x1, y, half):
     draw.rect(component, L.METALS[metal], min(x0, x1), y - half, max(x0, x1), y + half)
 
 
-@functools.cache
 def npn_boxes():
     """Emitter Metal2, base and collector Metal1 of an Nx=2 npn13G2, from its first emitter."""
-    cell = devices.npn13g2(NPN_NX)
-    layout = cell.kcl.layout
-    m1 = kdb.Region(cell.kdb_cell.begin_shapes_rec(layout.layer(*L.METAL1))).merged()
-    m2 = kdb.Region(cell.kdb_cell.begin_shapes_rec(layout.layer(*L.METAL2))).merged()
-    boxes = [p.bbox().to_dtype(layout.dbu) for p in m1.each()]
-    base = min(boxes, key=lambda b: b.bottom)
-    collector = max(boxes, key=lambda b: b.top)
-    emitter = m2.bbox().to_dtype(layout.dbu)
-    as_tuple = lambda b: (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
-    return as_tuple(emitter), as_tuple(base), as_tuple(collector)
+    return E.npn_boxes(NPN_NX)
 
 
 def first_emitter(offset):
