@@ -23,8 +23,8 @@ DLYE_X1 delay line against the OpenSTA path
 * name, so the supply selects the corner. The post script checks every
 * capacitor against the Liberty file and fails on any difference.
 .param max_cap = 30f
-.param pin_a  = {vdd > 3.15 ? 7.30f : 8.11f}
-.param pin_an = {vdd > 3.15 ? 7.30f : 8.11f}
+.param pin_a  = {vdd > 3.15 ? 7.36f : 8.17f}
+.param pin_an = {vdd > 3.15 ? 7.36f : 8.17f}
 
 * ---- supply ------------------------------------------------------------------
 vsup VDD 0 {vdd}

@@ -9,8 +9,8 @@ QSW1 CN A  EP VSS npn13G2 le=900e-9 we=70.0n m=1
 QSW2 CP AN EP VSS npn13G2 le=900e-9 we=70.0n m=1
 
 * ---- loads -------------------------------------------------------------------
-RL1  VDD CN VSS rppd w=2u l=2.825u b=0 m=1
-RL2  VDD CP VSS rppd w=2u l=2.825u b=0 m=1
+RL1  VDD CN VSS rppd w=2u l=2.92u b=0 m=1
+RL2  VDD CP VSS rppd w=2u l=2.92u b=0 m=1
 
 * ---- emitter followers -------------------------------------------------------
 QF1  VDD CP Y  VSS npn13G2 le=900e-9 we=70.0n Nx=2 m=1

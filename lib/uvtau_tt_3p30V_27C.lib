@@ -42,37 +42,37 @@ library (uvtau_tt_3p30V_27C) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.05");
   }
   cell (DLYE_X1) {
-    area : 1117.6704;
-    cell_leakage_power : 10054048.587;
+    area : 1104.9696;
+    cell_leakage_power : 10052143.200;
     leakage_power () {
       when : "!A & AN";
-      value : 10054048.587;
+      value : 10052143.200;
     }
     leakage_power () {
       when : "A & !AN";
-      value : 10054048.587;
+      value : 10052143.200;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (A) {
       direction : input;
-      capacitance : 0.00731;
+      capacitance : 0.00736;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00731;
+      capacitance : 0.00736;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.50435;
+      capacitance : 0.50495;
     }
     pin (VBP) {
       direction : input;
-      capacitance : 0.00409;
+      capacitance : 0.00404;
     }
     pin (Y) {
       direction : output;
@@ -84,62 +84,62 @@ library (uvtau_tt_3p30V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_fall (delay_5x5) {
-          index_1 ("0.00581, 0.00653, 0.00784, 0.00948, 0.01124");
-          values ("0.00563, 0.00592, 0.00649, 0.00794, 0.01366",\
-          "0.00529, 0.00559, 0.00616, 0.00760, 0.01334",\
-          "0.00481, 0.00509, 0.00568, 0.00710, 0.01283",\
-          "0.00420, 0.00448, 0.00505, 0.00646, 0.01215",\
-          "0.00347, 0.00376, 0.00431, 0.00571, 0.01137");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00575, 0.00605, 0.00663, 0.00813, 0.01407",\
+          "0.00540, 0.00569, 0.00627, 0.00777, 0.01372",\
+          "0.00487, 0.00518, 0.00576, 0.00723, 0.01318",\
+          "0.00423, 0.00452, 0.00510, 0.00656, 0.01247",\
+          "0.00347, 0.00375, 0.00432, 0.00576, 0.01165");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00581, 0.00653, 0.00784, 0.00948, 0.01124");
-          values ("0.00656, 0.00662, 0.00688, 0.00835, 0.01617",\
-          "0.00647, 0.00653, 0.00683, 0.00832, 0.01617",\
-          "0.00644, 0.00649, 0.00680, 0.00829, 0.01616",\
-          "0.00649, 0.00654, 0.00683, 0.00830, 0.01613",\
-          "0.00657, 0.00662, 0.00691, 0.00833, 0.01610");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00669, 0.00674, 0.00702, 0.00858, 0.01672",\
+          "0.00659, 0.00665, 0.00695, 0.00854, 0.01672",\
+          "0.00654, 0.00660, 0.00693, 0.00850, 0.01670",\
+          "0.00659, 0.00664, 0.00696, 0.00851, 0.01668",\
+          "0.00668, 0.00673, 0.00704, 0.00855, 0.01665");
         }
       }
       internal_power () {
         related_pin : "A";
         fall_power (energy_5x5) {
-          index_1 ("0.00581, 0.00653, 0.00784, 0.00948, 0.01124");
-          values ("-0.01869, -0.01869, -0.01866, -0.01852, -0.01756",\
-          "-0.01862, -0.01861, -0.01859, -0.01844, -0.01747",\
-          "-0.01851, -0.01850, -0.01847, -0.01832, -0.01735",\
-          "-0.01839, -0.01838, -0.01834, -0.01819, -0.01722",\
-          "-0.01825, -0.01824, -0.01820, -0.01804, -0.01708");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("-0.01844, -0.01844, -0.01841, -0.01825, -0.01721",\
+          "-0.01836, -0.01836, -0.01833, -0.01816, -0.01713",\
+          "-0.01825, -0.01824, -0.01821, -0.01804, -0.01700",\
+          "-0.01812, -0.01810, -0.01807, -0.01789, -0.01686",\
+          "-0.01797, -0.01796, -0.01792, -0.01775, -0.01671");
         }
       }
       timing () {
         related_pin : "AN";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-          index_1 ("0.00576, 0.00649, 0.00781, 0.00946, 0.01122");
-          values ("0.00352, 0.00368, 0.00394, 0.00446, 0.00585",\
-          "0.00326, 0.00342, 0.00367, 0.00419, 0.00557",\
-          "0.00281, 0.00297, 0.00323, 0.00373, 0.00510",\
-          "0.00223, 0.00238, 0.00263, 0.00313, 0.00447",\
-          "0.00155, 0.00170, 0.00194, 0.00243, 0.00376");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00355, 0.00370, 0.00396, 0.00449, 0.00588",\
+          "0.00327, 0.00342, 0.00368, 0.00420, 0.00559",\
+          "0.00279, 0.00295, 0.00320, 0.00371, 0.00508",\
+          "0.00217, 0.00232, 0.00257, 0.00306, 0.00443",\
+          "0.00145, 0.00161, 0.00185, 0.00234, 0.00367");
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.00576, 0.00649, 0.00781, 0.00946, 0.01122");
-          values ("0.00840, 0.00828, 0.00812, 0.00792, 0.00818",\
-          "0.00864, 0.00852, 0.00835, 0.00814, 0.00836",\
-          "0.00893, 0.00881, 0.00863, 0.00841, 0.00860",\
-          "0.00919, 0.00907, 0.00889, 0.00866, 0.00880",\
-          "0.00941, 0.00929, 0.00911, 0.00887, 0.00900");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00860, 0.00848, 0.00831, 0.00810, 0.00834",\
+          "0.00884, 0.00872, 0.00854, 0.00832, 0.00853",\
+          "0.00915, 0.00902, 0.00884, 0.00859, 0.00875",\
+          "0.00939, 0.00927, 0.00909, 0.00885, 0.00898",\
+          "0.00961, 0.00949, 0.00932, 0.00908, 0.00917");
         }
       }
       internal_power () {
         related_pin : "AN";
         rise_power (energy_5x5) {
-          index_1 ("0.00576, 0.00649, 0.00781, 0.00946, 0.01122");
-          values ("-0.01885, -0.01885, -0.01882, -0.01868, -0.01771",\
-          "-0.01878, -0.01877, -0.01874, -0.01859, -0.01762",\
-          "-0.01867, -0.01866, -0.01863, -0.01848, -0.01750",\
-          "-0.01854, -0.01853, -0.01850, -0.01834, -0.01738",\
-          "-0.01841, -0.01839, -0.01836, -0.01820, -0.01723");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("-0.01860, -0.01859, -0.01857, -0.01840, -0.01736",\
+          "-0.01852, -0.01851, -0.01848, -0.01832, -0.01728",\
+          "-0.01841, -0.01840, -0.01836, -0.01819, -0.01715",\
+          "-0.01827, -0.01826, -0.01822, -0.01805, -0.01700",\
+          "-0.01812, -0.01811, -0.01807, -0.01790, -0.01686");
         }
       }
     }
@@ -153,62 +153,62 @@ library (uvtau_tt_3p30V_27C) {
         related_pin : "AN";
         timing_sense : positive_unate;
         cell_fall (delay_5x5) {
-          index_1 ("0.00576, 0.00649, 0.00781, 0.00946, 0.01122");
-          values ("0.00562, 0.00592, 0.00648, 0.00794, 0.01366",\
-          "0.00528, 0.00559, 0.00616, 0.00760, 0.01334",\
-          "0.00482, 0.00510, 0.00568, 0.00711, 0.01283",\
-          "0.00420, 0.00448, 0.00506, 0.00647, 0.01216",\
-          "0.00348, 0.00377, 0.00432, 0.00572, 0.01138");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00574, 0.00604, 0.00662, 0.00812, 0.01406",\
+          "0.00539, 0.00569, 0.00627, 0.00777, 0.01373",\
+          "0.00488, 0.00518, 0.00576, 0.00724, 0.01318",\
+          "0.00424, 0.00452, 0.00510, 0.00656, 0.01248",\
+          "0.00348, 0.00376, 0.00433, 0.00578, 0.01167");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00576, 0.00649, 0.00781, 0.00946, 0.01122");
-          values ("0.00651, 0.00657, 0.00685, 0.00833, 0.01617",\
-          "0.00642, 0.00647, 0.00679, 0.00829, 0.01617",\
-          "0.00640, 0.00645, 0.00676, 0.00827, 0.01616",\
-          "0.00644, 0.00650, 0.00679, 0.00827, 0.01613",\
-          "0.00653, 0.00657, 0.00687, 0.00831, 0.01610");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00663, 0.00669, 0.00698, 0.00855, 0.01672",\
+          "0.00653, 0.00660, 0.00691, 0.00851, 0.01672",\
+          "0.00650, 0.00655, 0.00689, 0.00848, 0.01670",\
+          "0.00655, 0.00661, 0.00692, 0.00849, 0.01668",\
+          "0.00664, 0.00669, 0.00700, 0.00853, 0.01665");
         }
       }
       internal_power () {
         related_pin : "AN";
         fall_power (energy_5x5) {
-          index_1 ("0.00576, 0.00649, 0.00781, 0.00946, 0.01122");
-          values ("-0.01885, -0.01885, -0.01882, -0.01868, -0.01771",\
-          "-0.01878, -0.01877, -0.01874, -0.01859, -0.01762",\
-          "-0.01867, -0.01866, -0.01863, -0.01848, -0.01750",\
-          "-0.01854, -0.01853, -0.01850, -0.01834, -0.01738",\
-          "-0.01841, -0.01839, -0.01836, -0.01820, -0.01723");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("-0.01860, -0.01859, -0.01857, -0.01840, -0.01736",\
+          "-0.01852, -0.01851, -0.01848, -0.01832, -0.01728",\
+          "-0.01841, -0.01840, -0.01836, -0.01819, -0.01715",\
+          "-0.01827, -0.01826, -0.01822, -0.01805, -0.01700",\
+          "-0.01812, -0.01811, -0.01807, -0.01790, -0.01686");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-          index_1 ("0.00581, 0.00653, 0.00784, 0.00948, 0.01124");
-          values ("0.00349, 0.00364, 0.00390, 0.00443, 0.00582",\
-          "0.00322, 0.00338, 0.00364, 0.00416, 0.00554",\
-          "0.00277, 0.00293, 0.00318, 0.00369, 0.00507",\
-          "0.00218, 0.00234, 0.00259, 0.00308, 0.00443",\
-          "0.00150, 0.00165, 0.00189, 0.00238, 0.00371");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00351, 0.00367, 0.00393, 0.00446, 0.00585",\
+          "0.00323, 0.00338, 0.00364, 0.00416, 0.00555",\
+          "0.00275, 0.00290, 0.00316, 0.00367, 0.00504",\
+          "0.00213, 0.00228, 0.00253, 0.00303, 0.00438",\
+          "0.00140, 0.00155, 0.00180, 0.00229, 0.00363");
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.00581, 0.00653, 0.00784, 0.00948, 0.01124");
-          values ("0.00836, 0.00824, 0.00807, 0.00788, 0.00814",\
-          "0.00859, 0.00847, 0.00830, 0.00809, 0.00832",\
-          "0.00888, 0.00876, 0.00858, 0.00836, 0.00856",\
-          "0.00914, 0.00902, 0.00883, 0.00861, 0.00876",\
-          "0.00936, 0.00924, 0.00906, 0.00882, 0.00896");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00855, 0.00843, 0.00826, 0.00806, 0.00829",\
+          "0.00879, 0.00867, 0.00850, 0.00827, 0.00848",\
+          "0.00910, 0.00897, 0.00879, 0.00855, 0.00871",\
+          "0.00935, 0.00923, 0.00904, 0.00881, 0.00891",\
+          "0.00956, 0.00944, 0.00926, 0.00903, 0.00913");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.00581, 0.00653, 0.00784, 0.00948, 0.01124");
-          values ("-0.01869, -0.01869, -0.01866, -0.01852, -0.01756",\
-          "-0.01862, -0.01861, -0.01859, -0.01844, -0.01747",\
-          "-0.01851, -0.01850, -0.01847, -0.01832, -0.01735",\
-          "-0.01839, -0.01838, -0.01834, -0.01819, -0.01722",\
-          "-0.01825, -0.01824, -0.01820, -0.01804, -0.01708");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("-0.01844, -0.01844, -0.01841, -0.01825, -0.01721",\
+          "-0.01836, -0.01836, -0.01833, -0.01816, -0.01713",\
+          "-0.01825, -0.01824, -0.01821, -0.01804, -0.01700",\
+          "-0.01812, -0.01810, -0.01807, -0.01789, -0.01686",\
+          "-0.01797, -0.01796, -0.01792, -0.01775, -0.01671");
         }
       }
     }

@@ -3,8 +3,8 @@
 // ==============================================================================
 // Written by python -m uvtau.characterize from lib/uvtau_tt_3p30V_27C.lib.
 // Specify delays are the table entries of row 2 at load 0.01 pF:
-//   Y rising from AN falling at 0.00649 ns, falling from A falling at 0.00653 ns
-//   YN rising from A falling at 0.00653 ns, falling from AN falling at 0.00649 ns
+//   Y rising from AN falling at 0.0067 ns, falling from A falling at 0.00674 ns
+//   YN rising from A falling at 0.00674 ns, falling from AN falling at 0.0067 ns
 
 `timescale 1ns/1fs
 
@@ -23,10 +23,10 @@ module DLYE_X1 (
   assign YN = AN & ~A;
 
   specify
-    (A => Y) = (0.00616, 0.00616);
-    (AN => Y) = (0.00367, 0.00616);
-    (A => YN) = (0.00364, 0.00616);
-    (AN => YN) = (0.00616, 0.00616);
+    (A => Y) = (0.00627, 0.00627);
+    (AN => Y) = (0.00368, 0.00627);
+    (A => YN) = (0.00364, 0.00627);
+    (AN => YN) = (0.00627, 0.00627);
   endspecify
 
 endmodule

@@ -24,7 +24,7 @@ PINS = [
     ("VSS", "INOUT",  "GROUND"),
 ]
 
-WIDTH = 42.24
+WIDTH = 41.76
 
 # ---- tails -------------------------------------------------------------------
 TAIL_WIDTH     = 40.0
@@ -32,7 +32,7 @@ TAIL_LENGTH    = 0.8
 TAIL_FINGERS   = 10
 TAILS          = 3
 FINGER_HEIGHT  = 4.0
-ACTIV_X        = 3.27
+ACTIV_X        = 3.03
 ACTIV_Y        = 2.45
 GATE_STRAP     = (1.95, 2.27)
 GATE_CONTACT_Y = 2.10
@@ -59,8 +59,8 @@ RISER_WIDTH      = 0.80
 
 # ---- rppd loads, laid on their side ------------------------------------------
 LOAD_W       = 2.0
-LOAD_L       = 2.825
-LOAD_X       = 12.92
+LOAD_L       = 2.92
+LOAD_X       = 12.825
 LOAD_Y       = 19.90
 HEAD         = (0.13, 0.43)
 HEAD_INSET   = 0.02

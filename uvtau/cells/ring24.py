@@ -39,7 +39,7 @@ LINK_SPACE = 0.25
 LINK_INSET = 0.10                       # from the common span of the pins
 INVERTED_DROP = 2.20                    # complement level below that span
 PAD_LENGTH = 0.50                       # Metal3 pad of a stacked via (M3.d)
-RISER_X    = {"right": (39.34, 40.34), "left": (2.00, 3.00)}
+RISER_X    = {"right": (38.86, 39.86), "left": (2.00, 3.00)}
 
 # ---- supply ------------------------------------------------------------------
 BAR_WIDTH    = T.RAIL_WIDTH
