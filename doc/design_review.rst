@@ -31,7 +31,7 @@ The plan was reviewed before any cell was drawn. Each finding below gives the fa
      - Every ECL switch passes Vce = 1.6 V on each edge, about 1.72 V at the input crossing, which a DC bench hides.
      - high
      - Settled states keep Vce at or below 1.6 V, and transitions are bounded at 2.0 V with base current above -1 % of Ic.
-     - Bench headroom_dlye_x1 (row headroom_dlye_x1): DC at both input states and a transient on three chained stages fed by a fourth, at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. The signoff run of this release finds no breach, and its largest transient Vce is 1.98 V (spec/headroom_dlye_x1, ss at -40 C and 3.3 V). RING24 is built, but no headroom bench runs on it yet; pending row review:headroom_ring24.
+     - Bench headroom_dlye_x1 (row headroom_dlye_x1): DC at both input states, a power-up ramp and the input edges in steps of at most 0.2 ps, on three chained stages fed by a fourth, at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. The signoff run of commit dd061da finds no breach, and its largest transient Vce is 1.981 V (ss, 3.3 V, -40 C). RING24 is built, but no headroom bench runs on it yet; pending row review:headroom_ring24.
    * - R5
      - A DLYC_VL output high at VDD forward-biases the next conducting collector junction by 0.40 V.
      - medium
@@ -141,19 +141,39 @@ A delay line of the extracted DLYE_X1 as first drawn showed that its timing view
      - high
      - Under aligned complementary ramps, the waveform of the first Liberty files, the extracted stage gave 2.4 ps rising and 8.0 ps falling, while in a line each stage took 6.4 and 6.2 ps, so an OpenSTA path through 6 stages read 14.5 and 53.6 ps against about 38 ps, and RING24 missed its row by 11.9 %.
      - A series rppd between each follower and its tail (500 ohm) and between the pair and its tail (250 ohm), and tables taken from a DLYE_X1 driver stage, each arc timed from its falling input.
-     - Bench line_dlye_x1 (the project's row line_dlye_x1_error) and bench ring24 (row ring24_delay), in the clean-clone signoff run of commit f134920: six stages take 30.7 ps falling in the line at tt against 32.1 ps by OpenSTA (4.4 %), the row's worst is 4.7 % at tt and 6.4 % at ss, and RING24 meets its row by 5.8 % at tt and 6.7 % at ss.
+     - Bench line_dlye_x1 (the project's row line_dlye_x1_error) and bench ring24 (row ring24_delay), in the signoff run of commit dd061da: six stages take 33.7 ps falling in the line at tt against 35.5 ps by OpenSTA (5.4 %), the row's worst is 5.7 % at tt and 8.1 % at ss, and RING24 meets its row by 7.5 % at tt and 8.4 % at ss.
    * - V1
      - high
      - The follower resistor alone left the single stage 30 % fast on the rising edge against a line, because aligned ramps cross at mid-level and dip the common emitter.
      - The pair's tail also reaches the common emitter through an rppd, and the arcs are characterised with a DLYE_X1 driver stage, the waveform that every ECL input sees in use. signoff's arcs check, which re-simulates with aligned straight ramps, still holds within its 5 % or 2 ps.
-     - Bench line_dlye_x1 at tt and ss on every path, and signoff's arcs check, in the clean-clone signoff run of commit f134920: every path within 4.7 % at tt and 6.4 % at ss, and the arcs check's largest difference 1.78 ps (ss, A to Y falling, a 11.3 ps falling input).
+     - Bench line_dlye_x1 at tt and ss on every path, and signoff's arcs check, in the signoff run of commit dd061da: every path within 5.7 % at tt and 8.1 % at ss, and the arcs check's largest difference 1.69 ps (ss, A to Y falling, a 12.0 ps falling input).
    * - V2
      - high
      - With 50 fF on every output, Y led YN by about 8 ps, and a line row with only the next input as load would never see it.
      - The line row also runs with max_capacitance on every output, and max_capacitance is the largest load at which both that row and signoff's arcs check hold. A stronger follower for long wires is a drive variant.
-     - Bench line_dlye_x1, its second line with 30 fF (max_capacitance) on every output, in the clean-clone signoff run of commit f134920: within 3.5 % at tt and 4.1 % at ss. Trial characterisations at 40 and 50 fF missed the arcs check at ss.
+     - Bench line_dlye_x1, its second line with 30 fF (max_capacitance) on every output, in the signoff run of commit dd061da: within 5.7 % at tt and 6.1 % at ss. Trial characterisations at 40 and 50 fF missed the arcs check at ss on the cell with Nx = 1 followers (commit f134920).
    * - V3
      - medium
      - A resistor 1 um wide carries 1.52 mA per um in DLYP4's followers, over the rppd rating of 1.2 mA/um, and its head holds one row of 3 contacts at 0.33 to 0.51 mA each against 0.3 mA.
      - Width at least I / 1.2 mA/um and at least I / 0.3 mA square contacts at each end, drawn by devices.series_rppd from the current; DLYE_X1's resistors are 1.4 um wide with four contacts and six vias at each end.
      - tests/test_series_rppd.py (a current just past each contact step, the density bound, the resistance against ngspice on the kit's model) and signoff's LVS of DLYE_X1. The current rows em_ring4 and em_uvblk are not built yet and stand in signoff/pending. DLYP4 keeps its followers without resistors until it is redrawn.
+
+Findings after the first release
+--------------------------------
+
+Cases found in the drawn cells by a later bench, each with its fix and the bench that covers it.
+
+.. list-table:: Cases found after the first release
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - low
+     - At -40 C a switch taking over the current reached Vce 2.010 V, hidden by 10 ps steps.
+     - Nx = 2 followers and 412 ohm loads, edges in 0.2 ps steps.
+     - Bench headroom_dlye_x1, as in R4.

@@ -617,10 +617,10 @@ def test_liberty_agrees_with_the_same_cell_in_a_short_line(short_line):
 # Figures in seconds are compared with abs=0, because pytest.approx otherwise
 # adds 1e-12 of absolute tolerance, a whole picosecond.
 @pytest.mark.xfail(strict=True, reason="both Y edges of the third stage are slower in the line "
-                   "than in the tables at tt: rising 8.54 ps at a 6.82 ps falling AN against "
-                   "7.86 ps in rise_transition, falling 6.52 ps at a 6.86 ps falling A against "
-                   "5.98 ps in fall_transition, 8.6 and 8.9 % over, with the next stage's A "
-                   "input as the load in place of its 7.30 fF Liberty pin capacitance")
+                   "than in the tables at tt: rising 9.37 ps at a 7.52 ps falling AN against "
+                   "8.81 ps in rise_transition, falling 7.25 ps at a 7.56 ps falling A against "
+                   "6.77 ps in fall_transition, 6.3 and 7.1 % over, with the next stage's A "
+                   "input as the load in place of its 7.36 fF Liberty pin capacitance")
 def test_liberty_slews_agree_with_the_short_line_within_five_percent(short_line):
     for sense in ("rise", "fall"):
         found = short_line[sense]

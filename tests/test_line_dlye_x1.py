@@ -18,7 +18,7 @@ CORNER  = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}
 LIBRARY = "uvtau_tt_3p30V_27C.lib"
 
 # figures of the tt run that the case was cut from
-RUN_ERROR_PCT = 4.6853
+RUN_ERROR_PCT = 5.7245
 
 
 @pytest.fixture(scope="module")
@@ -104,13 +104,13 @@ def figures_with(line, folder, factors):
 def test_the_run_gives_its_figures_again(line, case):
     figures = line.measure(case, CORNER, lib_dir=case)
     assert figures["error_pct"] == pytest.approx(RUN_ERROR_PCT, abs=1e-3)
-    assert figures["next_an_yn_fall_error_pct"] == pytest.approx(RUN_ERROR_PCT, abs=1e-3)
-    assert figures["load_y_ff"] == pytest.approx(22.70, abs=1e-9)
-    assert figures["load_yn_ff"] == pytest.approx(22.70, abs=1e-9)
-    assert figures["next_a_y_fall_line_ps"] == pytest.approx(30.7407, abs=1e-3)
-    assert figures["next_a_y_fall_stage4_ps"] == pytest.approx(5.1215, abs=1e-3)
-    assert figures["next_a_y_fall_sta_ps"] == pytest.approx(32.099, abs=1e-3)
-    assert figures["next_an_y_rise_stage7_ps"] == pytest.approx(3.0561, abs=1e-3)
+    assert figures["max_an_yn_fall_error_pct"] == pytest.approx(RUN_ERROR_PCT, abs=1e-3)
+    assert figures["load_y_ff"] == pytest.approx(22.64, abs=1e-9)
+    assert figures["load_yn_ff"] == pytest.approx(22.64, abs=1e-9)
+    assert figures["next_a_y_fall_line_ps"] == pytest.approx(33.6826, abs=1e-3)
+    assert figures["next_a_y_fall_stage4_ps"] == pytest.approx(5.6033, abs=1e-3)
+    assert figures["next_a_y_fall_sta_ps"] == pytest.approx(35.506, abs=1e-3)
+    assert figures["next_an_y_rise_stage7_ps"] == pytest.approx(3.3357, abs=1e-3)
     for name in ("a_y_fall", "an_y_rise"):
         stages = [figures[f"next_{name}_stage{stage}_ps"] for stage in line.STAGES]
         assert sum(stages) == pytest.approx(figures[f"next_{name}_line_ps"], rel=1e-9)
@@ -118,9 +118,9 @@ def test_the_run_gives_its_figures_again(line, case):
 
 def test_the_stored_report_reads_as_the_run_read_it(line, case):
     paths = line.read_sta(os.path.join(case, "sta.log"))
-    assert paths[("next", "a_y_fall")]["arrival"] == pytest.approx(32.099e-12, abs=1e-16)
-    assert paths[("max", "a_yn_rise")]["arrival"] == pytest.approx(40.598e-12, abs=1e-16)
-    assert paths[("max", "an_y_rise")]["delays"][7] == pytest.approx(2.858e-12, abs=1e-16)
+    assert paths[("next", "a_y_fall")]["arrival"] == pytest.approx(35.506e-12, abs=1e-16)
+    assert paths[("max", "a_yn_rise")]["arrival"] == pytest.approx(42.415e-12, abs=1e-16)
+    assert paths[("max", "an_y_rise")]["delays"][7] == pytest.approx(2.942e-12, abs=1e-16)
     assert sorted(paths[("max", "an_y_rise")]["delays"]) == list(line.STAGES)
 
 
@@ -211,13 +211,13 @@ def test_a_missing_log_fails(line, case):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("   0.030000    0.010739    0.007562    0.045348 v u7/Y (DLYE_X1)",
-     "   0.030000    0.010739    0.0075x2    0.045348 v u7/Y (DLYE_X1)", "unparsed report line"),
-    ("               0.010739    0.000000    0.045348 v y (out)\n"
-     "                                       0.045348   data arrival time",
-     "               0.010739    0.000000    0.045348 v y (out)", "no data arrival time"),
-    ("                                       0.045348   data arrival time",
-     "                                       0.045448   data arrival time", "is not the sum"),
+    ("   0.030000    0.011246    0.007898    0.047416 v u7/Y (DLYE_X1)",
+     "   0.030000    0.011246    0.0078x8    0.047416 v u7/Y (DLYE_X1)", "unparsed report line"),
+    ("               0.011246    0.000000    0.047416 v y (out)\n"
+     "                                       0.047416   data arrival time",
+     "               0.011246    0.000000    0.047416 v y (out)", "no data arrival time"),
+    ("                                       0.047416   data arrival time",
+     "                                       0.047516   data arrival time", "is not the sum"),
     ("@@ max a_y_fall\nStartpoint: a (input port)",
      "@@ max a_y_fall\nStartpoint: an (input port)", "does not start with"),
     ("@@ next a_y_fall\n", "Warning: line.v line 9, module DLYE_X2 not found.\n@@ next a_y_fall\n",
@@ -234,17 +234,17 @@ def test_a_garbled_report_fails(line, case, old, new, message):
 
 def test_a_path_that_skips_a_stage_fails(line, case):
     log = os.path.join(case, "sta.log")
-    edit(log, "   0.030000    0.010739    0.007562    0.037787 v u6/Y (DLYE_X1)\n"
-              "   0.030000    0.010739    0.007562    0.045348 v u7/Y (DLYE_X1)",
-         "   0.030000    0.010739    0.015124    0.045348 v u7/Y (DLYE_X1)")
+    edit(log, "   0.030000    0.011246    0.007898    0.039518 v u6/Y (DLYE_X1)\n"
+              "   0.030000    0.011246    0.007898    0.047416 v u7/Y (DLYE_X1)",
+         "   0.030000    0.011246    0.015796    0.047416 v u7/Y (DLYE_X1)")
     with pytest.raises(line.LineError, match=r"passes stages \[2, 3, 4, 5, 7\]"):
         line.read_sta(log)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("0.045348 v u7/Y (DLYE_X1)", "0.045348 ^ u7/Y (DLYE_X1)", "u7/Y .* switches the other way"),
-    ("0.040715 ^ u7/Y (DLYE_X1)", "0.040715 v u7/Y (DLYE_X1)", "u7/Y .* switches the other way"),
-    ("0.029885 ^ u7/YN (DLYE_X1)", "0.029885 ^ u7/Y (DLYE_X1)", "leaves stage 7 on Y"),
+    ("0.047416 v u7/Y (DLYE_X1)", "0.047416 ^ u7/Y (DLYE_X1)", "u7/Y .* switches the other way"),
+    ("0.042546 ^ u7/Y (DLYE_X1)", "0.042546 v u7/Y (DLYE_X1)", "u7/Y .* switches the other way"),
+    ("0.033046 ^ u7/YN (DLYE_X1)", "0.033046 ^ u7/Y (DLYE_X1)", "leaves stage 7 on Y"),
 ])
 def test_an_edge_of_the_wrong_sense_or_pin_fails(line, case, old, new, message):
     log = os.path.join(case, "sta.log")
@@ -264,9 +264,9 @@ def test_a_missing_sta_fails(line, case, monkeypatch):
 @pytest.mark.parametrize("old, new, message", [
     ("max_yn5_e1_high     =", "max_yn5_e1_hig      =", "no measurement max_yn5_e1_high"),
     ("max_y5_e2_high      =", "max_y5_e2_hig       =", "no measurement max_y5_e2_high"),
-    ("next_y3_e2_after    =  2.022", "next_y3_e2_after    =  2.02x", "is not a number"),
+    ("next_y3_e2_after    =  2.042", "next_y3_e2_after    =  2.04x", "is not a number"),
     ("stop = 1.1000000000e-09\n", "", "no measurement stop"),
-    ("@cmax_yn4[capacitance] = 2.2700000000e-14\n", "", r"no measurement @cmax_yn4\[capacitance\]"),
+    ("@cmax_yn4[capacitance] = 2.2640000000e-14\n", "", r"no measurement @cmax_yn4\[capacitance\]"),
     ("threshold_low = 2.0000000000e-01", "threshold_low = 1.0000000000e-01",
      "threshold_low is 0.1, but the Liberty slew_lower_threshold_pct_rise is 20"),
 ])
@@ -336,9 +336,9 @@ def test_deck_capacitors_must_match_the_liberty(line, case, offset, passes):
     table["@cmax_yn7[capacitance]"] += offset
     if passes:
         loads = line.check_loads(table, library, "line.txt")
-        assert loads["yn7"] == pytest.approx(22.70e-15 + offset, abs=1e-24)
+        assert loads["yn7"] == pytest.approx(22.64e-15 + offset, abs=1e-24)
     else:
-        with pytest.raises(line.LineError, match="cmax_yn7 is 22.7 fF, but the Liberty gives"):
+        with pytest.raises(line.LineError, match="cmax_yn7 is 22.64 fF, but the Liberty gives"):
             line.check_loads(table, library, "line.txt")
 
 
@@ -349,7 +349,7 @@ def test_a_changed_max_capacitance_fails_the_deck(line, case):
     assert text.count("max_capacitance : 0.0300;") == 2
     with open(path, "w") as handle:
         handle.write(text.replace("max_capacitance : 0.0300;", "max_capacitance : 0.0400;"))
-    with pytest.raises(line.LineError, match="cmax_y1 is 22.7 fF, .* 32.7 fF"):
+    with pytest.raises(line.LineError, match="cmax_y1 is 22.64 fF, .* 32.64 fF"):
         line.measure(case, CORNER, sta=lambda *_: os.path.join(case, "sta.log"), lib_dir=case)
 
 

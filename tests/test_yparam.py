@@ -220,7 +220,7 @@ def test_missing_operating_point_fails(tmp_path):
 def test_half_circuit_takes_the_cell_devices_and_levels(root):
     devices = yparam.cell_devices(root)
     assert devices["switch"] == "le=900e-9 we=70.0n m=1"
-    assert devices["load"] == "w=2u l=2.825u b=0 m=1"
+    assert devices["load"] == "w=2u l=2.92u b=0 m=1"
     assert yparam.input_middle(root, 3.3) == pytest.approx(3.3 - 1.05)
 
 
@@ -246,7 +246,7 @@ def test_half_circuit_delay_at_tt(root):
     point = yparam.operating_point(folder)
     assert point["collector_current"] == pytest.approx(BIAS, rel=0.01)
 
-    # The load pole alone of a 400 ohm Nx = 1 stage is about 1 ps, and the whole
+    # The load pole alone of a 412 ohm load on an Nx = 1 switch is about 1 ps, and the whole
     # stage with its follower is characterised below 10 ps at small loads.
     assert 1e-12 < delay < 30e-12
 

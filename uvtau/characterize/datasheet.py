@@ -125,7 +125,8 @@ def dlye_x1(context):
     lines = rule(cell, "datasheet of the ECL delay stage")
     lines += [f"# {cell} ECL delay stage", "",
               f"{cell} is a non-inverting ECL delay stage: an npn13G2 switching pair with rppd "
-              "loads, an emitter follower on each output and three hv NMOS tails mirrored from VBN, "
+              "loads, an npn13G2 Nx = 2 emitter follower on each output and three hv NMOS tails "
+              "mirrored from VBN, "
               "each tail behind a series rppd (500 ohm at each follower, 250 ohm at the pair). "
               "Y follows A and YN follows AN. The inputs must be driven by an emitter follower, "
               "such as another DLYE_X1, and a ring closes with one crossed pair. The stage draws "
@@ -196,7 +197,7 @@ def dlye_x1(context):
     lines += table(["corner", "cell", "area (um2)", "rise / fall delay (ps)",
                     f"power at {TOGGLE_HZ / 1e9:g} GHz (mW)"], rows) + [""]
 
-    lines += headroom(run, "headroom_dlye_x1", "## 5 Headroom")
+    lines += headroom(run, "headroom_dlye_x1", "## 5 Headroom", transient=True)
     lines += ["## 6 Area", "",
               f"The cell is {context['size'][cell][0]:.2f} um wide and {context['size'][cell][1]:.2f} um "
               f"high ({context['area'][cell]:.1f} um2) on the uvtau_hv site.", ""]
@@ -244,13 +245,26 @@ def itail_pd(context):
     return lines + sources(context, ["pd_leak", "headroom_itail_pd"])
 
 
-def headroom(run, bench, title="## 3 Headroom"):
+def headroom(run, bench, title="## 3 Headroom", transient=False):
     rows = run.row(bench)
     worst = max(float(r["value"]) for r in rows)
-    return [title, "",
-            f"The {bench} bench judges the headroom rules of the plan at -40, 27 and 125 C and at "
+    text = (f"The {bench} bench judges the headroom rules of the plan at -40, 27 and 125 C and at "
             f"3.0 and 3.3 V at both corners. Its largest count of breaches over those "
-            f"{len(rows)} points is {worst:g}.", ""]
+            f"{len(rows)} points is {worst:g}.")
+    if transient:
+        value, where = worst_printed(run, bench, rows, "vce_transient_max")
+        text += (f" The largest Vce of a conducting npn in a transient is {value:.4f} V "
+                 f"({where}), against the plan's 2.0 V.")
+    return [title, "", text, ""]
+
+
+def worst_printed(run, bench, rows, name):
+    """Greatest value of a figure that a bench printed at each point of its row."""
+    found = []
+    for row in rows:
+        folder = re.sub(r"[ =]", "_", row["where"])
+        found.append((run.printed(bench, folder, name), row["where"]))
+    return max(found, key=lambda item: item[0])
 
 
 def sources(context, benches):

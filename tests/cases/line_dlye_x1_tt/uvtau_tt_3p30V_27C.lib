@@ -42,37 +42,37 @@ library (uvtau_tt_3p30V_27C) {
     index_2 ("0.002, 0.005, 0.01, 0.02, 0.05");
   }
   cell (DLYE_X1) {
-    area : 1016.0640;
-    cell_leakage_power : 10038844.167;
+    area : 1104.9696;
+    cell_leakage_power : 10052143.200;
     leakage_power () {
       when : "!A & AN";
-      value : 10038844.167;
+      value : 10052143.200;
     }
     leakage_power () {
       when : "A & !AN";
-      value : 10038844.167;
+      value : 10052143.200;
     }
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pin (A) {
       direction : input;
-      capacitance : 0.00730;
+      capacitance : 0.00736;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00730;
+      capacitance : 0.00736;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.50618;
+      capacitance : 0.50495;
     }
     pin (VBP) {
       direction : input;
-      capacitance : 0.00374;
+      capacitance : 0.00404;
     }
     pin (Y) {
       direction : output;
@@ -84,62 +84,62 @@ library (uvtau_tt_3p30V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_fall (delay_5x5) {
-          index_1 ("0.00507, 0.00601, 0.00759, 0.00940, 0.01124");
-          values ("0.00504, 0.00538, 0.00605, 0.00770, 0.01392",\
-          "0.00473, 0.00506, 0.00573, 0.00736, 0.01358",\
-          "0.00421, 0.00455, 0.00520, 0.00681, 0.01302",\
-          "0.00354, 0.00386, 0.00451, 0.00610, 0.01226",\
-          "0.00278, 0.00311, 0.00374, 0.00530, 0.01142");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00575, 0.00605, 0.00663, 0.00813, 0.01407",\
+          "0.00540, 0.00569, 0.00627, 0.00777, 0.01372",\
+          "0.00487, 0.00518, 0.00576, 0.00723, 0.01318",\
+          "0.00423, 0.00452, 0.00510, 0.00656, 0.01247",\
+          "0.00347, 0.00375, 0.00432, 0.00576, 0.01165");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00507, 0.00601, 0.00759, 0.00940, 0.01124");
-          values ("0.00582, 0.00588, 0.00626, 0.00803, 0.01623",\
-          "0.00572, 0.00581, 0.00619, 0.00800, 0.01622",\
-          "0.00575, 0.00580, 0.00620, 0.00798, 0.01621",\
-          "0.00582, 0.00591, 0.00627, 0.00800, 0.01618",\
-          "0.00597, 0.00601, 0.00637, 0.00804, 0.01615");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00669, 0.00674, 0.00702, 0.00858, 0.01672",\
+          "0.00659, 0.00665, 0.00695, 0.00854, 0.01672",\
+          "0.00654, 0.00660, 0.00693, 0.00850, 0.01670",\
+          "0.00659, 0.00664, 0.00696, 0.00851, 0.01668",\
+          "0.00668, 0.00673, 0.00704, 0.00855, 0.01665");
         }
       }
       internal_power () {
         related_pin : "A";
         fall_power (energy_5x5) {
-          index_1 ("0.00507, 0.00601, 0.00759, 0.00940, 0.01124");
-          values ("-0.01739, -0.01738, -0.01736, -0.01718, -0.01621",\
-          "-0.01731, -0.01730, -0.01727, -0.01709, -0.01613",\
-          "-0.01719, -0.01718, -0.01715, -0.01697, -0.01600",\
-          "-0.01706, -0.01705, -0.01701, -0.01683, -0.01586",\
-          "-0.01693, -0.01691, -0.01687, -0.01669, -0.01572");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("-0.01844, -0.01844, -0.01841, -0.01825, -0.01721",\
+          "-0.01836, -0.01836, -0.01833, -0.01816, -0.01713",\
+          "-0.01825, -0.01824, -0.01821, -0.01804, -0.01700",\
+          "-0.01812, -0.01810, -0.01807, -0.01789, -0.01686",\
+          "-0.01797, -0.01796, -0.01792, -0.01775, -0.01671");
         }
       }
       timing () {
         related_pin : "AN";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-          index_1 ("0.00502, 0.00598, 0.00756, 0.00939, 0.01123");
-          values ("0.00311, 0.00332, 0.00367, 0.00436, 0.00614",\
-          "0.00283, 0.00303, 0.00338, 0.00406, 0.00583",\
-          "0.00231, 0.00251, 0.00285, 0.00352, 0.00528",\
-          "0.00166, 0.00185, 0.00218, 0.00283, 0.00457",\
-          "0.00094, 0.00113, 0.00145, 0.00208, 0.00379");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00355, 0.00370, 0.00396, 0.00449, 0.00588",\
+          "0.00327, 0.00342, 0.00368, 0.00420, 0.00559",\
+          "0.00279, 0.00295, 0.00320, 0.00371, 0.00508",\
+          "0.00217, 0.00232, 0.00257, 0.00306, 0.00443",\
+          "0.00145, 0.00161, 0.00185, 0.00234, 0.00367");
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.00502, 0.00598, 0.00756, 0.00939, 0.01123");
-          values ("0.00755, 0.00743, 0.00728, 0.00728, 0.00825",\
-          "0.00786, 0.00774, 0.00758, 0.00755, 0.00845",\
-          "0.00823, 0.00811, 0.00794, 0.00787, 0.00873",\
-          "0.00854, 0.00840, 0.00825, 0.00819, 0.00897",\
-          "0.00884, 0.00872, 0.00855, 0.00848, 0.00922");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00860, 0.00848, 0.00831, 0.00810, 0.00834",\
+          "0.00884, 0.00872, 0.00854, 0.00832, 0.00853",\
+          "0.00915, 0.00902, 0.00884, 0.00859, 0.00875",\
+          "0.00939, 0.00927, 0.00909, 0.00885, 0.00898",\
+          "0.00961, 0.00949, 0.00932, 0.00908, 0.00917");
         }
       }
       internal_power () {
         related_pin : "AN";
         rise_power (energy_5x5) {
-          index_1 ("0.00502, 0.00598, 0.00756, 0.00939, 0.01123");
-          values ("-0.01751, -0.01750, -0.01748, -0.01730, -0.01633",\
-          "-0.01743, -0.01742, -0.01739, -0.01721, -0.01624",\
-          "-0.01732, -0.01731, -0.01727, -0.01709, -0.01612",\
-          "-0.01718, -0.01717, -0.01713, -0.01694, -0.01597",\
-          "-0.01705, -0.01703, -0.01699, -0.01681, -0.01584");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("-0.01860, -0.01859, -0.01857, -0.01840, -0.01736",\
+          "-0.01852, -0.01851, -0.01848, -0.01832, -0.01728",\
+          "-0.01841, -0.01840, -0.01836, -0.01819, -0.01715",\
+          "-0.01827, -0.01826, -0.01822, -0.01805, -0.01700",\
+          "-0.01812, -0.01811, -0.01807, -0.01790, -0.01686");
         }
       }
     }
@@ -153,62 +153,62 @@ library (uvtau_tt_3p30V_27C) {
         related_pin : "AN";
         timing_sense : positive_unate;
         cell_fall (delay_5x5) {
-          index_1 ("0.00502, 0.00598, 0.00756, 0.00939, 0.01123");
-          values ("0.00502, 0.00538, 0.00605, 0.00769, 0.01391",\
-          "0.00472, 0.00506, 0.00573, 0.00736, 0.01358",\
-          "0.00421, 0.00455, 0.00520, 0.00681, 0.01302",\
-          "0.00354, 0.00387, 0.00452, 0.00611, 0.01227",\
-          "0.00278, 0.00312, 0.00375, 0.00531, 0.01144");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00574, 0.00604, 0.00662, 0.00812, 0.01406",\
+          "0.00539, 0.00569, 0.00627, 0.00777, 0.01373",\
+          "0.00488, 0.00518, 0.00576, 0.00724, 0.01318",\
+          "0.00424, 0.00452, 0.00510, 0.00656, 0.01248",\
+          "0.00348, 0.00376, 0.00433, 0.00578, 0.01167");
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.00502, 0.00598, 0.00756, 0.00939, 0.01123");
-          values ("0.00577, 0.00583, 0.00622, 0.00802, 0.01623",\
-          "0.00567, 0.00576, 0.00614, 0.00798, 0.01622",\
-          "0.00571, 0.00576, 0.00616, 0.00796, 0.01621",\
-          "0.00578, 0.00587, 0.00622, 0.00798, 0.01618",\
-          "0.00593, 0.00597, 0.00634, 0.00802, 0.01615");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("0.00663, 0.00669, 0.00698, 0.00855, 0.01672",\
+          "0.00653, 0.00660, 0.00691, 0.00851, 0.01672",\
+          "0.00650, 0.00655, 0.00689, 0.00848, 0.01670",\
+          "0.00655, 0.00661, 0.00692, 0.00849, 0.01668",\
+          "0.00664, 0.00669, 0.00700, 0.00853, 0.01665");
         }
       }
       internal_power () {
         related_pin : "AN";
         fall_power (energy_5x5) {
-          index_1 ("0.00502, 0.00598, 0.00756, 0.00939, 0.01123");
-          values ("-0.01751, -0.01750, -0.01748, -0.01730, -0.01633",\
-          "-0.01743, -0.01742, -0.01739, -0.01721, -0.01624",\
-          "-0.01732, -0.01731, -0.01727, -0.01709, -0.01612",\
-          "-0.01718, -0.01717, -0.01713, -0.01694, -0.01597",\
-          "-0.01705, -0.01703, -0.01699, -0.01681, -0.01584");
+          index_1 ("0.00594, 0.00670, 0.00807, 0.00980, 0.01163");
+          values ("-0.01860, -0.01859, -0.01857, -0.01840, -0.01736",\
+          "-0.01852, -0.01851, -0.01848, -0.01832, -0.01728",\
+          "-0.01841, -0.01840, -0.01836, -0.01819, -0.01715",\
+          "-0.01827, -0.01826, -0.01822, -0.01805, -0.01700",\
+          "-0.01812, -0.01811, -0.01807, -0.01790, -0.01686");
         }
       }
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-          index_1 ("0.00507, 0.00601, 0.00759, 0.00940, 0.01124");
-          values ("0.00308, 0.00329, 0.00364, 0.00433, 0.00611",\
-          "0.00279, 0.00299, 0.00335, 0.00403, 0.00580",\
-          "0.00227, 0.00247, 0.00281, 0.00348, 0.00524",\
-          "0.00161, 0.00180, 0.00214, 0.00279, 0.00452",\
-          "0.00088, 0.00108, 0.00140, 0.00203, 0.00375");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00351, 0.00367, 0.00393, 0.00446, 0.00585",\
+          "0.00323, 0.00338, 0.00364, 0.00416, 0.00555",\
+          "0.00275, 0.00290, 0.00316, 0.00367, 0.00504",\
+          "0.00213, 0.00228, 0.00253, 0.00303, 0.00438",\
+          "0.00140, 0.00155, 0.00180, 0.00229, 0.00363");
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.00507, 0.00601, 0.00759, 0.00940, 0.01124");
-          values ("0.00750, 0.00739, 0.00724, 0.00723, 0.00821",\
-          "0.00782, 0.00769, 0.00753, 0.00750, 0.00842",\
-          "0.00818, 0.00806, 0.00789, 0.00782, 0.00869",\
-          "0.00849, 0.00835, 0.00820, 0.00814, 0.00892",\
-          "0.00879, 0.00867, 0.00850, 0.00843, 0.00918");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("0.00855, 0.00843, 0.00826, 0.00806, 0.00829",\
+          "0.00879, 0.00867, 0.00850, 0.00827, 0.00848",\
+          "0.00910, 0.00897, 0.00879, 0.00855, 0.00871",\
+          "0.00935, 0.00923, 0.00904, 0.00881, 0.00891",\
+          "0.00956, 0.00944, 0.00926, 0.00903, 0.00913");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.00507, 0.00601, 0.00759, 0.00940, 0.01124");
-          values ("-0.01739, -0.01738, -0.01736, -0.01718, -0.01621",\
-          "-0.01731, -0.01730, -0.01727, -0.01709, -0.01613",\
-          "-0.01719, -0.01718, -0.01715, -0.01697, -0.01600",\
-          "-0.01706, -0.01705, -0.01701, -0.01683, -0.01586",\
-          "-0.01693, -0.01691, -0.01687, -0.01669, -0.01572");
+          index_1 ("0.00600, 0.00674, 0.00810, 0.00982, 0.01164");
+          values ("-0.01844, -0.01844, -0.01841, -0.01825, -0.01721",\
+          "-0.01836, -0.01836, -0.01833, -0.01816, -0.01713",\
+          "-0.01825, -0.01824, -0.01821, -0.01804, -0.01700",\
+          "-0.01812, -0.01810, -0.01807, -0.01789, -0.01686",\
+          "-0.01797, -0.01796, -0.01792, -0.01775, -0.01671");
         }
       }
     }

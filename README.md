@@ -52,11 +52,11 @@ Blocks (RING24) are assembled from the row cells as built. `python -m uvtau.buil
 
 `make lib` runs one ngspice process, with one thread, for each cell and corner, in its own folder under build/char. The corners are read from signoff/uvtau.limits.toml, and the kit's model libraries for each corner are listed once, in uvtau/characterize/models.py. A netlist that uses a device whose library is not in that list is refused, with the library's name.
 
-Each cell is biased as a library user biases it, by the fixture given for it in signoff/uvtau.toml, which signoff's logic and arcs checks also use. IREF is 0.40 V across 4 kohm of the kit's rppd at the corner, copied from VDD by an hv PMOS mirror, and feeds an extracted ITAIL_PD that drives VBN. The ECL input levels are the `levels` of the same file, VDD - 0.85 V and VDD - 1.25 V. A single offset from VDD serves both corners, and 0.85 V lies between the follower's Vbe of 0.88 V at tt and 0.81 V at ss, 125 C (operating points of swing_dlye_x1 in the signoff run of commit 9269895).
+Each cell is biased as a library user biases it, by the fixture given for it in signoff/uvtau.toml, which signoff's logic and arcs checks also use. IREF is 0.40 V across 4 kohm of the kit's rppd at the corner, copied from VDD by an hv PMOS mirror, and feeds an extracted ITAIL_PD that drives VBN. The ECL input levels are the `levels` of the same file, VDD - 0.85 V and VDD - 1.25 V. A single offset from VDD serves both corners. A DLYE_X1 output sits 0.85 V below VDD when high and 1.26 V below when low at tt, and 0.77 and 1.16 V below at ss, 125 C (operating points of swing_dlye_x1 in the signoff run of commit dd061da).
 
-Every ECL input of the library is driven by an emitter follower, so the timing tables are taken as the cells are used. The input pair of each ECL arc is driven by an extracted DLYE_X1 driver stage on the same fixture, whose own inputs are straight complementary ramps of 5 ps at the configured levels. A capacitor of 0, 6, 12, 18 or 24 fF on both driver outputs, added to the cell's own input, sets the input slew of each table row, and the cell is loaded with 2, 5, 10, 20 and 50 fF. A follower's output rises fast whatever its load and falls on its tail current, so the driver's load moves the falling input of the pair and hardly the rising one, and a stage switches as fast as its falling input lets it. Each arc is therefore timed from the falling edge of its related input: A to Y and AN to YN are positive-unate arcs that hold only the falling output, and AN to Y and A to YN negative-unate arcs that hold only the rising one (Section 5.3). Each table carries its own index_1, the mean of the falling slews measured at the cell's input across the row's loads, 5.0 to 11.2 ps at tt and 6.9 to 13.3 ps at ss. The run stops if a row's slews spread by more than 3 % of their mean or overlap those of the row before. Each net is judged on its own settled swing, with delays from the input's 50 % point to the output's and slews from 20 % to 80 %.
+Every ECL input of the library is driven by an emitter follower, so the timing tables are taken as the cells are used. The input pair of each ECL arc is driven by an extracted DLYE_X1 driver stage on the same fixture, whose own inputs are straight complementary ramps of 5 ps at the configured levels. A capacitor of 0, 6, 12, 18 or 24 fF on both driver outputs, added to the cell's own input, sets the input slew of each table row, and the cell is loaded with 2, 5, 10, 20 and 50 fF. A follower's output rises fast whatever its load and falls on its tail current, so the driver's load moves the falling input of the pair and hardly the rising one, and a stage switches as fast as its falling input lets it. Each arc is therefore timed from the falling edge of its related input: A to Y and AN to YN are positive-unate arcs that hold only the falling output, and AN to Y and A to YN negative-unate arcs that hold only the rising one (Section 5.3). Each table carries its own index_1, the mean of the falling slews measured at the cell's input across the row's loads, 5.9 to 11.6 ps at tt and 8.1 to 13.8 ps at ss. The run stops if a row's slews spread by more than 3 % of their mean or overlap those of the row before. Each net is judged on its own settled swing, with delays from the input's 50 % point to the output's and slews from 20 % to 80 %.
 
-Input capacitance is the charge over swing of straight ramps of 5, 20 and 80 ps on the cell's own inputs at the smallest load, with the base current stepped out, as signoff's arcs check measures it. The driver and the ramps reach the inputs through resistors that are switched between 0.01 ohm and 1 Gohm from run to run, so that every point of a cell and corner runs in one process. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the cell's own supply energy beyond static power in the 2 ns after the driver's input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model). max_capacitance, 30 fF, is stated per cell in uvtau/characterize/cells.py as the largest load at which both signoff's arcs check and the line row hold (Section 6), and the driver's largest capacitor with the cell's input just passes it. Trial characterisations of this release at 40 and 50 fF held the line row but missed the arcs check at ss, where a falling input slower than 13 ps no longer switches the pair as aligned ramps do (4.91 ps in the table against 7.07 ps in ngspice at 40 fF, 4.54 against 7.93 ps at 50 fF, each `signoff run --only arcs`). `make lib` took 494 s in the clean-clone signoff run of commit f134920, most of it the DLYE_X1 run of each corner, which run side by side.
+Input capacitance is the charge over swing of straight ramps of 5, 20 and 80 ps on the cell's own inputs at the smallest load, with the base current stepped out, as signoff's arcs check measures it. The driver and the ramps reach the inputs through resistors that are switched between 0.01 ohm and 1 Gohm from run to run, so that every point of a cell and corner runs in one process. The capacitance of the bias pins comes from an AC run at 100 MHz at the operating point. Leakage is the cell's own static power in each input state. The energy of each edge is the cell's own supply energy beyond static power in the 2 ns after the driver's input edge. It is small and negative for DLYE_X1, because the stage steers a constant current and its supply current settles over a few nanoseconds after each edge, as the thermal nodes of the switching pair do (about 5 ns in the kit's model). max_capacitance, 30 fF, is stated per cell in uvtau/characterize/cells.py, and both signoff's arcs check and the line row hold at it (Section 6); the driver's largest capacitor with the cell's input just passes it. It was set as the largest such load on the cell with Nx = 1 followers, where trial characterisations at 40 and 50 fF held the line row but missed the arcs check at ss, where a falling input slower than 13 ps no longer switches the pair as aligned ramps do (4.91 ps in the table against 7.07 ps in ngspice at 40 fF, 4.54 against 7.93 ps at 50 fF, each `signoff run --only arcs` at commit f134920). `make lib` took 171 s for commit dd061da on an 8-core machine, most of it the DLYE_X1 run of each corner, which run side by side.
 
 ## 4 Cells
 
@@ -70,7 +70,7 @@ The cells drawn so far are listed below. The rest of the plan stands in signoff/
 | RBIAS | replica bias that drives the PMOS load gate line VBP | this section |
 | RING24 | 24-stage ring of DLYE_X1 biased by ITAIL_PD, a block for gate-delay measurement | this section |
 
-DLYE_X1 is an npn13G2 switching pair on 400 ohm rppd loads with an npn13G2 follower on each output, three hv NMOS tails of 1 mA each mirrored from VBN, and a series rppd between each tail and what it feeds: 500 ohm (1.4 by 2.445 um) from each follower's emitter and 250 ohm (1.4 by 1.085 um) from the common emitter. The resistors keep each tail's drain capacitance off its output and off the common emitter, so that a falling output no longer slews on its tail current alone and the common emitter no longer steals tail current as it moves. Each resistor is drawn by devices.series_rppd from its current, at least 1 mA / 1.2 mA/um wide with one square contact per 0.3 mA in each head (four at 1.4 um), and reaches Metal2 through six vias on each head pad. uvtau/cells/dlye_x1.py draws a follower with its resistor in one routine, scaled to its tail current, for DLYP4, HOLD2 and HOLD4 to share. The resistors lie along x between the tails and the npn row, where ThickGateOx is opened, because the kit's LVS deck finds no rppd under it. The cell keeps its width of 38.40 um (1016.1 um2). At the input crossing at 3.0 V and -40 C, the least tail margin Vds - Vdsat is 0.362 V at both corners against the 0.15 V of the uvtau architecture, Section 2: Vds 0.74 V against Vdsat 0.38 V for the pair tail at tt, 0.73 against 0.37 V at ss (row headroom_dlye_x1, the clean-clone signoff run of commit f134920).
+DLYE_X1 is an npn13G2 switching pair on 412 ohm rppd loads (2 by 2.92 um) with an npn13G2 Nx = 2 follower on each output, three hv NMOS tails of 1 mA each mirrored from VBN, and a series rppd between each tail and what it feeds: 500 ohm (1.4 by 2.445 um) from each follower's emitter and 250 ohm (1.4 by 1.085 um) from the common emitter. The followers are Nx = 2 for the transient headroom rule of the uvtau architecture, Section 2. As the rising input takes over, the switch that turns on carries its first tenth of the tail while its collector still sits at VDD plus the overshoot that its rising base couples in, and the common emitter sits a follower Vbe and a switch Vbe below VDD less half the swing. At -40 C, where both Vbe are largest, an Nx = 1 follower puts that switch past Vce 2.0 V. At half the current density the follower's Vbe is 30 to 40 mV lower. The loads are 412 rather than 400 ohm because the lower follower Vbe lifts the output levels, and the extra swing keeps the low level at ss, 125 C below VDD - 1.15 V, the highest low level of Y and YN in signoff/uvtau.toml, which signoff's logic check holds the cell to. The resistors keep each tail's drain capacitance off its output and off the common emitter, so that a falling output no longer slews on its tail current alone and the common emitter no longer steals tail current as it moves. Each resistor is drawn by devices.series_rppd from its current, at least 1 mA / 1.2 mA/um wide with one square contact per 0.3 mA in each head (four at 1.4 um), and reaches Metal2 through six vias on each head pad. uvtau/cells/dlye_x1.py draws a follower with its resistor in one routine, scaled to its tail current, for DLYP4, HOLD2 and HOLD4 to share. The resistors lie along x between the tails and the npn row, where ThickGateOx is opened, because the kit's LVS deck finds no rppd under it. The cell is 41.76 um wide (1105.0 um2, 1188.5 um2 with the rails against the specification's 1200 um2). In the headroom_dlye_x1 bench the largest Vce of a switch taking the current over is 1.981 V (ss, 3.3 V, -40 C), and at the input crossing at 3.0 V and -40 C the least tail margin Vds - Vdsat is 0.384 V at tt and 0.386 V at ss against the 0.15 V of Section 2: Vds 0.76 V against Vdsat 0.38 V for the pair tail at tt, 0.76 against 0.37 V at ss (row headroom_dlye_x1, the signoff run of commit dd061da).
 
 The inputs of DLYE_X1 must be driven by an emitter-follower output, such as another DLYE_X1. A CML output high at VDD puts the conducting switch at the 0.4 V limit of its collector-base voltage at tt and past it at ss (Design review of the plan, Second review, case 3).
 
@@ -106,7 +106,7 @@ The benches of the clean-clone signoff run of commit 9269895 gave the figures be
 
 At ss the swing with VBP held at VSS is already within 5 %, so that start settles at once. The code-step rows miss, because each step kicks the shared VBN (signoff/pending gives the figures and the cause).
 
-RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row turned by 180 degrees so that the signal folds back, and one ITAIL_PD at the start of the lower row. The last stage drives the ports Y and YN and closes the ring crossed into the first. Every link between stages runs on Metal4 from the output pin to the next input pin, 32 to 45 um long, with stacked vias onto the Metal2 pins. The true links alternate between two levels, because consecutive ones overlap by 6 um, and the complement links run 2.2 um lower inside the YN pins, so that no pair runs side by side. At the two turns the links change rows on Metal3. VBN and VBP reach the upper row by Metal4 jumpers over ITAIL_PD. The rails are tapped by Metal4 bars with via stacks every 4.8 um, and the two VSS bars are joined at both ends of the block. Its pins are listed below.
+RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row turned by 180 degrees so that the signal folds back, and one ITAIL_PD at the start of the lower row. The last stage drives the ports Y and YN and closes the ring crossed into the first. Every link between stages runs on Metal4 from the output pin to the next input pin, 35 to 49 um long, with stacked vias onto the Metal2 pins. The true links alternate between two levels, because consecutive ones overlap by 7.2 um, and the complement links run 2.2 um lower inside the YN pins, so that no pair runs side by side. At the two turns the links change rows on Metal3. VBN and VBP reach the upper row by Metal4 jumpers over ITAIL_PD. The rails are tapped by Metal4 bars with via stacks every 4.8 um, and the two VSS bars are joined at both ends of the block. Its pins are listed below.
 
 | pin | direction | layer | use |
 |---|---|---|---|
@@ -115,14 +115,14 @@ RING24 holds 24 DLYE_X1 in two rows of 12 that share the VDD rail, the upper row
 | Y, YN | output | Metal4 | outputs of the last stage, for a probe |
 | VDD, VSS | supply | Metal4 | bars over the rails |
 
-The ring24 bench of the clean-clone signoff run of commit f134920 gave the figures below, beside the Liberty delay at the ring's load and falling slew and the Y-parameter delay of the half circuit. With the stage as first drawn and straight-ramp tables, the ring ran at 3.143 GHz at tt (6.63 ps a stage) and missed its row by 11.9 % (commit 45730ed).
+The ring24 bench of the signoff run of commit dd061da gave the figures below, beside the Liberty delay at the ring's load and falling slew and the Y-parameter delay of the half circuit. With the stage as first drawn and straight-ramp tables, the ring ran at 3.143 GHz at tt (6.63 ps a stage) and missed its row by 11.9 % (commit 45730ed).
 
 | corner | frequency | gate delay 1/(2Nf) | Liberty delay | error | Y-parameter delay | power |
 |---|---|---|---|---|---|---|
-| tt | 3.940 GHz | 5.29 ps | 5.61 ps | 5.8 % | 2.32 ps | 241.5 mW |
-| ss | 2.981 GHz | 6.99 ps | 7.49 ps | 6.7 % | 3.01 ps | 191.4 mW |
+| tt | 3.643 GHz | 5.72 ps | 6.18 ps | 7.5 % | 2.37 ps | 241.8 mW |
+| ss | 2.761 GHz | 7.54 ps | 8.24 ps | 8.4 % | 3.07 ps | 191.8 mW |
 
-RING24 measures 481.44 by 54.92 um (26,441 um2) and draws 73.2 mA at tt. Its supply bars are 2 um of Metal4, well short of that current over their length. The ring is a simulation and test structure, and a pad ring must feed it on the top metals.
+RING24 measures 521.76 by 54.92 um (28,655 um2) and draws 73.3 mA at tt. Its supply bars are 2 um of Metal4, well short of that current over their length. The ring is a simulation and test structure, and a pad ring must feed it on the top metals.
 
 ## 5 Using the library
 
@@ -162,12 +162,12 @@ read_liberty lib/uvtau_tt_3p30V_27C.lib
 read_verilog line6.v
 link_design line6
 set_input_transition -fall 0.0065 [get_ports {a an}]
-set_load 0.0073 [get_ports {y yn}]
+set_load 0.0074 [get_ports {y yn}]
 report_checks -unconstrained -fall_from [get_ports a] -fall_to [get_ports y] -digits 4
 report_checks -unconstrained -fall_from [get_ports an] -rise_to [get_ports y] -digits 4
 ```
 
-The first report reads 32.1 ps and the second 29.9 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
+The first report reads 35.8 ps and the second 33.4 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
 
 OpenSTA's report_power takes each stage's static power, 3 mA from VDD, as its leakage, and that is the stage's power. The switching power that it adds on each net is C V^2 f at the full supply, which an ECL stage never draws, because it steers a constant tail current and its supply current does not follow the edges. VBN, which is constant, is an output of ITAIL_PD with no timing arc, so OpenSTA gives it a default activity and puts the charge of every tail gate on the row into ITAIL_PD's switching power (4.1 mW for a row of three stages with a 200 ps clock on the input, from report_power with the committed tt Liberty). The activity of VBN and VBP is set to zero before report_power:
 
@@ -207,7 +207,7 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | bench | figure | row of the specification |
 |---|---|---|
 | swing_dlye_x1 | single-ended swing against the tail current from the operating point times the load resistance from the rppd geometry and the corner's sheet and head resistance | swing_dlye_x1 |
-| headroom_dlye_x1 | breaches of the headroom rules on three chained stages, DC at both input states and with both inputs at their crossing, edges and a power-up ramp | headroom_dlye_x1 |
+| headroom_dlye_x1 | breaches of the headroom rules on three chained stages, DC at both input states and with both inputs at their crossing, a power-up ramp, and the input edges as a second transient from the settled state in steps of at most 0.2 ps | headroom_dlye_x1 |
 | headroom_itail_pd | the same for ITAIL_PD driving a DLYE_X1, with PD toggled and power-up with PD low and high | headroom_itail_pd |
 | pd_leak | supply current of a row of ITAIL_PD and DLYE_X1 with PD high | pd_row_current |
 | ring24 | gate delay 1/(2Nf) of the extracted RING24, against the Liberty delay at the ring's load and input slews, and the Y-parameter delay beside it | ring24_delay, ring24_yparam |
@@ -228,7 +228,7 @@ The headroom rules are those of the plan (Section 2), held in one table in uvtau
 
 ## 7 Routed block
 
-UVBLK is the first block placed and routed by OpenROAD from the library: one ITAIL_PD feeding one DLYE_X1, which is every row cell drawn so far. `make block` runs block/uvblk.tcl in build/block, which reads the kit's technology LEF with the project's site and cell LEFs, makes one row of uvtau_hv sites, places the two cells abutted so that the Metal3 bias tracks run on, lays the Metal1 rails and Metal4 straps (1.44 um wide, VDD and VSS alternating every 4.8 um), puts the signal pins on Metal3 at the die edges and routes them. VBN and VBP are joined by abutment alone and are kept from the router as special nets. block/uvblk_gds.py then writes build/block/uvblk.gds from the routed DEF with the drawn cells in place of their abstracts, and signoff's routed check runs DRC and LVS on it. Nothing in the flow is random: the placement is fixed and the detailed router keeps its default net order. The die is 60.00 by 28.46 um, and `make block` took 21 s in the clean-clone signoff run of commit f134920.
+UVBLK is the first block placed and routed by OpenROAD from the library: one ITAIL_PD feeding one DLYE_X1, which is every row cell drawn so far. `make block` runs block/uvblk.tcl in build/block, which reads the kit's technology LEF with the project's site and cell LEFs, makes one row of uvtau_hv sites, places the two cells abutted so that the Metal3 bias tracks run on, lays the Metal1 rails and Metal4 straps (1.44 um wide, VDD and VSS alternating every 4.8 um), puts the signal pins on Metal3 at the die edges and routes them. VBN and VBP are joined by abutment alone and are kept from the router as special nets. block/uvblk_gds.py then writes build/block/uvblk.gds from the routed DEF with the drawn cells in place of their abstracts, and signoff's routed check runs DRC and LVS on it. Nothing in the flow is random: the placement is fixed and the detailed router keeps its default net order. The die is 63.36 by 28.46 um, and `make block` took 8 s for commit dd061da on an 8-core machine.
 
 ## 8 Sign-off and faults
 
