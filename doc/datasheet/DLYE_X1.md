@@ -2,7 +2,7 @@
 
 # DLYE_X1 ECL delay stage
 
-DLYE_X1 is a non-inverting ECL delay stage: an npn13G2 switching pair with rppd loads, an emitter follower on each output and three hv NMOS tails mirrored from VBN, each tail behind a series rppd (500 ohm at each follower, 250 ohm at the pair). Y follows A and YN follows AN. The inputs must be driven by an emitter follower, such as another DLYE_X1, and a ring closes with one crossed pair. The stage draws a constant current, so its power is the static figure below at any toggle rate.
+DLYE_X1 is a non-inverting ECL delay stage: an npn13G2 switching pair with rppd loads, an npn13G2 Nx = 2 emitter follower on each output and three hv NMOS tails mirrored from VBN, each tail behind a series rppd (500 ohm at each follower, 250 ohm at the pair). Y follows A and YN follows AN. The inputs must be driven by an emitter follower, such as another DLYE_X1, and a ring closes with one crossed pair. The stage draws a constant current, so its power is the static figure below at any toggle rate.
 
 ## 1 Ports
 
@@ -10,10 +10,10 @@ The ports and their input capacitance at both corners are listed below.
 
 | port | direction | level | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|
-| A, AN | input | ECL, VDD - 0.85 V high, VDD - 1.25 V low | 7.30 | 8.11 |
+| A, AN | input | ECL, VDD - 0.85 V high, VDD - 1.25 V low | 7.36 | 8.17 |
 | Y, YN | output | ECL, as the inputs |  |  |
-| VBN | bias input | from ITAIL_PD, Metal3 track | 506.18 | 474.75 |
-| VBP | pass-through | Metal3 track, not used | 3.74 | 3.74 |
+| VBN | bias input | from ITAIL_PD, Metal3 track | 504.95 | 473.56 |
+| VBP | pass-through | Metal3 track, not used | 4.04 | 4.04 |
 | VDD, VSS | supply | Metal1 rails |  |  |
 
 ## 2 Levels, currents and power
@@ -22,11 +22,11 @@ The swing, tail current and load resistance come from the swing_dlye_x1 bench, t
 
 | figure | tt | ss |
 |---|---|---|
-| single-ended swing (V) | 0.396 | 0.378 |
+| single-ended swing (V) | 0.410 | 0.391 |
 | tail current (mA) | 1.003 | 0.870 |
-| load resistance (ohm) | 400.1 | 441.5 |
-| static power (mW) | 10.04 | 7.94 |
-| supply current (mA) | 3.04 | 2.65 |
+| load resistance (ohm) | 412.3 | 455.3 |
+| static power (mW) | 10.05 | 7.96 |
+| supply current (mA) | 3.05 | 2.65 |
 
 ## 3 Delay and slew
 
@@ -34,8 +34,8 @@ The inputs are driven by a DLYE_X1 stage, as in a line. Each edge of Y is timed 
 
 | corner | AN falling slew (ps) | A falling slew (ps) | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) |
 |---|---|---|---|---|---|---|
-| tt | 6.0 | 6.0 | 3.4 | 5.7 | 7.6 | 6.2 |
-| ss | 7.9 | 8.0 | 4.7 | 7.5 | 9.6 | 8.1 |
+| tt | 6.7 | 6.7 | 3.7 | 6.3 | 8.5 | 6.9 |
+| ss | 8.9 | 9.0 | 5.1 | 8.2 | 10.8 | 9.0 |
 
 ## 4 Against the kit's delay gate
 
@@ -43,18 +43,18 @@ The kit's sg13g2_dlygate4sd1_1 is listed beside it at its own corners (1.20 V, 2
 
 | corner | cell | area (um2) | rise / fall delay (ps) | power at 1 GHz (mW) |
 |---|---|---|---|---|
-| tt | DLYE_X1 | 1016.1 | 3.4 / 5.7 | 10.00 |
+| tt | DLYE_X1 | 1105.0 | 3.7 / 6.3 | 10.02 |
 | tt | sg13g2_dlygate4sd1_1 | 14.5 | 142.0 / 157.1 | 0.039 |
-| ss | DLYE_X1 | 1016.1 | 4.7 / 7.5 | 7.92 |
+| ss | DLYE_X1 | 1105.0 | 5.1 / 8.2 | 7.93 |
 | ss | sg13g2_dlygate4sd1_1 | 14.5 | 222.4 / 246.8 | 0.032 |
 
 ## 5 Headroom
 
-The headroom_dlye_x1 bench judges the headroom rules of the plan at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. Its largest count of breaches over those 12 points is 0.
+The headroom_dlye_x1 bench judges the headroom rules of the plan at -40, 27 and 125 C and at 3.0 and 3.3 V at both corners. Its largest count of breaches over those 12 points is 0. The largest Vce of a conducting npn in a transient is 1.9814 V (ss temp=-40 vdd=3.3), against the plan's 2.0 V.
 
 ## 6 Area
 
-The cell is 38.40 um wide and 26.46 um high (1016.1 um2) on the uvtau_hv site.
+The cell is 41.76 um wide and 26.46 um high (1105.0 um2) on the uvtau_hv site.
 
 ## Sources
 
@@ -62,7 +62,7 @@ Each figure on this page was made by the run named below.
 
 | figure | run |
 |---|---|
-| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 02b2f6059f99 |
-| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 95f54e9741f9 |
-| bench swing_dlye_x1 | signoff run uvtau at commit f134920886, verdict OPEN |
-| bench headroom_dlye_x1 | signoff run uvtau at commit f134920886, verdict OPEN |
+| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 3657dd22105b |
+| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 573e25ab5008 |
+| bench swing_dlye_x1 | signoff run uvtau at commit 222e94279c, verdict OPEN |
+| bench headroom_dlye_x1 | signoff run uvtau at commit 222e94279c, verdict OPEN |

@@ -23,7 +23,7 @@ The supply current of a row of one ITAIL_PD and one DLYE_X1 with PD high comes f
 | corner | row supply current with PD high (nA) |
 |---|---|
 | tt | 0.0219 |
-| ss | 0.773 |
+| ss | 0.882 |
 
 The cell's own supply power, from the Liberty files, is listed below. The reference current itself is drawn by the IREF source.
 
@@ -46,7 +46,7 @@ Each figure on this page was made by the run named below.
 
 | figure | run |
 |---|---|
-| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 02b2f6059f99 |
-| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 95f54e9741f9 |
-| bench pd_leak | signoff run uvtau at commit f134920886, verdict OPEN |
-| bench headroom_itail_pd | signoff run uvtau at commit f134920886, verdict OPEN |
+| Liberty uvtau_tt_3p30V_27C.lib | python -m uvtau.characterize, sha256 3657dd22105b |
+| Liberty uvtau_ss_3p00V_125C.lib | python -m uvtau.characterize, sha256 573e25ab5008 |
+| bench pd_leak | signoff run uvtau at commit 222e94279c, verdict OPEN |
+| bench headroom_itail_pd | signoff run uvtau at commit 222e94279c, verdict OPEN |
