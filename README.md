@@ -134,7 +134,7 @@ Every row cell stands on the uvtau_hv site of lef/uvtau_site.lef, 0.48 um wide a
 
 IREF is 100 uA that must track the rppd sheet, because every swing of the library is a tail current times an rppd resistance. It is made outside the library as 0.40 V across 4 kohm of the kit's rppd (2 um by 30.685 um) and copied from VDD by an hv PMOS mirror (4 um at 1 um) into the IREF pin of ITAIL_PD. The mirror must stay in saturation with IREF at 1.6 V, where ITAIL_PD's switch holds it. Every bench and the characteriser make IREF this way, from the DLYE_X1 fixture of signoff/uvtau.toml.
 
-ITAIL_PD's diode sets VBN for every tail on its row, and each DLYE_X1 adds 0.51 pF of tail gates to VBN (Liberty pin VBN at tt). RING24's 24 stages are the most that one ITAIL_PD biases in the library's benches. With 24 stages, VBN comes within 1 % of its settled value 179 ns after PD falls at tt and 207 ns at ss (bench vbn_recovery, the project's stretch row vbn_recovery_settle, the clean-clone signoff run of commit f134920). A longer row loads VBN more and slows this recovery, and it has not been run.
+ITAIL_PD's diode sets VBN for every tail on its row, and each DLYE_X1 adds 0.51 pF of tail gates to VBN (Liberty pin VBN at tt). RING24's 24 stages are the most that one ITAIL_PD biases in the library's benches. With 24 stages, VBN reaches 99 % of its value 240 ns after PD falls within 179 ns at tt and 207 ns at ss, and is still settling then at ss (bench vbn_recovery, the project's stretch row vbn_recovery_settle, the signoff run of commit dd061da). A longer row loads VBN more and slows this recovery, and it has not been run.
 
 PD is a CMOS input at 0 V or VDD, active high, and is held low in operation. With PD high, ITAIL_PD opens the IREF path and clamps VBN to VSS, every tail on the row turns off, and the row draws below 10 uA (row pd_row_current). DLYE_X1 and ITAIL_PD only carry VBP along the row. On a row with no DLYP4, VBP is tied to VSS at one point; on a row with DLYP4, the RBIAS of that row drives it.
 
@@ -216,7 +216,7 @@ The benches in benches/ are plain ngspice decks that signoff runs on the extract
 | dlyp4_step | 8 DLYP4 on one RBIAS stepped together from code 0 to 15 and back: the swing 5 ns after each step and the transient headroom rules through both | dlyp4_step_swing, dlyp4_step_headroom |
 | headroom_dlyp4, headroom_rbias | breaches of the headroom rules on 8 chained DLYP4 on one RBIAS, and on RBIAS with its load, settled, through a power-up ramp and with VBP released from VDD and VSS | headroom_dlyp4, headroom_rbias |
 | line_dlye_x1 | delay of stages 2 to 7 of a line of eight extracted DLYE_X1 on each of its four paths, against the OpenSTA path through the same six stages, with the next input as the only load and with max_capacitance on every output | line_dlye_x1_error |
-| vbn_recovery | VBN of one ITAIL_PD biasing 24 DLYE_X1 after PD falls: its settled value and the time to come within 1 % of it | none; the figure of Section 5.2 |
+| vbn_recovery | VBN of one ITAIL_PD biasing 24 DLYE_X1 after PD falls, and the time it takes to reach 99 % of its value 240 ns after PD falls | none; the figure of Section 5.2 |
 
 The ring24 bench starts one stage unbalanced and runs 8 ns. uvtau/ring.py takes the frequency from the differential zero crossings of one stage output in the last half of the run, which must hold at least 8 periods that agree within 2 %. An edge goes round the ring as a chain of falling outputs, each driven by the falling input before it, so half a period is the sum of the stages' fall delays, and the Liberty delay is the mean of the A-to-Y and AN-to-YN fall delays at the ring's falling slew. Its load is the A pin capacitance plus the mean wire of the 48 links, which is each ring net's extracted capacitance less that of the cell's own output and input nets. A capacitor between the two nets of a pair counts twice, because they move in opposite senses. uvtau/yparam.py gives the Y-parameter figure of the reference dissertation (Section 4.4.2): the group delay of -Y21/Y22 of one npn13G2 of DLYE_X1 with its rppd load, biased at half the tail current and at the middle input level, read as the median of the flattest decade of an AC sweep from 10 MHz to 1 THz. The thermal node of that npn is held at its DC value, because the model's 5 ns thermal time constant would otherwise bend the group delay below a few GHz.
 
