@@ -44,9 +44,9 @@ BUS_OVERHANG   = 0.40
 STRIP_WIDTH    = 0.30
 
 # ---- npn13G2, offsets from the (first) emitter centre ------------------------
-# The switches are Nx=1. The followers are Nx=2: at Nx=1 their Vbe, added to
-# the switch's at the input crossing, put a switch that takes over at Vce
-# 2.02 V at -40 C, past the 2.0 V rule.
+# The switches are Nx=1. The followers are Nx=2, because at Nx=1 their Vbe,
+# added to the switch's as the switch takes the current over, puts it past
+# Vce 2.0 V at -40 C.
 NPN_Y            = 15.30
 NPN_EMITTER_M2   = (-0.925, -0.785, 0.925, 0.77)
 NPN_BASE_M1      = (-0.975, -1.26, 0.975, -1.02)

@@ -30,7 +30,7 @@ DRIVER_LOADS_PF = (0.0, 0.006, 0.012, 0.018, 0.024)
 SLEW_SPREAD = 0.03
 
 # The specify delays of the Verilog models come from this grid point: the
-# row whose falling input slew is nearest that of a DLYE_X1 in a line (6.5 ps
+# row whose falling input slew is nearest that of a DLYE_X1 in a line (7.2 ps
 # at tt) and the load nearest one DLYE_X1 input with its row wiring.
 SPECIFY_POINT = (1, 2)
 

@@ -134,7 +134,7 @@ Every row cell stands on the uvtau_hv site of lef/uvtau_site.lef, 0.48 um wide a
 
 IREF is 100 uA that must track the rppd sheet, because every swing of the library is a tail current times an rppd resistance. It is made outside the library as 0.40 V across 4 kohm of the kit's rppd (2 um by 30.685 um) and copied from VDD by an hv PMOS mirror (4 um at 1 um) into the IREF pin of ITAIL_PD. The mirror must stay in saturation with IREF at 1.6 V, where ITAIL_PD's switch holds it. Every bench and the characteriser make IREF this way, from the DLYE_X1 fixture of signoff/uvtau.toml.
 
-ITAIL_PD's diode sets VBN for every tail on its row, and each DLYE_X1 adds 0.51 pF of tail gates to VBN (Liberty pin VBN at tt). RING24's 24 stages are the most that one ITAIL_PD biases in the library's benches. With 24 stages, VBN reaches 99 % of its value 240 ns after PD falls within 179 ns at tt and 207 ns at ss, and is still settling then at ss (bench vbn_recovery, the project's stretch row vbn_recovery_settle, the signoff run of commit dd061da). A longer row loads VBN more and slows this recovery, and it has not been run.
+ITAIL_PD's diode sets VBN for every tail on its row, and each DLYE_X1 adds 0.50 pF of tail gates to VBN (Liberty pin VBN at tt). RING24's 24 stages are the most that one ITAIL_PD biases in the library's benches. With 24 stages, VBN reaches 99 % of its value 240 ns after PD falls within 179 ns at tt and 207 ns at ss, and is still settling then at ss (bench vbn_recovery, the project's stretch row vbn_recovery_settle, the signoff run of commit dd061da). A longer row loads VBN more and slows this recovery, and it has not been run.
 
 PD is a CMOS input at 0 V or VDD, active high, and is held low in operation. With PD high, ITAIL_PD opens the IREF path and clamps VBN to VSS, every tail on the row turns off, and the row draws below 10 uA (row pd_row_current). DLYE_X1 and ITAIL_PD only carry VBP along the row. On a row with no DLYP4, VBP is tied to VSS at one point; on a row with DLYP4, the RBIAS of that row drives it.
 
@@ -161,13 +161,13 @@ endmodule
 read_liberty lib/uvtau_tt_3p30V_27C.lib
 read_verilog line6.v
 link_design line6
-set_input_transition -fall 0.0065 [get_ports {a an}]
+set_input_transition -fall 0.0072 [get_ports {a an}]
 set_load 0.0074 [get_ports {y yn}]
 report_checks -unconstrained -fall_from [get_ports a] -fall_to [get_ports y] -digits 4
 report_checks -unconstrained -fall_from [get_ports an] -rise_to [get_ports y] -digits 4
 ```
 
-The first report reads 35.8 ps and the second 33.4 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
+The first report reads 35.5 ps and the second 33.1 ps (tests/test_readme.py runs this script on the committed Liberty file). Wire on a net is given with set_load. max_capacitance is the largest load at which both signoff's arcs check and the line row hold (Section 6), so a longer wire takes a stronger follower, a drive variant not drawn yet.
 
 OpenSTA's report_power takes each stage's static power, 3 mA from VDD, as its leakage, and that is the stage's power. The switching power that it adds on each net is C V^2 f at the full supply, which an ECL stage never draws, because it steers a constant tail current and its supply current does not follow the edges. VBN, which is constant, is an output of ITAIL_PD with no timing arc, so OpenSTA gives it a default activity and puts the charge of every tail gate on the row into ITAIL_PD's switching power (4.1 mW for a row of three stages with a 200 ps clock on the input, from report_power with the committed tt Liberty). The activity of VBN and VBP is set to zero before report_power:
 
