@@ -38,7 +38,6 @@ UNITS = {"B": 4, 0: 1, 1: 2, 2: 4, 3: 8}
 NPN_NX        = 2
 FOLLOWER_OFF  = 15.50
 SWITCH_OFF    = 5.50
-EMITTER_PITCH = E.EMITTER_PITCH
 INPUT_PIN_OFF = 10.32
 LINK_DROP_GAP = 0.40
 
@@ -253,13 +252,8 @@ def hline(component, metal, x0, x1, y, half):
     draw.rect(component, L.METALS[metal], min(x0, x1), y - half, max(x0, x1), y + half)
 
 
-def npn_boxes():
-    """Emitter Metal2, base and collector Metal1 of an Nx=2 npn13G2, from its first emitter."""
-    return E.npn_boxes(NPN_NX)
-
-
 def first_emitter(offset):
-    return at(offset) - EMITTER_PITCH / 2
+    return E.first_emitter(at(offset), NPN_NX)
 
 
 # ---- floorplan ---------------------------------------------------------------
@@ -651,7 +645,7 @@ def draw_stairs(component, stairs_left, stairs_right):
 # ---- npn pair and followers --------------------------------------------------
 
 def draw_npns(component):
-    emitter, base, collector = npn_boxes()
+    emitter, base, collector = E.npn_boxes(NPN_NX)
     offsets = (-FOLLOWER_OFF, -SWITCH_OFF, SWITCH_OFF, FOLLOWER_OFF)
     draw.place_npns(component, [first_emitter(o) for o in offsets], E.NPN_Y, nx=NPN_NX)
     top = E.NPN_Y + collector[3]
