@@ -847,8 +847,8 @@ MACRO DLYP4
       RECT 40.41 16.32 44.11 16.76 ;
       RECT 51.41 16.32 55.11 16.76 ;
       RECT 61.41 16.32 65.11 16.76 ;
-      RECT 31.76 16.76 32.76 25.55 ;
-      RECT 62.76 16.76 63.76 25.55 ;
+      RECT 31.76 16.76 32.76 25.5 ;
+      RECT 62.76 16.76 63.76 25.5 ;
       RECT 41.96 17.3 42.56 17.7 ;
       RECT 52.96 18.1 53.56 18.5 ;
       RECT 26.215 18.75 26.505 23.75 ;
@@ -887,8 +887,8 @@ MACRO DLYP4
       RECT 69.115 23.065 69.995 23.355 ;
       RECT 0.5 24.86 23.94 25.16 ;
       RECT 71.58 24.86 95.02 25.16 ;
-      RECT 31.56 25.55 32.96 26.35 ;
-      RECT 62.56 25.55 63.96 26.35 ;
+      RECT 31.56 25.5 32.96 26.3 ;
+      RECT 62.56 25.5 63.96 26.3 ;
     LAYER Metal3 ;
       RECT 0.5 3.15 0.9 25.16 ;
       RECT 94.62 3.15 95.02 25.16 ;

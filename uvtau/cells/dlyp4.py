@@ -170,8 +170,11 @@ XT_DROP     = {3: -0.75, 2: -0.25, 1: 0.25, 0: 0.75}
 STAIR_WIDTH = 0.40
 
 # ---- follower supply columns -------------------------------------------------
+# The pad on the VDD rail stays 0.16 um below the top edge. The row above is
+# flipped and shares the rail, so a DLYP4 there faces this pad with its own,
+# 0.32 um apart (M2.e: 0.24 um beside a line over 0.39 um wide).
 SUPPLY_WIDTH = 1.00
-SUPPLY_TOP   = (25.55, 26.35)
+SUPPLY_TOP   = (25.50, 26.30)
 SUPPLY_PAD   = 1.40
 
 # ---- row 1 chains ------------------------------------------------------------

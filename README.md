@@ -128,7 +128,7 @@ RING24 measures 521.76 by 54.92 um (28,655 um2) and draws 73.3 mA at tt. Its sup
 
 ### 5.1 Rows
 
-Every row cell stands on the uvtau_hv site of lef/uvtau_site.lef, 0.48 um wide and 26.46 um high, in R0 or MY orientation (the site is symmetric about Y only). A row starts at the core's origin plus a whole multiple of 26.46 um, so that the Metal3 bias tracks (VBN centred 2.10 um and VBP 2.94 um above the row's bottom) and the Metal2 pins of every row lie on the routing grid that the block lays from that origin. The cells of a row abut with no gap, with ITAIL_PD first and the stages it biases after it. VBN, VBP and both rails run along a row only through the cells' own Metal3 tracks and Metal1 rails, so until the row filler (TAPDCAP) is drawn, any gap in a row cuts VBN, VBP, VDD and VSS at that point. A row cell may draw 2 mA from each rail per 10 um of its width, so the block straps both rails on Metal4 at a pitch of 10 um or less, as UVBLK does (Section 7).
+Every row cell stands on the uvtau_hv site of lef/uvtau_site.lef, 0.48 um wide and 26.46 um high. Rows abut at a pitch of 26.46 um from the core's origin, and every second row is flipped, so that neighbouring rows share their VDD or their VSS rail. A cell stands in R0 or MY in an upright row and in MX or R180 in a flipped one, as in RING24's second row. The Metal3 bias tracks (VBN centred 2.10 um and VBP 2.94 um from the row's VSS edge) and the Metal2 pins of every row then lie on the routing grid that the block lays from that origin. Every row cell meets the kit's wide-metal spacing rules against any other across a shared rail, at any site and in either flip (Section 8). The cells of a row abut with no gap, with ITAIL_PD first and the stages it biases after it. VBN, VBP and both rails run along a row only through the cells' own Metal3 tracks and Metal1 rails, so until the row filler (TAPDCAP) is drawn, any gap in a row cuts VBN, VBP, VDD and VSS at that point. A row cell may draw 2 mA from each rail per 10 um of its width, so the block straps both rails on Metal4 at a pitch of 10 um or less, as UVBLK does (Section 7).
 
 ### 5.2 Bias, VBP and PD
 
@@ -238,11 +238,13 @@ RING24 meets its 10 % row at both corners since its stages got their series rppd
 
 The fault follower_base_contact is regenerated for the redrawn DLYE_X1 and still opens the base of QF1, which LVS must catch. signoff's arcs check compares every delay and slew table of DLYE_X1 and its pin capacitance and leakage, but notes that no legal input sequence shows the energy of an arc that holds one output edge only, so it does not compare the energy tables. tests/test_characterize.py compares one energy entry with a second simulation in its place.
 
+signoff's drc and abutment checks run the kit's KLayout deck, which measures the wide-metal spacing rules (M1.e, Mn.e, M1.f and Mn.f) as a shielded separation between the metal and its own wide part. Two Metal2 boxes of 1.40 by 0.80 um, 0.22 um apart, pass the kit's run_drc.py, though the same separation without shielding flags them, and `signoff run --only abutment` passed the cells of commit 2195876, although its own array held two DLYP4 supply pads 0.22 um apart across a shared VDD rail. tests/test_rows.py stands in for these rules until signoff judges them, and signoff/pending keeps them open as tool:wide_metal_space. It runs uvtau/rows.py, which reads the rules' values from the kit's rule file and measures them with no shielding, in each row cell alone and at every junction of two row cells. Side by side, the cells meet in either orientation at their common height. Across a shared rail, each pair of facing edges is judged at its largest overlap over every site, with the other cell in MX and in R180.
+
 ## 9 Repository
 
 | folder | contents |
 |---|---|
-| uvtau/ | generator: template, devices, drawing, cells, LEF, extraction, characterisation, bench readers and headroom rules |
+| uvtau/ | generator: template, devices, drawing, cells, LEF, extraction, characterisation, bench readers, headroom rules and the wide-metal spacing of abutted cells |
 | cells/ | hand-written CDL of the row cells and blocks |
 | lef/, lib/, verilog/, spice/ | committed LEF abstracts and site, Liberty files, Verilog models and simulation netlists |
 | signoff/ | signoff configuration, the locked specification and the pending list |
