@@ -70,6 +70,13 @@ def test_space_just_past_the_limit_inside_a_cell(tmp_path, gap, count):
     assert len(m2e(rows.library_violations(str(tmp_path), ["CASE"]))) == count
 
 
+@pytest.mark.parametrize("lower, upper", [(1.4, 2.0), (2.0, 1.4)])
+def test_run_is_the_shorter_of_two_facing_lines(tmp_path, lower, upper):
+    write_cell(tmp_path, "CASE", [(1, 5, 1 + lower, 5.8), (1, 6.02, 1 + upper, 6.82)])
+    found = m2e(rows.library_violations(str(tmp_path), ["CASE"]))
+    assert [violation.run for violation in found] == pytest.approx([1.4])
+
+
 @pytest.mark.parametrize("run, count", [(1.0, 0), (1.005, 1)])
 def test_run_just_past_the_limit_inside_a_cell(tmp_path, run, count):
     write_cell(tmp_path, "CASE", [(1, 5, 1 + run, 5.8), (1, 6.02, 1 + run, 6.82)])
@@ -111,6 +118,15 @@ def test_wide_pad_meets_a_narrow_line_in_either_order(tmp_path, order):
     places = {violation.place.split(",")[0] for violation in found}
     assert places == {f"{order[0]} top with {order[1]} top in {flip}" for flip in ("MX", "R180")}
     assert [violation.gap for violation in found] == pytest.approx([0.23] * len(found))
+
+
+@pytest.mark.parametrize("depth, count", [(0.24, 0), (0.235, 2)])
+def test_line_ending_on_the_edge_meets_a_pad(tmp_path, depth, count):
+    write_cell(tmp_path, "EDGE", [(1, HEIGHT - 0.3, 3, HEIGHT)])
+    write_cell(tmp_path, "PAD", [(6, HEIGHT - depth - 0.8, 7.4, HEIGHT - depth)])
+    found = m2e(rows.library_violations(str(tmp_path), ["EDGE", "PAD"]))
+    assert sorted(violation.place.split(",")[0] for violation in found) == \
+        ["EDGE top with PAD top in MX", "EDGE top with PAD top in R180"][:count]
 
 
 def test_two_narrow_lines_are_not_judged(tmp_path):
@@ -171,6 +187,17 @@ def test_cell_without_a_boundary_fails(tmp_path):
 def test_row_cells_are_clean_alone_and_abutted(root):
     found = rows.library_violations(os.path.join(root, "build", "gds"))
     assert found == [], "\n".join(map(str, found))
+
+
+@pytest.mark.parametrize("path, name", [("build/gds/RING24.gds", "RING24"), ("build/block/uvblk.gds", "UVBLK")])
+def test_blocks_are_clean_inside(root, path, name):
+    found = rows.layout_violations(os.path.join(root, path), name)
+    assert found == [], "\n".join(map(str, found))
+
+
+def test_block_just_past_the_limit_fails(tmp_path):
+    write_cell(tmp_path, "CASE", [(1, 5, 2.4, 5.8), (1, 6.035, 2.4, 6.835)])
+    assert [violation.rule for violation in rows.layout_violations(str(tmp_path / "CASE.gds"), "CASE")] == ["M2.e"]
 
 
 @pytest.mark.parametrize("rise, count", [(0.04, 0), (0.045, 2)])

@@ -106,7 +106,7 @@ def cell_violations(layout, cell, rules):
                                         None, round(rule.run / dbu) + 1, None, False)
         for pair in pairs.each():
             box = pair.bbox().to_dtype(dbu)
-            run = max(edge.length() for edge in (pair.first, pair.second)) * dbu
+            run = min(edge.length() for edge in (pair.first, pair.second)) * dbu
             found.append(Violation(rule.name, f"{cell.name} at ({box.center().x:.3f}, {box.center().y:.3f})",
                                    pair.distance() * dbu, run))
     return list(dict.fromkeys(found))
@@ -118,8 +118,7 @@ def edge_band(region, side, width, height, reach):
     """Metal edges that face a cell side from within reach of it, as (start, end, depth) in dbu.
 
     Start and end run along the side; depth is the distance in from the side.
-    An edge on the side itself, or beyond it, belongs to a shape that runs on
-    into the neighbour (a rail or a bias track) and is left out.
+    An edge beyond the side belongs to a rail, which the neighbour shares.
     """
     band = []
     for edge in region.edges().each():
@@ -134,7 +133,7 @@ def edge_band(region, side, width, height, reach):
             depth, start, end = edge.x1, edge.y1, edge.y2
         else:
             continue
-        if 0 < depth < reach:
+        if 0 <= depth < reach:
             band.append((start, end, depth))
     return band
 
@@ -213,7 +212,7 @@ def facing(first_side, first, second_side, second, rule, dbu, slide):
             for edge in own:
                 for facing_edge in other:
                     gap = edge[2] + facing_edge[2]
-                    if gap >= space:
+                    if gap == 0 or gap >= space:
                         continue
                     common = best_shift(edge, facing_edge, pitch) if slide else overlap(edge, facing_edge, 0)
                     if common > run:
@@ -250,3 +249,8 @@ def library_violations(gds_folder, names=None, rule_path=None):
         edges.append(cell_edges(layout, cell, rules))
     return found + junction_violations(edges, rules, dbu)
 
+
+def layout_violations(path, name, rule_path=None):
+    """Wide-line spaces inside one block, whose edges meet no other cell."""
+    layout, cell = read_cell(path, name)
+    return cell_violations(layout, cell, wide_space_rules(rule_path))
