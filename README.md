@@ -238,7 +238,7 @@ RING24 meets its 10 % row at both corners since its stages got their series rppd
 
 The fault follower_base_contact is regenerated for the redrawn DLYE_X1 and still opens the base of QF1, which LVS must catch. signoff's arcs check compares every delay and slew table of DLYE_X1 and its pin capacitance and leakage, but notes that no legal input sequence shows the energy of an arc that holds one output edge only, so it does not compare the energy tables. tests/test_characterize.py compares one energy entry with a second simulation in its place.
 
-signoff's drc and abutment checks run the kit's KLayout deck, which measures the wide-metal spacing rules (M1.e, Mn.e, M1.f and Mn.f) as a shielded separation between the metal and its own wide part. Two Metal2 boxes of 1.40 by 0.80 um, 0.22 um apart, pass the kit's run_drc.py, though the same separation without shielding flags them, and `signoff run --only abutment` passed the cells of commit 2195876, although its own array held two DLYP4 supply pads 0.22 um apart across a shared VDD rail. tests/test_rows.py stands in for these rules until signoff judges them, and signoff/pending keeps them open as tool:wide_metal_space. It runs uvtau/rows.py, which reads the rules' values from the kit's rule file and measures them with no shielding, inside each row cell, RING24 and UVBLK, and at every junction of two row cells. Side by side, the cells meet in either orientation at their common height. Across a shared rail, each pair of facing edges is judged at its largest overlap over every site, with the other cell in MX and in R180.
+signoff's drc and abutment checks run the kit's KLayout deck, which measures the wide-metal spacing rules (M1.e, Mn.e, M1.f and Mn.f) as a shielded separation between the metal and its own wide part. Two Metal2 boxes of 1.40 by 0.80 um, 0.22 um apart, pass the kit's run_drc.py, though the same separation without shielding flags them. tests/test_rows.py stands in for these rules until signoff judges them, and signoff/pending keeps them open as tool:wide_metal_space. The test runs uvtau/rows.py, which reads the rules' values from the kit's rule file and measures them with no shielding, inside each row cell, RING24 and UVBLK, and at every junction of two row cells. Side by side, the cells meet in either orientation at their common height. Across a shared rail, each pair of facing edges is judged at its largest overlap over every site, with the other cell in MX and in R180.
 
 ## 9 Repository
 
