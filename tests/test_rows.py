@@ -8,11 +8,12 @@ import os
 import klayout.db as kdb
 import pytest
 
+from uvtau import layers as L
 from uvtau import rows
 from uvtau import template as T
 
-METAL2 = (10, 0)
-BOUNDARY = (189, 0)
+METAL2 = L.METAL2
+BOUNDARY = L.PR_BOUNDARY
 HEIGHT = T.HEIGHT
 
 

@@ -10,10 +10,11 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from uvtau import cells, devices
+from uvtau import layers as L
 from uvtau import template as T
 
 RULE_FILE = ("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
-METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+METALS = {**L.METALS, 5: L.METAL5}
 SIDES = ("top", "bottom", "left", "right")
 
 
@@ -96,12 +97,11 @@ def metal(layout, cell, rule):
 
 # ---- a cell alone ------------------------------------------------------------
 
-def cell_violations(layout, cell, rules):
+def cell_violations(layout, cell, metals):
     """Wide-line spaces inside one cell, measured with no shielding."""
     found = []
     dbu = layout.dbu
-    for rule in rules:
-        region, wide = metal(layout, cell, rule)
+    for rule, (region, wide) in metals.items():
         pairs = region.separation_check(wide, round(rule.space / dbu), False, kdb.Metrics.Euclidian,
                                         None, round(rule.run / dbu) + 1, None, False)
         for pair in pairs.each():
@@ -142,15 +142,14 @@ def edge_band(region, side, width, height, reach):
 class Edges:
     name: str
     width: int
-    height: int
     metal: dict
     wide: dict
 
 
-def cell_edges(layout, cell, rules):
+def cell_edges(layout, cell, metals):
     """Edge bands of a cell at all four sides, per rule, for the junction checks."""
     dbu = layout.dbu
-    boundary = layout.find_layer(189, 0)
+    boundary = layout.find_layer(*L.PR_BOUNDARY)
     if boundary is None or cell.shapes(boundary).is_empty():
         raise RowsError(f"{cell.name} has no prBoundary")
     box = kdb.Region(cell.shapes(boundary)).bbox()
@@ -159,13 +158,12 @@ def cell_edges(layout, cell, rules):
     width, height = box.width(), box.height()
 
     metal_bands, wide_bands = {}, {}
-    for rule in rules:
-        region, wide = metal(layout, cell, rule)
+    for rule, (region, wide) in metals.items():
         reach = round(rule.space / dbu)
         for side in SIDES:
             metal_bands[rule.name, side] = edge_band(region, side, width, height, reach)
             wide_bands[rule.name, side] = edge_band(wide, side, width, height, reach)
-    return Edges(cell.name, width, height, metal_bands, wide_bands)
+    return Edges(cell.name, width, metal_bands, wide_bands)
 
 
 # ---- junctions ---------------------------------------------------------------
@@ -245,12 +243,13 @@ def library_violations(gds_folder, names=None, rule_path=None):
         if dbu is not None and layout.dbu != dbu:
             raise RowsError(f"{name}: database unit {layout.dbu} differs from {dbu}")
         dbu = layout.dbu
-        found += cell_violations(layout, cell, rules)
-        edges.append(cell_edges(layout, cell, rules))
+        metals = {rule: metal(layout, cell, rule) for rule in rules}
+        found += cell_violations(layout, cell, metals)
+        edges.append(cell_edges(layout, cell, metals))
     return found + junction_violations(edges, rules, dbu)
 
 
 def layout_violations(path, name, rule_path=None):
     """Wide-line spaces inside one block, whose edges meet no other cell."""
     layout, cell = read_cell(path, name)
-    return cell_violations(layout, cell, wide_space_rules(rule_path))
+    return cell_violations(layout, cell, {rule: metal(layout, cell, rule) for rule in wide_space_rules(rule_path)})
